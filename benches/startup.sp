@@ -1,0 +1,45 @@
+Pailine start-up with the reference current arriving late
+.include ../circuits/pailine.sp
+
+* SUPPLY AND LATE REFERENCE
+vdd vdd 0 pwl(0 0 100n 3.465)
+iref vdd iref pwl(0 0 300n 0 310n 100u)
+
+* CLOCKS HELD AT COMMON MODE
+rck1p clk1p 0 50
+rck1n clk1n 0 50
+rck2p clk2p 0 50
+rck2n clk2n 0 50
+rck3p clk3p 0 50
+rck3n clk3n 0 50
+
+* LANES AT CODE 0
+* The low lane level follows the ramping supply so that no input sits above it.
+blow lanelow 0 v=max(v(vdd)-0.3, 0)
+r16_1p d16_1p lanelow 50
+r16_1n d16_1n vdd 50
+r4_1p d4_1p lanelow 50
+r4_1n d4_1n vdd 50
+r1_1p d1_1p lanelow 50
+r1_1n d1_1n vdd 50
+r16_2p d16_2p lanelow 50
+r16_2n d16_2n vdd 50
+r4_2p d4_2p lanelow 50
+r4_2n d4_2n vdd 50
+r1_2p d1_2p lanelow 50
+r1_2n d1_2n vdd 50
+r16_3p d16_3p lanelow 50
+r16_3n d16_3n vdd 50
+r4_3p d4_3p lanelow 50
+r4_3n d4_3n vdd 50
+r1_3p d1_3p lanelow 50
+r1_3n d1_3n vdd 50
+
+* DAC AND LOADS
+xdut vdd 0 iref clk1p clk1n clk2p clk2n clk3p clk3n
++ d16_1p d16_1n d4_1p d4_1n d1_1p d1_1n
++ d16_2p d16_2n d4_2p d4_2n d1_2p d1_2n
++ d16_3p d16_3n d4_3p d4_3n d1_3p d1_3n
++ outp outn pailine
+rloadp outp vdd 50
+rloadn outn vdd 50

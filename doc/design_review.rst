@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked only from the
+specification and the plan. They computed headroom, stress, start-up and run time by hand and ran no
+simulation. A second reading of the plan found three more cases (D1 to D3). Each case is kept below with
+the fix that the design carries and the row or run that covers it. Rows named ``bench.figure`` are
+judged by ``signoff run signoff/pailine.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Lane-driver output followers with collectors on VDD see 1.45 V and 1.85 V collector-emitter at
+       tt and close to 2 V at ss_cold, so one follower of every lane breaks the 1.6 V limit at any code.
+     - Serious
+     - Follower collectors hang from the lane driver's common-mode node, 0.5 V under VDD, so VCE runs
+       from Vbe to Vbe + 0.35 V.
+     - Rows vce_codes and vce_run; project rows on the linearity bench's group maxima
+       (vce_followers_v, vce_steering_v, vce_cascodes_v).
+   * - R2
+     - With only HBTs above them, the sg13_lv tail units see about 1.36 V drain-source at ff_hot.
+     - Serious
+     - One sg13_hv common-gate device per stage, gate on vcg from the mirror, holds the sg13_lv drains
+       near 0.35 V. Steering bases move up to VDD - 1.35 V to leave it room at ss_cold.
+     - Project rows lv_vds_codes and lv_vdg_codes (linearity.lv_vds_max_v and lv_vdg_max_v, at most
+       1.32 V over the 64 codes, every corner, 10 samples).
+   * - R3
+     - Before iref arrives the steering emitters float up to about 2.4 V on leakage, across the thin
+       oxide of every tail unit.
+     - Serious
+     - The sg13_hv common-gate gate comes from the mirror and stays low without iref, so the sg13_lv
+       drains stay near ground.
+     - Start-up bench (VDD ramps to 3.465 V in 100 ns, iref 200 ns later, clocks at common mode) with
+       project rows startup_lv_vds, startup_lv_vdg and startup_vce at ss_cold and ff_hot.
+   * - R4
+     - A staircase at two symbols a code with one instance per unit needs about 45 minutes of CPU, over
+       the 30 minutes that a run may take.
+     - Serious
+     - One symbol a code, parallel HBT copies written with m, fom at tt only, every transient bench sets
+       its own minutes, planted faults aimed at short benches.
+     - CPU time of each bench at each corner and wall time of the whole CI run in doc/runtimes.md.
+   * - R5
+     - A cascode base drop made by iref through a resistor moves 10% with the resistor corner and
+       leaves an on cascode at 1.585 V cold or 0.45 V hot.
+     - Moderate
+     - vcas comes from an rppd ratio across the supply, which has no resistor corner.
+     - Rows vce_codes at ss_cold and ff_hot with 10 samples; crossed corners are still to run.
+   * - R6
+     - An AC-coupled clock whose source starts at one phase keeps an offset as large as its swing for
+       about 1 ns, so the first symbols are lost.
+     - Moderate
+     - Clock sources start at their common-mode level, the coupling R C is at most 100 ps, and every
+       whole-circuit bench warms up for at least 8 symbols.
+     - Project row clock_offset (clock_retimer.clk_offset_pct under 5%); swing and pam4 rows at every
+       corner.
+   * - R7
+     - Reading the first full-scale hold during start-up gave 1.54 Vpp at ff_hot.
+     - Moderate
+     - 8 warm-up symbols, latency measured in each run, levels read over the last two symbols of each
+       hold.
+     - Row swing at every corner; project row hold_pairs (fullscale.pair_mismatch_pct at most 1%).
+   * - R8
+     - Retimer latch pairs with 0.4 V swing and 2.5 mA an emitter sit close to saturation.
+     - Moderate
+     - Latch swing at most 0.3 V and about 1.2 mA or less an emitter.
+     - Project row retimer_vce (clock_retimer.retimer_vce_min_v at least 0.45 V, every corner).
+   * - D1
+     - With the far-end load behind a DC block, the termination alone carries the average current,
+       the line sits 0.9 V low and an on cascode saturates. A load to ground is worse.
+     - Serious
+     - The port table requires each output to have a 50 ohm DC return to VDD. Every bench ties its
+       loads to VDD, and the termination carries at most 18 mA.
+     - Every whole-circuit, linearity and outport bench; the S22 ports return to VDD.
+   * - D2
+     - A model that adds each cell's current t_d after the previous one at the load makes false
+       glitches, such as 31, 42, 21, 32 on a step from 31 to 32, where the circuit makes one step.
+     - Moderate
+     - The model is not built yet. It must delay cell k's switching by (k-1) t_d and its wave by
+       (3-k) t_d, so that the three currents arrive together, and its bench must check the 31 to 32
+       step.
+     - Pending with the model.
+   * - D3
+     - A dead 1-unit lane in one cell passes codes_wrong, RLM and swing, and the linearity bench never
+       sees the retimers or the top-level lane wiring.
+     - Serious
+     - A step error row on the transient staircase.
+     - Project row step_error (staircase.step_error_lsb at most 0.5 LSB, tt).
