@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import waves
+
+PATTERN = [0] * 4 + [63] * 4 + [0] * 4 + [63] * 4
+SYMBOL_RATE_GBD = 16.0
+LINE_OHM = 50.0
+
+
+def measure(folder):
+    time_ps, signal = waves.read_wave(folder)
+    codes, launch_ps = waves.read_codes(folder)
+    if list(codes[waves.WARMUP:]) != PATTERN:
+        raise waves.InputError("codes.txt does not hold the full-scale pattern")
+    power_mw = waves.read_figure(Path(folder) / "power.txt", "power_mw")
+    if power_mw <= 0:
+        raise waves.InputError(f"power_mw = {power_mw} is not positive")
+
+    latency = waves.find_latency(time_ps, signal, codes, launch_ps)
+
+    # HOLD LEVELS
+    # Each hold is read over its last two symbols, stopping a quarter symbol short of
+    # the next transition so that its edge does not pull the mean.
+    levels = []
+    for hold in range(4):
+        start = launch_ps[waves.WARMUP + 4 * hold + 2] + latency
+        stop = start + 1.75 * waves.SYMBOL_PS
+        levels.append(waves.mean_between(time_ps, signal, start, stop))
+    swing_first = levels[1] - levels[0]
+    swing_second = levels[3] - levels[2]
+    swing = min(swing_first, swing_second)
+    mean_swing = (swing_first + swing_second) / 2
+    if mean_swing <= 0:
+        raise waves.InputError(f"code 63 does not sit above code 0 (swing {mean_swing:.3g} V)")
+
+    return {
+        "swing_vppd": swing,
+        "swing_first_vppd": swing_first,
+        "swing_second_vppd": swing_second,
+        "pair_mismatch_pct": 100 * abs(swing_first - swing_second) / mean_swing,
+        "latency_ps": latency,
+        "fom_gbd": SYMBOL_RATE_GBD * swing ** 2 / (8 * LINE_OHM * power_mw * 1e-3),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(waves.run(measure))

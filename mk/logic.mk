@@ -1,0 +1,29 @@
+PYTHON ?= python3
+
+# STIMULUS
+STIMULUS := build/stim/stimulus.vvp
+
+.PHONY: stim probes test-post
+
+stim: $(STIMULUS)
+
+$(STIMULUS): benches/stim/stimulus.sv rtl/lane_map.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s stimulus $^
+
+# STRESS PROBES
+# Every deck that includes build/probes/NAME.inc gets one made from its own top-level instances.
+PROBE_DECKS := $(shell grep -l 'build/probes/' benches/*.sp 2>/dev/null)
+PROBE_FILES := $(patsubst benches/%.sp,build/probes/%.inc,$(PROBE_DECKS))
+CIRCUITS := $(wildcard circuits/*.sp circuits/*.lib)
+
+probes: $(PROBE_FILES)
+
+build/probes/%.inc: benches/%.sp benches/probes.py $(CIRCUITS)
+	$(PYTHON) benches/probes.py --deck $< --out $@ $(CIRCUITS)
+
+# SCRIPT TESTS
+POST_TESTS := tests/test_lane_map.py tests/test_stimulus.py tests/test_probes.py tests/test_post.py
+
+test-post:
+	$(PYTHON) -m pytest -q $(POST_TESTS)
