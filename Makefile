@@ -5,14 +5,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup check test signoff eye clean
 
-all: stim probes
+all: setup stim probes
 
 include mk/logic.mk
 
 # TOOLS
-setup:
+setup: $(VENV)/.ready
+
+$(VENV)/.ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # TESTS
 test: all

@@ -207,5 +207,6 @@ let i_retimer_ma = retimer_current * 1e3
 echo "bit_errors = $&bit_errors"
 print retimer_vce_min_v vce_max_v lv_vds_max_v lv_vdg_max_v clk_swing_v clk_offset_pct
 print i_clock_buffer_ma i_retimer_ma buffer_delay_ps clock_to_output_ps
+rusage totalcputime
 .endc
 .end

@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 HBT_PREFIX = "npn13g2"
 LV_DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 UNPROBED_KIT_CELLS = {
@@ -90,15 +92,15 @@ def parse_library(paths):
     return cells
 
 
-def deck_instances(path):
-    """Top-level X lines of a deck, outside .control and .subckt."""
+def deck_instances(path, title=True):
+    """Top-level X lines of a deck and of the project files that it includes, outside .control and .subckt."""
     text = Path(path).read_text()
-    body = "\n".join(text.splitlines()[1:])  # the first line is the title
+    body = "\n".join(text.splitlines()[1:] if title else text.splitlines())
     instances = []
     depth = 0
     control = False
     for number, line in logical_lines(body, path):
-        where = f"{path}:{number + 1}"
+        where = f"{path}:{number + 1 + title}"
         keyword = line.split()[0]
         if keyword == ".control":
             control = True
@@ -110,6 +112,10 @@ def deck_instances(path):
             depth += 1
         elif keyword == ".ends":
             depth -= 1
+        elif depth == 0 and keyword == ".include":
+            name = line.split()[1].strip("'\"").replace("$root", str(ROOT))
+            if "build/probes/" not in name:
+                instances += deck_instances(Path(path).parent / name, title=False)
         elif depth == 0 and keyword.startswith("x"):
             instances.append((split_instance(line.split(), where), where))
     return instances

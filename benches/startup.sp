@@ -1,5 +1,5 @@
 Pailine start-up with the reference current arriving late
-.include ../circuits/pailine.sp
+.include $ROOT/circuits/pailine.sp
 
 * SUPPLY AND LATE REFERENCE
 vdd vdd 0 pwl(0 0 100n 3.465)
@@ -43,3 +43,14 @@ xdut vdd 0 iref clk1p clk1n clk2p clk2n clk3p clk3n
 + outp outn pailine
 rloadp outp vdd 50
 rloadn outn vdd 50
+.save v(outp) v(outn) i(vdd)
+
+.control
+tran 0.1n 400n
+meas tran supply_a avg i(vdd) from=390n to=400n > /dev/null
+let supply_end_ma = -supply_a * 1e3
+print supply_end_ma
+rusage totalcputime
+.endc
+.include $ROOT/build/probes/startup.inc
+.end

@@ -19,7 +19,7 @@ CIRCUITS := $(wildcard circuits/*.sp circuits/*.lib)
 
 probes: $(PROBE_FILES)
 
-build/probes/%.inc: benches/%.sp benches/probes.py $(CIRCUITS)
+build/probes/%.inc: benches/%.sp benches/probes.py $(CIRCUITS) $(wildcard benches/*.inc)
 	$(PYTHON) benches/probes.py --deck $< --out $@ $(CIRCUITS)
 
 # SCRIPT TESTS

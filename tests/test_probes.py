@@ -72,3 +72,14 @@ def test_unknown_cell_fails(tmp_path):
     result, out = generate(tmp_path, CASES / "probes_cells.sp", deck=deck)
     assert result.returncode != 0
     assert "nokit_device" in result.stderr
+
+
+def test_included_instances_are_probed(tmp_path):
+    deck = tmp_path / "deck.sp"
+    (tmp_path / "top.inc").write_text("xret top base 0 retimer\n")
+    deck.write_text("probes test deck with an included instance\n.include top.inc\n"
+                    ".control\ntran 1n 4n\n.endc\n")
+    result, out = generate(tmp_path, CASES / "probes_cells.sp", deck=deck)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "v(xret.e1)" in text and "xtop" not in text

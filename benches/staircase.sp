@@ -1,0 +1,14 @@
+Pailine staircase of all 64 codes at 16 GS/s
+.model stim d_cosim simulation="ivlng" sim_args=["$ROOT/build/stim/stimulus.vvp" "+staircase"] delay=1p
+.include $ROOT/benches/drive.inc
+.include $ROOT/benches/whole.inc
+
+.control
+tran 1p 4.7n
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(outp)-v(outn)
+rusage totalcputime
+.endc
+.include $ROOT/build/probes/staircase.inc
+.end

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""CPU time of every bench run in a signoff output folder, as a Markdown table."""
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+POINT = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
+
+
+def collect(folder):
+    spec = Path(folder) / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"runtimes: {spec} is not a signoff spec folder")
+    table = defaultdict(list)
+    missing = []
+    for log in sorted(spec.glob("*/*/run.log")):
+        bench, point = log.parent.parent.name, log.parent.name
+        corner = POINT.match(point)["corner"]
+        found = TIME.findall(log.read_text(errors="replace"))
+        if not found:
+            missing.append(f"{bench}/{point}")
+            continue
+        try:
+            table[bench, corner].append(sum(float(value) for value in found))
+        except ValueError:
+            raise SystemExit(f"runtimes: {log}: unreadable time {found}")
+    if not table and not missing:
+        raise SystemExit(f"runtimes: no run logs under {spec}")
+    return table, missing
+
+
+def render(table, missing, wall=None):
+    lines = ["| Bench | Corner | Runs | Longest run (s) | All runs (s) |", "|---|---|---|---|---|"]
+    for (bench, corner), times in sorted(table.items()):
+        lines.append(f"| {bench} | {corner} | {len(times)} | {max(times):.0f} | {sum(times):.0f} |")
+    total = sum(sum(times) for times in table.values())
+    lines.append(f"| all | | {sum(map(len, table.values()))} | | {total:.0f} |")
+    if wall is not None:
+        lines += ["", f"Wall time of the whole CI run: {wall / 60:.1f} minutes."]
+    if missing:
+        lines += ["", "Runs with no recorded time: " + ", ".join(missing) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="signoff output folder, such as build/signoff/pailine")
+    parser.add_argument("--wall", type=float, help="wall time of the whole run, in seconds")
+    args = parser.parse_args(argv)
+    table, missing = collect(args.folder)
+    sys.stdout.write(render(table, missing, args.wall))
+
+
+if __name__ == "__main__":
+    main()
