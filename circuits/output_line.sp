@@ -2,8 +2,8 @@
 
 * NEAR-END TERMINATIONS
 * 50 ohm each, 3 parallel rppd strips of 12 um (up to 18 mA a side, 1.2 mA/um)
-xrtp vdd endp vss rppd w=12u l=6.35u m=3
-xrtn vdd endn vss rppd w=12u l=6.35u m=3
+xrtp vdd endp vss rppd w=12u l=6.66u m=3
+xrtn vdd endn vss rppd w=12u l=6.66u m=3
 ctermp endp vss 12f       ; termination and its wiring, estimated
 ctermn endn vss 12f
 
@@ -21,12 +21,12 @@ xl3n tap3n outn line_inductor l=187.5p
 
 * TAP PADDING
 * makes each tap 150 fF with the cell's own capacitance
-xc1p tap1p vss cap_cmim w=5.8u l=5.8u
-xc2p tap2p vss cap_cmim w=5.8u l=5.8u
-xc3p tap3p vss cap_cmim w=5.8u l=5.8u
-xc1n tap1n vss cap_cmim w=5.8u l=5.8u
-xc2n tap2n vss cap_cmim w=5.8u l=5.8u
-xc3n tap3n vss cap_cmim w=5.8u l=5.8u
+xc1p tap1p vss cap_cmim w=8.26u l=8.26u
+xc2p tap2p vss cap_cmim w=8.26u l=8.26u
+xc3p tap3p vss cap_cmim w=8.26u l=8.26u
+xc1n tap1n vss cap_cmim w=8.26u l=8.26u
+xc2n tap2n vss cap_cmim w=8.26u l=8.26u
+xc3n tap3n vss cap_cmim w=8.26u l=8.26u
 
 * OUTPUT PADS
 cpadp outp vss 40f        ; pad and its ESD, estimated
