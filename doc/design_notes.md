@@ -39,3 +39,46 @@ The n side now comes from d_inverter models with the same delays into an ordinar
 
 In the drive_check deck the expected-code vector vanished after `linearize`, which starts a new plot. It is
 now built after `linearize`.
+
+## Cascode base divider that would not bias
+
+A vcas divider written as 17 rppd segments failed its operating point. Two rppd strips (290 and 1360 ohm)
+replace it. Their contact resistance moves the ratio by under 2 mV over the corners.
+
+## Linearity sweep in whole-code steps
+
+A DC sweep of the 64 codes in steps of 1 stopped at code 2 (tt), because nine lanes flip at once and the
+kit's npn13G2 self-heating returns NaN from ngspice's temperature limiter, which spreads to the bias nodes.
+A decoder built from floor() also flips lanes during source stepping. The sweep now runs from 0 to 63 in
+quarter-code steps, with each lane level blended linearly between whole codes, and only whole codes are
+measured. At ss_cold and ff_hot many points still fall back to gmin stepping, so those runs take 3 to 5
+minutes (linearity bench, schematic).
+
+## Unit current off by 7%, then by 3%
+
+The vtail mirror's sink sat at 2.2 V drain-source against the reference's 1.0 V, so the unit current was
+7% high. A level device in the mirror fixed that. The replica's finger width then differed from the unit's,
+which left it 3% low, so the replica is now two of the unit's own fingers. The unit current still moves with
+the corner: 0.578 mA at tt, 0.549 mA at ss_cold and 0.608 mA at ff_hot (linearity bench, schematic, no
+mismatch).
+
+## Termination and tap padding
+
+The first output line ignored the rppd contact resistance (35 ohm um over the width at each end), so R_T was
+47.8 ohm, and its padding assumed 100 fF of cell where the cell has about 46 fF a side. The strips are now
+6.66 um long (50.0 ohm) and each tap is padded to 150 fF (outport bench, tt, schematic).
+
+## Drain-gate stress printed as a negative number
+
+The first linearity deck printed the largest drain-minus-gate voltage of the tail units, which is negative
+because every gate sits above its drain, and a negative figure can meet a lone maximum by its sign alone.
+The deck now prints the largest magnitude, as the stress probes of the transient decks do.
+
+## Full-scale overshoot and PAM-4 levels at ss_cold
+
+Full-scale edges overshoot by about 0.35 V and settle within about 20 ps, with a 16 GHz ripple of about
+20 mV from the clock (fullscale and pam4 benches, tt, schematic). At ss_cold the PAM-4 levels at the eye
+centre come out at -0.820, -0.258, 0.270 and 0.814 V, so the middle step is short and RLM is 0.935 against
+the specification's 0.95 (pam4 bench, ss_cold, schematic, no mismatch). The DC transfer at ss_cold is
+linear to 0.006 LSB, so the error is in settling. This row stays pending until the output stage's edges are
+tuned.
