@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked only from the
-specification and the plan. They computed headroom, stress, start-up and run time by hand and ran no
-simulation. A second reading of the plan found three more cases (D1 to D3). Each case is kept below with
-the fix that the design carries and the row or run that covers it. Rows named ``bench.figure`` are
-judged by ``signoff run signoff/pailine.toml``.
+The plan went through a review before design work, taken from the specification and the plan alone. It
+recomputed headroom, stress, start-up and run time by hand and ran no simulation. A second reading of the
+plan added three cases (D1 to D3). Each case is kept below with the fix that the design carries and the row
+or run that covers it. Rows are judged by ``signoff run signoff/pailine.toml``. Many of them are open on
+the pending list while the mismatch runs lose their operating point (see the design notes).
 
 .. list-table::
    :header-rows: 1

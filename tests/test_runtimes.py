@@ -19,9 +19,9 @@ def write_log(root, bench, point, text):
 
 @pytest.mark.parametrize("first, second", [(30.0, 120.0), (120.0, 30.0)])
 def test_longest_and_total_in_either_order(tmp_path, first, second):
-    write_log(tmp_path, "pam4", "tt_sample_1", f"x\nTotal analysis time (seconds) = {first}\n")
-    write_log(tmp_path, "pam4", "tt_sample_2", f"Total analysis time (seconds) = {second}\n")
-    write_log(tmp_path, "fullscale", "ss_cold", "Total analysis time (seconds) = 5\n")
+    write_log(tmp_path, "pam4", "tt_sample_1", f"x\nTotal elapsed time (seconds) = {first}\n")
+    write_log(tmp_path, "pam4", "tt_sample_2", f"Total elapsed time (seconds) = {second}\n")
+    write_log(tmp_path, "fullscale", "ss_cold", "Total elapsed time (seconds) = 5\n")
     result = run(tmp_path, "--wall", 600)
     assert result.returncode == 0, result.stderr
     assert "| pam4 | tt | 2 | 120 | 150 |" in result.stdout
@@ -31,14 +31,14 @@ def test_longest_and_total_in_either_order(tmp_path, first, second):
 
 
 def test_run_without_time_is_listed(tmp_path):
-    write_log(tmp_path, "pam4", "tt", "Total analysis time (seconds) = 7\n")
+    write_log(tmp_path, "pam4", "tt", "Total elapsed time (seconds) = 7\n")
     write_log(tmp_path, "startup", "ff_hot_sample_1", "ngspice aborted\n")
     result = run(tmp_path)
     assert result.returncode == 0
     assert "Runs with no recorded time: startup/ff_hot_sample_1." in result.stdout
 
 
-@pytest.mark.parametrize("text", ["Total analysis time (seconds) = abc\n"])
+@pytest.mark.parametrize("text", ["Total elapsed time (seconds) = abc\n"])
 def test_garbled_time_fails(tmp_path, text):
     write_log(tmp_path, "pam4", "tt", text)
     assert run(tmp_path).returncode != 0

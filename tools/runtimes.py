@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""CPU time of every bench run in a signoff output folder, as a Markdown table."""
+"""Time of every bench run in a signoff output folder, as a Markdown table.
+
+Each ngspice run is single-threaded, so its elapsed time is its CPU time while no core is shared."""
 import argparse
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)", re.M)
+TIME = re.compile(r"^Total elapsed time \(seconds\) = (\S+)", re.M)
 POINT = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
 
 

@@ -82,3 +82,23 @@ centre come out at -0.820, -0.258, 0.270 and 0.814 V, so the middle step is shor
 the specification's 0.95 (pam4 bench, ss_cold, schematic, no mismatch). The DC transfer at ss_cold is
 linear to 0.006 LSB, so the error is in settling. This row stays pending until the output stage's edges are
 tuned.
+
+## Operating point lost in mismatch samples (open)
+
+With the kit's mismatch models, the operating point of the whole circuit fails in every sample we ran
+(fullscale and pam4, two samples at each corner), and so does the clock_retimer bench's in its tt and
+ff_hot samples and one linearity sample at ff_hot (sample 10, at code 22.75). Every node goes to NaN and
+ngspice reports that the temperature limiting function received NaN, first at a clock_buffer cascode. The
+nominal runs converge at every corner. We tried these on the failing clock_retimer deck, without a cure:
+turning off HBT self-heating (selft=0), ideal resistors in place of the clock_buffer's bias rppd, other
+clock-pair and tail sizes, more gmin and source steps, and trap integration. A 1e12 ohm rshunt with
+gmin=1e-15 made five of the six clock_retimer samples converge, which shows a near-floating node rather
+than a real bias fault, but one sample still failed, so the option is not kept. The rows that these runs
+feed stay on the pending list until the cause is found.
+
+## Dead-lane check could not run
+
+A copy of the project with cell 3's weight-1 lane held at 0 at the DAC's pins was run through the staircase
+bench at tt, to show that step_error catches it. Its operating point failed in the same way, without
+mismatch, so the check gave no figure. The step_error row is in place and meets 0.5 LSB on the working
+design (0.21 LSB at tt, staircase bench in the CI run), but its catch of a dead lane is not yet shown by a run.
