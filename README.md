@@ -1,7 +1,7 @@
 # Pailine
 
 Pailine is a 6-bit, 16 GS/s current-steering DAC in IHP SG13G2 for the PAM-4 and PAM-8 modulator driver of
-an optical transmitter. It swings 1.6 Vpp differential or more into back-terminated 50 ohm lines from one
+an optical transmitter. It is specified to swing at least 1.6 Vpp differential into back-terminated 50 ohm lines from one
 3.3 V supply (3.135 to 3.465 V) over 0 to 85 C.
 
 The DAC is a distributed segmented design after "A 6-bit Segmented DAC Architecture With up to 56-GHz
@@ -92,6 +92,13 @@ The linearity bench's 29 converged mismatch samples give DNL up to 0.081 LSB, IN
 largest static VCE of 1.45 V. Single-corner pam4 runs made before the last bias trim gave RLM 0.959 at tt
 and 0.935 at ss_cold, with no symbol errors; the ss_cold figure misses the specification's 0.95.
 
+![PAM-4 and PAM-8 eyes at tt](doc/eye.png)
+
+The eyes above are from `make eye` at tt on 2026-12-20 (schematic, no mismatch, 255 PRBS7 symbols each after
+warm-up), drawn by benches/post/eye.py, which made doc/eye.png. The inner eye height is 542 mV for PAM-4
+and 195 mV for PAM-8, and the latency from cell 1's lanes to the load is 79 ps. Full-scale edges overshoot
+by about 0.35 V and settle within about 20 ps.
+
 ## Ports
 
 | Port | Direction | Level and use |
@@ -110,7 +117,7 @@ stage's current into outn, so v(outp) - v(outn) rises with the code.
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
-- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, and draws both eyes into build/eye/eye.png.
+- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, and draws both eyes into build/eye/eye.png (about 35 minutes on one core per bench).
 - `make check` passes the tests: the measurement scripts' tests, then `signoff run` on each configuration in signoff/.
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only SIGNOFF PASS is signed off),
@@ -127,4 +134,5 @@ $PDK_ROOT. `make setup` (which both commands run first) puts numpy, matplotlib a
 | benches/ | ngspice decks, the d_cosim stimulus harness, stress probes and the scripts that reduce transient data |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the scripts and the map; tests/cases holds inputs written here |
-| doc/ | design review, design notes and run times |
+| tools/ | the run-time record that CI prints |
+| doc/ | design review, design notes, run times and the eye plot |
