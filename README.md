@@ -117,7 +117,7 @@ stage's current into outn, so v(outp) - v(outn) rises with the code.
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
-- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, and draws both eyes into build/eye/eye.png (about 35 minutes on one core per bench).
+- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, and draws both eyes into build/eye/eye.png (about 20 minutes a bench, one core each).
 - `make check` passes the tests: the measurement scripts' tests, then `signoff run` on each configuration in signoff/.
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only SIGNOFF PASS is signed off),
