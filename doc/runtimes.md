@@ -4,7 +4,7 @@ Each ngspice run is single-threaded, so its elapsed time, printed by `rusage` at
 its CPU time while no core is shared. The table comes from the last CI run of 2026-12-20 on an 8-core machine
 (`bash .ci/run` on a clean clone, schematic netlists), through `tools/runtimes.py`, which CI prints at
 the end of every run. Runs whose operating point failed stop early, which is why the mismatch runs of
-fullscale, pam4 and clock_retimer take well under a minute. The whole CI run took 17.5 minutes (an earlier run of the same benches took 22.1 minutes while another simulation shared the cores).
+fullscale, pam4 and clock_retimer take well under a minute. The whole CI run took 17.5 minutes (an earlier run of the same benches took 22.1 minutes).
 
 | Bench | Corner | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
