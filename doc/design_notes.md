@@ -102,3 +102,15 @@ A copy of the project with cell 3's weight-1 lane held at 0 at the DAC's pins wa
 bench at tt, to show that step_error catches it. Its operating point failed in the same way, without
 mismatch, so the check gave no figure. The step_error row is in place and meets 0.5 LSB on the working
 design (0.21 LSB at tt, staircase bench in the CI run), but its catch of a dead lane is not yet shown by a run.
+
+## Measures that printed extra figures
+
+In the drive_check deck, `meas` printed its own `name = value` lines, which signoff would judge as figures,
+and `meas` on `v(a,b)` failed. The deck now sends `meas` output to /dev/null and measures `let` difference
+vectors.
+
+## Run times not recorded
+
+The first CI run printed no time for any bench, because the run-time script looked for ngspice's "Total
+analysis time" line, while `rusage totalcputime` at the end of a batch deck prints "Total elapsed time". The
+script now reads the elapsed time, which for a single-threaded run is its CPU time while no core is shared.
