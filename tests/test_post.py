@@ -69,7 +69,15 @@ def test_fullscale_known(tmp_path):
     assert figures["latency_ps"] == pytest.approx(140.0, abs=0.5)
     assert figures["swing_vppd"] == pytest.approx(63 * GAIN, rel=1e-3)
     assert figures["pair_mismatch_pct"] == pytest.approx(0, abs=0.05)
-    assert figures["fom_gbd"] == pytest.approx(16 * (63 * GAIN) ** 2 / (8 * 50 * 0.5), rel=2e-3)
+    assert figures["fom_gbd"] == pytest.approx(16 * (63 * GAIN) ** 2 / (8 * 100 * 0.5), rel=2e-3)
+
+
+def test_figure_of_merit_of_the_inp_driver():
+    # 90 GBd, 5.5 Vppd and 1.1 W give 3.1 GBd in "112 GBaud (224 Gb/s) large output swing InP DHBT
+    # PAM-4 DAC-driver", section IV
+    sys.path.insert(0, str(POST))
+    import fullscale
+    assert fullscale.figure_of_merit(90, 5.5, 1100) == pytest.approx(3.1, abs=0.01)
 
 
 @pytest.mark.parametrize("low_pair", ["first", "second"])

@@ -6,7 +6,12 @@ import waves
 
 PATTERN = [0] * 4 + [63] * 4 + [0] * 4 + [63] * 4
 SYMBOL_RATE_GBD = 16.0
-LINE_OHM = 50.0
+DIFFERENTIAL_OHM = 100.0
+
+
+def figure_of_merit(symbol_rate_gbd, swing_vppd, power_mw):
+    """Symbol rate times Vpp squared over 8 Z0 PDC, with Z0 the differential impedance."""
+    return symbol_rate_gbd * swing_vppd ** 2 / (8 * DIFFERENTIAL_OHM * power_mw * 1e-3)
 
 
 def measure(folder):
@@ -41,7 +46,7 @@ def measure(folder):
         "swing_second_vppd": swing_second,
         "pair_mismatch_pct": 100 * abs(swing_first - swing_second) / mean_swing,
         "latency_ps": latency,
-        "fom_gbd": SYMBOL_RATE_GBD * swing ** 2 / (8 * LINE_OHM * power_mw * 1e-3),
+        "fom_gbd": figure_of_merit(SYMBOL_RATE_GBD, swing, power_mw),
     }
 
 
