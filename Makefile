@@ -27,10 +27,32 @@ signoff: all
 check: test signoff
 
 # EYE
+# The two eye benches run side by side, one core each.
 eye: all
-	signoff sim signoff/pailine.toml eye --corner tt --samples 0 --out build/eye/pam4 -j 1
-	signoff sim signoff/pailine.toml eye8 --corner tt --samples 0 --out build/eye/pam8 -j 1
+	status=0; \
+	signoff sim signoff/pailine.toml eye --corner tt --samples 0 --out build/eye/pam4 -j 1 & pam4=$$!; \
+	signoff sim signoff/pailine.toml eye8 --corner tt --samples 0 --out build/eye/pam8 -j 1 & pam8=$$!; \
+	wait $$pam4 || status=1; wait $$pam8 || status=1; exit $$status
 	$(VENV)/bin/python benches/post/eye.py build/eye/pam4/spec/eye/tt build/eye/pam8/spec/eye8/tt build/eye/eye.png
 
 clean:
 	rm -rf build
+
+# CROSSED CORNERS
+# Outside CI. Each corner runs on two cores, all four side by side.
+CROSSED_CORNERS := slow_cold_high fast_hot_low fast_wcs_passives slow_bcs_passives
+CROSSED_BENCHES := clock_retimer drive_check outport linearity startup fullscale
+CROSSED_RUNS := $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_CORNERS)))
+
+.PHONY: crossed
+crossed: all
+	rm -f $(CROSSED_RUNS)
+	$(MAKE) -j 4 $(CROSSED_RUNS)
+	$(VENV)/bin/python tools/crossed.py build/crossed --corners "$(CROSSED_CORNERS)" \
+	  --benches "$(CROSSED_BENCHES)" --config benches/crossed/crossed.toml --out doc/crossed_corners.md
+
+build/crossed/%.log:
+	mkdir -p $(@D)
+	echo "signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0" > build/crossed/$*.cmd
+	-signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0 \
+	  --out build/crossed/$* -j 2 > $@ 2>&1
