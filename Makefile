@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: setup stim probes
 
 include mk/logic.mk
+include mk/layout.mk
 
 # TOOLS
 setup: $(VENV)/.ready

@@ -42,20 +42,5 @@ xcascode1p outp vcas mid1p vss npn13G2 Nx=1 m=1
 xgate1 tail1 vcg sink1 vss sg13_hv_nmos w=38u l=0.5u ng=4
 xunit1_1 sink1 vtail vss vss sg13_lv_nmos w=32u l=1u ng=8
 
-* WIRING
-coutp outp vss 15f                                              ; cascode collectors to the tap
-coutn outn vss 15f
-cmid16p mid16p vss 4f
-cmid16n mid16n vss 4f
-ctail16 tail16 vss 8f
-csink16 sink16 vss 20f
-cmid4p mid4p vss 2f
-cmid4n mid4n vss 2f
-ctail4 tail4 vss 4f
-csink4 sink4 vss 10f
-cmid1p mid1p vss 1f
-cmid1n mid1n vss 1f
-ctail1 tail1 vss 2f
-csink1 sink1 vss 5f
 
 .ends output_core

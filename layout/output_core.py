@@ -1,0 +1,369 @@
+import math
+import os
+import pya
+
+PR_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+OUTPUT = globals().get("output", "build/gds/output_core.gds")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "tgo": (44, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+}
+PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
+VIA_BELOW = {"v1": "m1", "v2": "m2", "v3": "m3", "v4": "m4"}
+VIA_ABOVE = {"v1": "m2", "v2": "m3", "v3": "m4", "v4": "m5"}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("output_core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def vias(via, x1, y1, x2, y2, metals=True):
+    """Fill a box with cuts of one via layer, and with both metals unless told not to."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    if metals:
+        box(VIA_BELOW[via], x1, y1, x2, y2)
+        box(VIA_ABOVE[via], x1, y1, x2, y2)
+    # Cuts sit on one global grid, so that arrays which overlap share their cuts.
+    size, pitch, margin = 0.19, 0.48, 0.06
+    first_x = math.ceil((x1 + margin) / pitch) * pitch
+    first_y = math.ceil((y1 + margin) / pitch) * pitch
+    columns = int((x2 - margin - size - first_x) // pitch) + 1
+    rows = int((y2 - margin - size - first_y) // pitch) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {via} cut fits in ({x1}, {y1}; {x2}, {y2})")
+    for i in range(columns):
+        for j in range(rows):
+            x = round(first_x + i * pitch, 3)
+            y = round(first_y + j * pitch, 3)
+            box(via, x, y, x + size, y + size)
+
+
+def stack(low, high, x1, y1, x2, y2):
+    order = ["v1", "v2", "v3", "v4"]
+    for via in order[low - 1:high - 1]:
+        vias(via, x1, y1, x2, y2)
+
+
+def label(metal, name, x1, y1, x2, y2):
+    box(metal, x1, y1, x2, y2)
+    top.shapes(layout.layer(*PIN[metal])).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def place(cell, x, y, mirror=False):
+    trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+# DEVICE CELLS
+# PCells are made one at a time and flattened into static cells, because a later
+# PCell call can otherwise disturb the shapes of one already placed.
+def pcell(name, **params):
+    variant = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+    layout.delete_cell(variant.cell_index())
+    return static
+
+
+unit_cell = pcell("nmos", w="32u", l="1u", ng=8)
+gate_cells = {16: pcell("nmosHV", w="304u", l="0.5u", ng=32),
+              4: pcell("nmosHV", w="76u", l="0.5u", ng=8),
+              1: pcell("nmosHV", w="19u", l="0.5u", ng=2)}
+tap_cell = pcell("ptap1", w="1u", l="40u")
+
+library = pya.Layout()
+library.read(PR_GDS)
+npn_cell = layout.create_cell("npn13G2")
+npn_cell.copy_tree(library.cell("npn13G2"))
+
+
+def geometry(cell):
+    """Activ box, M1 stripes and gate fingers of a MOS PCell, in um."""
+    dbu = layout.dbu
+    activ = pya.Region(cell.begin_shapes_rec(index["activ"])).bbox().to_dtype(dbu)
+    m1 = pya.Region(cell.begin_shapes_rec(index["m1"]))
+    m1.merge()
+    stripes = sorted((p.bbox().to_dtype(dbu) for p in m1.each()), key=lambda b: b.left)
+    poly = pya.Region(cell.begin_shapes_rec(index["poly"]))
+    poly.merge()
+    gates = sorted((p.bbox().to_dtype(dbu) for p in poly.each()), key=lambda b: b.left)
+    return activ, stripes, gates
+
+
+def mos(cell, x, y, mirror=False, dummy=False):
+    """Place a MOS with its sources on an M1 bar below, drains on an M2 bar above and
+    gates on a poly and M1 bar above that. Returns the bars in absolute um."""
+    activ, stripes, gates = geometry(cell)
+    width, height = activ.width(), activ.height()
+    place(cell, x + (width if mirror else 0), y, mirror)
+
+    def fx(u):
+        return x + (width - u if mirror else u)
+
+    sources = stripes[0::2]
+    drains = stripes[1::2]
+    left, right = fx(stripes[0].left), fx(stripes[-1].right)
+    left, right = min(left, right), max(left, right)
+    source_bar = (left, y - 1.3, right, y - 0.5)
+    box("m1", *source_bar)
+    for stripe in sources:
+        box("m1", fx(stripe.left), y - 0.6, fx(stripe.right), y)
+
+    gate_left = min(fx(gates[0].left), fx(gates[-1].right))
+    gate_right = max(fx(gates[0].left), fx(gates[-1].right))
+    gate_bar = (gate_left, y + height + 1.3, gate_right, y + height + 1.7)
+    for gate in gates:
+        box("poly", fx(gate.left), y + height, fx(gate.right), y + height + 1.7)
+    box("poly", *gate_bar)
+    count = max(1, int((gate_right - gate_left - 0.14 + 0.2) // 0.36))
+    start = (gate_left + gate_right) / 2 - (count * 0.36 - 0.2) / 2
+    for i in range(count):
+        cx = start + i * 0.36
+        box("cont", cx, y + height + 1.42, cx + 0.16, y + height + 1.58)
+    box("m1", *gate_bar)
+
+    if dummy:
+        # Every terminal of a dummy goes to vss, so LVS drops it as a shorted device.
+        for stripe in drains:
+            box("m1", fx(stripe.left), y - 0.6, fx(stripe.right), y)
+        box("m1", gate_right + 0.6, y - 1.3, gate_right + 0.9, y + height + 1.7)
+        box("m1", gate_right - 0.1, y + height + 1.3, gate_right + 0.9, y + height + 1.7)
+        return {"source": source_bar, "gate": gate_bar, "drain": None}
+
+    for stripe in drains:
+        cx = (fx(stripe.left) + fx(stripe.right)) / 2
+        box("m1", cx - 0.15, y, cx + 0.15, y + height)
+        box("m2", cx - 0.15, y + 0.2, cx + 0.15, y + height + 1.0)
+        count = int((height - 0.6 + 0.31) // 0.5)
+        for i in range(count):
+            box("v1", cx - 0.095, y + 0.3 + i * 0.5, cx + 0.095, y + 0.49 + i * 0.5)
+    drain_bar = (left, y + height + 0.2, right, y + height + 1.0)
+    box("m2", *drain_bar)
+    return {"source": source_bar, "gate": gate_bar, "drain": drain_bar}
+
+
+# FLOORPLAN
+UNIT_PITCH_X, UNIT_PITCH_Y = 14.0, 8.2
+HBT_PITCH = 8.0
+HBT_OFFSET = 4.4                                # first column centre from the axis
+unit_activ, _, _ = geometry(unit_cell)
+unit_width, unit_height = unit_activ.width(), unit_activ.height()
+
+# 5 x 5 tail array: 1 in the centre, 4 on its diagonals, 16 around, dummies at the corners
+STAGE_MAP = [
+    [0, 16, 16, 16, 0],
+    [16, 4, 16, 4, 16],
+    [16, 16, 1, 16, 16],
+    [16, 4, 16, 4, 16],
+    [0, 16, 16, 16, 0],
+]
+TRACKS = [                                      # sink tracks over each column, from its left edge
+    [(16, 2.0)],
+    [(16, 2.0), (4, 9.3)],
+    [(16, 2.0), (16, 12.0), (1, 7.0)],
+    [(16, 12.0), (4, 4.7)],
+    [(16, 12.0)],
+]
+
+# TAIL ARRAY
+array_left = -2.5 * UNIT_PITCH_X
+array_right = 2.5 * UNIT_PITCH_X
+array_bottom = 0.0
+columns_of = {16: set(), 4: set(), 1: set()}
+units = []
+for row in range(5):
+    for column in range(5):
+        stage = STAGE_MAP[row][column]
+        x = array_left + column * UNIT_PITCH_X + (UNIT_PITCH_X - unit_width) / 2
+        y = array_bottom + row * UNIT_PITCH_Y + 1.5
+        bars = mos(unit_cell, x, y, dummy=(stage == 0))
+        units.append((row, column, stage, x, bars))
+        if stage:
+            columns_of[stage].add(column)
+array_top = array_bottom + 5 * UNIT_PITCH_Y
+
+# Substrate taps on both sides, joined to every row's source bar
+tap_activ = pya.Region(tap_cell.begin_shapes_rec(index["activ"])).bbox().to_dtype(layout.dbu)
+tap_x = {-1: array_left - 4.0, 1: array_right + 3.0}
+for side, x in tap_x.items():
+    place(tap_cell, x, array_bottom)
+
+# More taps in the gaps between columns keep every unit within the latch-up distance of a tie
+for column in range(1, 5):
+    place(tap_cell, array_left + column * UNIT_PITCH_X - 0.5, array_bottom)
+for row in range(5):
+    y = array_bottom + row * UNIT_PITCH_Y + 1.5
+    box("m1", tap_x[-1] + 0.5, y - 1.3, tap_x[1] + 0.5, y - 0.5)
+
+# vtail: an M2 line along every row's gate bars, joined at both edges
+vtail_x = {-1: array_left - 1.8, 1: array_right + 0.8}
+for row in range(5):
+    y = array_bottom + row * UNIT_PITCH_Y + 1.5 + unit_height
+    box("m2", vtail_x[-1], y + 1.25, vtail_x[1] + 1.0, y + 1.75)
+for row, column, stage, x, bars in units:
+    if stage:
+        gate_left, gate_bottom, gate_right, gate_top = bars["gate"]
+        for cx in (gate_left + 1.0, (gate_left + gate_right) / 2, gate_right - 1.0):
+            box("v1", cx - 0.095, gate_bottom + 0.105, cx + 0.095, gate_bottom + 0.295)
+        box("m2", gate_left, gate_bottom - 0.05, gate_right, gate_top + 0.05)
+for x in vtail_x.values():
+    box("m2", x, array_bottom + 1.5 + unit_height + 1.25, x + 1.0, array_top - UNIT_PITCH_Y + 1.5 + unit_height + 1.75)
+label("m2", "vtail", vtail_x[-1], array_bottom + 1.5 + unit_height + 1.25, vtail_x[-1] + 1.0,
+      array_bottom + 1.5 + unit_height + 1.75)
+
+# Sink bars above the array, one per stage, fed by M3 tracks over the columns
+SINK_Y = {16: (array_top + 1.0, array_top + 3.0), 4: (array_top + 3.6, array_top + 4.6),
+          1: (array_top + 5.2, array_top + 6.2)}
+track_keepout = []
+for row, column, stage, x, bars in units:
+    if not stage:
+        continue
+    low, high = SINK_Y[stage]
+    drain_bottom, drain_top = bars["drain"][1], bars["drain"][3]
+    for track_stage, offset in TRACKS[column]:
+        if track_stage != stage:
+            continue
+        track_left = array_left + column * UNIT_PITCH_X + offset - 0.5
+        vias("v2", track_left, drain_bottom, track_left + 1.0, drain_top)
+        box("m3", track_left, drain_bottom, track_left + 1.0, high)
+        vias("v2", track_left, low, track_left + 1.0, high)
+        track_keepout.append((stage, track_left, track_left + 1.0))
+
+# GATE ROW
+# Each common-gate device is split in two halves mirrored about the axis; LVS merges them.
+gate_y = array_top + 9.0
+gate_edges = {1: 1.0, 4: 5.4, 16: 15.4}         # inner edge of each half from the axis
+gate_bars = {}
+for stage, cell in gate_cells.items():
+    activ, _, _ = geometry(cell)
+    for side in (-1, 1):
+        inner = gate_edges[stage]
+        x = inner if side > 0 else -inner - activ.width()
+        gate_bars[(stage, side)] = mos(cell, x, gate_y, mirror=(side < 0))
+gate_height = geometry(gate_cells[16])[0].height()
+gate_outer = gate_edges[16] + geometry(gate_cells[16])[0].width()
+box("tgo", -gate_outer - 1.0, gate_y - 1.8, gate_outer + 1.0, gate_y + gate_height + 2.2)
+vcg_y = gate_y + gate_height + 1.3
+box("m1", -gate_edges[16] - geometry(gate_cells[16])[0].width(), vcg_y,
+    gate_edges[16] + geometry(gate_cells[16])[0].width(), vcg_y + 0.4)
+label("m1", "vcg", -gate_edges[16] - geometry(gate_cells[16])[0].width(), vcg_y, -gate_edges[16] - 20.0, vcg_y + 0.4)
+
+
+def spread(left, right, pitch, width=1.0, avoid=()):
+    """Stub positions across a span, skipping those near a track of another net."""
+    positions = []
+    x = left + 0.3
+    while x + width <= right - 0.3:
+        if all(x + width + 0.6 <= a or x >= b + 0.6 for a, b in avoid):
+            positions.append(x)
+        x += pitch
+    return positions
+
+
+# Sources of the gate row down to the sink bars, which reach under every half
+for stage, (low, high) in SINK_Y.items():
+    reach = gate_edges[stage] + geometry(gate_cells[stage])[0].width()
+    tracks = [(a, b) for s, a, b in track_keepout if s == stage]
+    left = min([-reach] + [a for a, b in tracks])
+    right = max([reach] + [b for a, b in tracks])
+    box("m2", left, low, right, high)
+
+for (stage, side), bars in gate_bars.items():
+    left, bottom, right, top_edge = bars["source"]
+    vias("v1", left, bottom, right, top_edge)
+    avoid = [(a, b) for s, a, b in track_keepout if s != stage]
+    low, high = SINK_Y[stage]
+    for x in spread(left, right, 3.0, avoid=avoid):
+        box("m3", x, low, x + 1.0, top_edge)
+        vias("v2", x, low, x + 1.0, high)
+        vias("v2", x, bottom, x + 1.0, top_edge)
+
+# STEERING AND CASCODE ROWS
+TAIL_Y = {1: gate_y + gate_height + 2.5, 4: gate_y + gate_height + 4.1, 16: gate_y + gate_height + 5.7}
+TAIL_HEIGHT = {1: 1.0, 4: 1.0, 16: 2.0}
+steer_y = TAIL_Y[16] + TAIL_HEIGHT[16] + 4.4
+cascode_y = steer_y + 8.0
+STAGES = [1, 4, 4] + [16] * 8                   # columns from the axis outwards
+PORTS = {1: ("d1p", "d1n"), 4: ("d4p", "d4n"), 16: ("d16p", "d16n")}
+
+column_x = {}
+for side in (-1, 1):
+    for i, stage in enumerate(STAGES):
+        column_x[(side, i)] = side * (HBT_OFFSET + i * HBT_PITCH)
+
+for (side, i), xc in column_x.items():
+    stage = STAGES[i]
+    place(npn_cell, xc, steer_y, mirror=(side < 0))
+    place(npn_cell, xc, cascode_y, mirror=(side < 0))
+
+    # steering collector up to the cascode emitter
+    vias("v1", xc - 0.925, steer_y + 1.01, xc + 0.925, steer_y + 2.2)
+    box("m2", xc - 0.925, steer_y + 1.01, xc + 0.925, cascode_y + 0.77)
+
+    # steering emitter down to its stage's tail bar
+    tail_low = TAIL_Y[stage]
+    box("m2", xc - 0.925, tail_low, xc + 0.925, steer_y + 0.77)
+    vias("v2", xc - 0.925, tail_low, xc + 0.925, tail_low + TAIL_HEIGHT[stage])
+
+    # cascode collector up to the output bar
+    stack(1, 4, xc - 0.925, cascode_y + 1.01, xc + 0.925, cascode_y + 2.2)
+
+# Middle nodes: every column of a stage and side shares its mid net, as m does in the schematic
+for side in (-1, 1):
+    for stage in (1, 4, 16):
+        xs = [xc for (s, i), xc in column_x.items() if s == side and STAGES[i] == stage]
+        for xc in xs:
+            vias("v2", xc - 0.925, steer_y + 3.6, xc + 0.925, steer_y + 4.6)
+        box("m3", min(xs) - 0.925, steer_y + 3.6, max(xs) + 0.925, steer_y + 4.6)
+
+# Tail bars, and stubs down to the drains of the gate row
+tail_reach = {}
+for stage in (1, 4, 16):
+    tail_reach[stage] = max(abs(xc) for (side, i), xc in column_x.items() if STAGES[i] == stage) + 0.925
+    box("m3", -tail_reach[stage], TAIL_Y[stage], tail_reach[stage], TAIL_Y[stage] + TAIL_HEIGHT[stage])
+for (stage, side), bars in gate_bars.items():
+    left, bottom, right, top_edge = bars["drain"]
+    inner_limit = {1: 0.0, 4: tail_reach[1] + 0.6, 16: tail_reach[4] + 0.6}[stage]
+    for x in spread(left, right, 2.0, width=0.8):
+        if min(abs(x), abs(x + 0.8)) < inner_limit:
+            continue
+        box("m3", x, bottom, x + 0.8, TAIL_Y[stage] + TAIL_HEIGHT[stage])
+        vias("v2", x, bottom, x + 0.8, top_edge)
+
+# Bases: one M1 bar per stage and side, one for every cascode
+for side in (-1, 1):
+    for stage in (1, 4, 16):
+        xs = [xc for (s, i), xc in column_x.items() if s == side and STAGES[i] == stage]
+        left, right = min(xs) - 0.975, max(xs) + 0.975
+        name = PORTS[stage][0 if side < 0 else 1]
+        box("m1", left, steer_y - 1.6, right, steer_y - 1.02)
+        label("m1", name, left, steer_y - 1.6, left + 1.5, steer_y - 1.02)
+outer = max(abs(x) for x in column_x.values()) + 0.975
+box("m1", -outer, cascode_y - 1.6, outer, cascode_y - 1.02)
+label("m1", "vcas", -outer, cascode_y - 1.6, -outer + 1.5, cascode_y - 1.02)
+
+# Output bars on Metal4 and Metal5: the cascodes on the left carry outn, those on the right outp
+bar_low, bar_high = cascode_y + 1.01, cascode_y + 13.0
+outer = max(abs(x) for x in column_x.values()) + 0.925
+for side, name in ((-1, "outn"), (1, "outp")):
+    x1, x2 = side * 0.8, side * outer
+    box("m4", x1, bar_low, x2, bar_high)
+    vias("v4", x1, bar_low + 2.0, x2, bar_high)
+    label("m5", name, min(x1, x2), bar_high - 2.0, max(x1, x2), bar_high)
+
+# vss on the substrate taps
+label("m1", "vss", tap_x[-1] + 0.1, array_bottom + 1.0, tap_x[-1] + 0.9, array_bottom + 3.0)
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

@@ -1,0 +1,18 @@
+# LAYOUT
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-picture
+
+all: layout
+
+layout: build/gds/output_core.gds
+
+build/gds/output_core.gds: layout/output_core.py
+	mkdir -p $(@D)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd output=$@ -r $<
+
+layout-picture: doc/output_core.png
+
+doc/output_core.png: build/gds/output_core.gds layout/picture.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
