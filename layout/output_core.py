@@ -168,12 +168,13 @@ STAGE_MAP = [
     [0, 16, 16, 16, 0],
 ]
 TRACKS = [                                      # sink tracks over each column, from its left edge
-    [(16, 2.0)],
-    [(16, 2.0), (4, 9.3)],
-    [(16, 2.0), (16, 12.0), (1, 7.0)],
-    [(16, 12.0), (4, 4.7)],
-    [(16, 12.0)],
+    [(16, 2.2)],
+    [(16, 2.2), (4, 9.3)],
+    [(16, 2.2), (16, 11.8), (1, 7.0)],
+    [(16, 11.8), (4, 4.7)],
+    [(16, 11.8)],
 ]
+TRACK_WIDTH = 1.5
 
 # TAIL ARRAY
 array_left = -2.5 * UNIT_PITCH_X
@@ -205,6 +206,18 @@ for row in range(5):
     y = array_bottom + row * UNIT_PITCH_Y + 1.5
     box("m1", tap_x[-1] + 0.5, y - 1.3, tap_x[1] + 0.5, y - 0.5)
 
+# vss: M3 strips over the taps carry the sources' current down to a bar under the array
+tap_centres = [tap_x[-1] + 0.5, tap_x[1] + 0.5] + [array_left + column * UNIT_PITCH_X for column in range(1, 5)]
+vss_bar = (tap_x[-1] - 0.5, array_bottom - 5.5, tap_x[1] + 1.5, array_bottom - 0.5)
+stack(1, 3, *vss_bar)
+label("m3", "vss", vss_bar[0], vss_bar[1], vss_bar[0] + 4.0, vss_bar[3])
+for centre in tap_centres:
+    box("m1", centre - 0.42, array_bottom - 0.5, centre + 0.42, array_bottom + 0.2)
+    box("m3", centre - 1.0, vss_bar[1], centre + 1.0, array_bottom + 4 * UNIT_PITCH_Y + 1.0)
+    for row in range(5):
+        y = array_bottom + row * UNIT_PITCH_Y + 1.5
+        stack(1, 3, centre - 0.4, y - 1.3, centre + 0.4, y - 0.5)
+
 # vtail: an M2 line along every row's gate bars, joined at both edges
 vtail_x = {-1: array_left - 1.8, 1: array_right + 0.8}
 for row in range(5):
@@ -222,8 +235,8 @@ label("m2", "vtail", vtail_x[-1], array_bottom + 1.5 + unit_height + 1.25, vtail
       array_bottom + 1.5 + unit_height + 1.75)
 
 # Sink bars above the array, one per stage, fed by M3 tracks over the columns
-SINK_Y = {16: (array_top + 1.0, array_top + 3.0), 4: (array_top + 3.6, array_top + 4.6),
-          1: (array_top + 5.2, array_top + 6.2)}
+SINK_Y = {16: (array_top + 1.0, array_top + 4.0), 4: (array_top + 4.6, array_top + 5.6),
+          1: (array_top + 6.2, array_top + 7.2)}
 track_keepout = []
 for row, column, stage, x, bars in units:
     if not stage:
@@ -233,15 +246,15 @@ for row, column, stage, x, bars in units:
     for track_stage, offset in TRACKS[column]:
         if track_stage != stage:
             continue
-        track_left = array_left + column * UNIT_PITCH_X + offset - 0.5
-        vias("v2", track_left, drain_bottom, track_left + 1.0, drain_top)
-        box("m3", track_left, drain_bottom, track_left + 1.0, high)
-        vias("v2", track_left, low, track_left + 1.0, high)
-        track_keepout.append((stage, track_left, track_left + 1.0))
+        track_left = array_left + column * UNIT_PITCH_X + offset - TRACK_WIDTH / 2
+        vias("v2", track_left, drain_bottom, track_left + TRACK_WIDTH, drain_top)
+        box("m3", track_left, drain_bottom, track_left + TRACK_WIDTH, high)
+        vias("v2", track_left, low, track_left + TRACK_WIDTH, high)
+        track_keepout.append((stage, track_left, track_left + TRACK_WIDTH))
 
 # GATE ROW
 # Each common-gate device is split in two halves mirrored about the axis; LVS merges them.
-gate_y = array_top + 9.0
+gate_y = array_top + 10.0
 gate_edges = {1: 1.0, 4: 5.4, 16: 15.4}         # inner edge of each half from the axis
 gate_bars = {}
 for stage, cell in gate_cells.items():
@@ -290,7 +303,7 @@ for (stage, side), bars in gate_bars.items():
 
 # STEERING AND CASCODE ROWS
 TAIL_Y = {1: gate_y + gate_height + 2.5, 4: gate_y + gate_height + 4.1, 16: gate_y + gate_height + 5.7}
-TAIL_HEIGHT = {1: 1.0, 4: 1.0, 16: 2.0}
+TAIL_HEIGHT = {1: 1.0, 4: 1.0, 16: 4.0}
 steer_y = TAIL_Y[16] + TAIL_HEIGHT[16] + 4.4
 cascode_y = steer_y + 8.0
 STAGES = [1, 4, 4] + [16] * 8                   # columns from the axis outwards
@@ -331,6 +344,8 @@ tail_reach = {}
 for stage in (1, 4, 16):
     tail_reach[stage] = max(abs(xc) for (side, i), xc in column_x.items() if STAGES[i] == stage) + 0.925
     box("m3", -tail_reach[stage], TAIL_Y[stage], tail_reach[stage], TAIL_Y[stage] + TAIL_HEIGHT[stage])
+    if stage == 16:
+        vias("v3", -tail_reach[stage], TAIL_Y[stage], tail_reach[stage], TAIL_Y[stage] + TAIL_HEIGHT[stage])
 for (stage, side), bars in gate_bars.items():
     left, bottom, right, top_edge = bars["drain"]
     inner_limit = {1: 0.0, 4: tail_reach[1] + 0.6, 16: tail_reach[4] + 0.6}[stage]
@@ -360,9 +375,6 @@ for side, name in ((-1, "outn"), (1, "outp")):
     box("m4", x1, bar_low, x2, bar_high)
     vias("v4", x1, bar_low + 2.0, x2, bar_high)
     label("m5", name, min(x1, x2), bar_high - 2.0, max(x1, x2), bar_high)
-
-# vss on the substrate taps
-label("m1", "vss", tap_x[-1] + 0.1, array_bottom + 1.0, tap_x[-1] + 0.9, array_bottom + 3.0)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
