@@ -114,3 +114,132 @@ vectors.
 The first CI run printed no time for any bench, because the run-time script looked for ngspice's "Total
 analysis time" line, while `rusage totalcputime` at the end of a batch deck prints "Total elapsed time". The
 script now reads the elapsed time, which for a single-threaded run is its CPU time while no core is shared.
+
+## Output core layout
+
+The output core is drawn by layout/output_core.py, which `make layout` runs in KLayout to write
+build/gds/output_core.gds. Every device comes from the PDK: the nmos and nmosHV PCells of SG13_dev, and the
+fixed npn13G2 cell of sg13g2_pr.gds, copied once and placed 88 times. The cell is 175.5 by 101.1 um.
+
+![output_core as drawn](output_core.png)
+
+The picture is made from the GDS by layout/picture.py (`make layout-picture`).
+
+From the bottom up:
+
+- A 5 by 5 array of the 21 tail units (sg13_lv, w=32u l=1u ng=8). The stage 1 unit is in the centre, the
+  four stage 4 units on its diagonal neighbours and the 16 stage 16 units around them, so all three stages
+  share one centroid. The four corners are dummies with every terminal on vss. Substrate taps run between
+  the columns and at both edges.
+- One M2 sink bar per stage above the array, fed by M3 tracks over the columns.
+- A row with the three sg13_hv common-gate devices. Each is split into two halves mirrored about the axis
+  (ng=32, 8 and 2 a half), which LVS merges into the schematic's single device.
+- Three M3 tail bars, then the steering row and the cascode row of npn13G2 cells. The p side's chain (d16p,
+  mid16n, outn) lies left of the axis and the n side's mirrored to the right, with stage 1 next to the axis,
+  then stage 4, then stage 16. Every column of a stage and side shares one M3 mid bar, as m does in the
+  schematic.
+- The output bars on Metal4 and Metal5, outn on the left and outp on the right.
+
+The extraction confirms the mirroring: each of the pairs outp/outn, mid16p/mid16n, d16p/d16n comes out
+with exactly equal capacitance.
+
+| Port | Layer | Where |
+|---|---|---|
+| outp, outn | Metal5 | top edge, right and left half |
+| d16p, d4p, d1p | Metal1 | base bars of the steering row, left half |
+| d16n, d4n, d1n | Metal1 | base bars of the steering row, right half |
+| vcas | Metal1 | base bar across the cascode row |
+| vcg | Metal1 | gate bar across the common-gate row |
+| vtail | Metal2 | gate lines of the array, joined at both edges |
+| vss | Metal3 | bar under the array, joined to every substrate tap |
+
+### Wire widths
+
+We could not read the current density table of the process specification on this machine (it is a PDF
+and no reader is installed), so the wires are sized for at most 1 mA per um of width on every thin metal,
+which we take as a conservative bound for SG13G2's Metal1 to Metal5. The widths that carry the large
+currents are these:
+
+| Net | Current | Wire |
+|---|---|---|
+| outp, outn | up to 18 mA | Metal4 12 um plus Metal5 10 um |
+| tail16 | 9.1 mA | Metal3 and Metal4, 4 um each, with stubs every 2 um down to the common-gate drains |
+| sink16 | 9.1 mA | Metal2 bar 3 um, Metal3 tracks 1.5 um (at most three units, 1.7 mA, each) |
+| vss | 12 mA | Metal1 to Metal3 bar 5 um, Metal3 strips 2 um over the six taps |
+| each steering or cascode emitter | 1.14 mA | Metal2 strap 1.85 um |
+
+### Checks
+
+| Check | Result |
+|---|---|
+| KLayout DRC of the PDK (one thread) | no errors |
+| netgen LVS against circuits/output_core.sp | match |
+| extracted wiring capacitance, all nets | 700 fF |
+| planted fault (one stage 16 unit's drain left off its track) | caught by LVS |
+
+The schematic no longer carries the estimated wire loads (coutp to csink1), because the extracted netlist
+holds the drawn ones. Several of them are larger than the estimates.
+
+| Net | Estimate (fF) | Extracted (fF) |
+|---|---|---|
+| outp, outn | 15 | 31.7 |
+| mid16p, mid16n | 4 | 22.1 |
+| tail16 | 8 | 106.6 |
+| sink16 | 20 | 188.2 |
+| tail4 | 4 | 31.2 |
+| sink4 | 10 | 51.5 |
+
+Note that the output nets carry about 17 fF more a side than the tap budget assumed, so the line's padding
+capacitance can be reduced by that much once the layout is used in the whole circuit.
+
+### Stage ratio
+
+signoff/output_core.toml judges the core alone at tt, ss_cold and ff_hot. Its core_ratio bench powers up
+the bias block and the extracted core, holds one stage's bases at VDD - 1.35 V and the others at
+VDD - 1.70 V, and reads the current into outn for each stage in turn. The row limits the larger of
+|I16 / (16 I1) - 1| and |I4 / (4 I1) - 1| to 4% in each of 10 mismatch samples at every corner. With the
+unit sized for 1% current sigma, the ratio to the single unit has a sigma near 1.1%, so 4% leaves margin for
+about 3.5 sigma.
+
+| Corner | Samples | Largest ratio error | Where |
+|---|---|---|---|
+| tt | 10 | 1.03% | sample 3 |
+| ss_cold | 10 | 1.15% | sample 3 |
+| ff_hot | 10 | 0.86% | sample 3 |
+
+These come from `signoff run signoff/output_core.toml` (core_ratio bench, extracted layout, C only), which
+passed every check, the planted fault included.
+
+## PCell gates without contacts
+
+The nmos and nmosHV PCells draw their gate fingers with no poly contact and no gate strap. The script
+extends every finger past the drains and joins the fingers with a poly bar, contacts and a Metal1 gate bar.
+The drains leave on Metal2 strips over widened Metal1 stripes, so that the gate bar and the source bar can
+both stay on Metal1.
+
+## Parallel HBTs that LVS would not merge
+
+The first layout gave every steering and cascode column its own mid node, so LVS found 44 npn13G2 in
+series pairs against the schematic's 12 devices with m. We joined the mid straps of every column of a
+stage and side with an M3 bar between the steering and cascode rows, after which the copies merge.
+
+## Via cuts off grid and merged
+
+DRC failed V2.a, V2.b, V4.a and the 5 nm grid rule on the first layout. The via arrays were centred in
+their boxes, so cuts landed off grid, and where two arrays overlapped their cuts merged into shapes wider
+than 0.19 um. Every cut now sits on one global grid of 0.48 um pitch, so overlapping arrays share cuts.
+
+## Latch-up distance in the tail array
+
+DRC rule LU.b (a substrate tie within 20 um of every N+ active) failed in the middle columns of the array,
+which were 38 um from the edge taps. A 1 um ptap1 strip now runs in every gap between columns.
+
+## Stage ratio bench without an operating point
+
+The first core_ratio deck took three operating points in a row. In mismatch sample 7 at tt the bias
+block settled with vtail and vcg at 0 V, which left stage 1 off. With the whole circuit's nodesets on the
+bias nets, sample 8 at ff_hot lost its operating point to the HBT temperature NaN, and a supply sweep from
+0 V in place of the operating point stalled at ss_cold (sample 4, over two minutes in source stepping).
+The deck now powers up in a transient for each state (supply and lanes ramp in 100 ns, iref arrives
+200 ns later) and reads the currents at 1.5 us. The tail currents have no self-heating, so they are settled
+by then.
