@@ -66,8 +66,8 @@ def place(cell, x, y, mirror=False):
 
 
 # DEVICE CELLS
-# PCells are made one at a time and flattened into static cells, because a later
-# PCell call can otherwise disturb the shapes of one already placed.
+# PCells are made one at a time and turned into static cells, so that the GDS holds
+# plain geometry and no library proxies.
 def pcell(name, **params):
     variant = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
     static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
@@ -159,7 +159,7 @@ HBT_OFFSET = 4.4                                # first column centre from the a
 unit_activ, _, _ = geometry(unit_cell)
 unit_width, unit_height = unit_activ.width(), unit_activ.height()
 
-# 5 x 5 tail array: 1 in the centre, 4 on its diagonals, 16 around, dummies at the corners
+# Stage of each unit, 0 for a dummy
 STAGE_MAP = [
     [0, 16, 16, 16, 0],
     [16, 4, 16, 4, 16],
@@ -193,20 +193,21 @@ for row in range(5):
             columns_of[stage].add(column)
 array_top = array_bottom + 5 * UNIT_PITCH_Y
 
-# Substrate taps on both sides, joined to every row's source bar
+# Edge taps and source lines
 tap_activ = pya.Region(tap_cell.begin_shapes_rec(index["activ"])).bbox().to_dtype(layout.dbu)
 tap_x = {-1: array_left - 4.0, 1: array_right + 3.0}
 for side, x in tap_x.items():
     place(tap_cell, x, array_bottom)
 
-# More taps in the gaps between columns keep every unit within the latch-up distance of a tie
+# Taps also run between the columns, so that every unit lies within the 20 um latch-up
+# distance of a tie (LU.b).
 for column in range(1, 5):
     place(tap_cell, array_left + column * UNIT_PITCH_X - 0.5, array_bottom)
 for row in range(5):
     y = array_bottom + row * UNIT_PITCH_Y + 1.5
     box("m1", tap_x[-1] + 0.5, y - 1.3, tap_x[1] + 0.5, y - 0.5)
 
-# vss: M3 strips over the taps carry the sources' current down to a bar under the array
+# vss strips and bar
 tap_centres = [tap_x[-1] + 0.5, tap_x[1] + 0.5] + [array_left + column * UNIT_PITCH_X for column in range(1, 5)]
 vss_bar = (tap_x[-1] - 0.5, array_bottom - 5.5, tap_x[1] + 1.5, array_bottom - 0.5)
 stack(1, 3, *vss_bar)
@@ -218,7 +219,7 @@ for centre in tap_centres:
         y = array_bottom + row * UNIT_PITCH_Y + 1.5
         stack(1, 3, centre - 0.4, y - 1.3, centre + 0.4, y - 0.5)
 
-# vtail: an M2 line along every row's gate bars, joined at both edges
+# vtail lines
 vtail_x = {-1: array_left - 1.8, 1: array_right + 0.8}
 for row in range(5):
     y = array_bottom + row * UNIT_PITCH_Y + 1.5 + unit_height
@@ -234,7 +235,7 @@ for x in vtail_x.values():
 label("m2", "vtail", vtail_x[-1], array_bottom + 1.5 + unit_height + 1.25, vtail_x[-1] + 1.0,
       array_bottom + 1.5 + unit_height + 1.75)
 
-# Sink bars above the array, one per stage, fed by M3 tracks over the columns
+# Sink bars and tracks
 SINK_Y = {16: (array_top + 1.0, array_top + 4.0), 4: (array_top + 4.6, array_top + 5.6),
           1: (array_top + 6.2, array_top + 7.2)}
 track_keepout = []
@@ -253,7 +254,7 @@ for row, column, stage, x, bars in units:
         track_keepout.append((stage, track_left, track_left + TRACK_WIDTH))
 
 # GATE ROW
-# Each common-gate device is split in two halves mirrored about the axis; LVS merges them.
+# Each common-gate device is split into two halves mirrored about the axis, which LVS merges.
 gate_y = array_top + 10.0
 gate_edges = {1: 1.0, 4: 5.4, 16: 15.4}         # inner edge of each half from the axis
 gate_bars = {}
@@ -283,7 +284,7 @@ def spread(left, right, pitch, width=1.0, avoid=()):
     return positions
 
 
-# Sources of the gate row down to the sink bars, which reach under every half
+# Gate row sources to sink bars
 for stage, (low, high) in SINK_Y.items():
     reach = gate_edges[stage] + geometry(gate_cells[stage])[0].width()
     tracks = [(a, b) for s, a, b in track_keepout if s == stage]
@@ -331,7 +332,8 @@ for (side, i), xc in column_x.items():
     # cascode collector up to the output bar
     stack(1, 4, xc - 0.925, cascode_y + 1.01, xc + 0.925, cascode_y + 2.2)
 
-# Middle nodes: every column of a stage and side shares its mid net, as m does in the schematic
+# Mid bars
+# The columns of a stage and side share one mid net, so that LVS merges them as m does.
 for side in (-1, 1):
     for stage in (1, 4, 16):
         xs = [xc for (s, i), xc in column_x.items() if s == side and STAGES[i] == stage]
@@ -339,7 +341,7 @@ for side in (-1, 1):
             vias("v2", xc - 0.925, steer_y + 3.6, xc + 0.925, steer_y + 4.6)
         box("m3", min(xs) - 0.925, steer_y + 3.6, max(xs) + 0.925, steer_y + 4.6)
 
-# Tail bars, and stubs down to the drains of the gate row
+# Tail bars and drain stubs
 tail_reach = {}
 for stage in (1, 4, 16):
     tail_reach[stage] = max(abs(xc) for (side, i), xc in column_x.items() if STAGES[i] == stage) + 0.925
@@ -355,7 +357,7 @@ for (stage, side), bars in gate_bars.items():
         box("m3", x, bottom, x + 0.8, TAIL_Y[stage] + TAIL_HEIGHT[stage])
         vias("v2", x, bottom, x + 0.8, top_edge)
 
-# Bases: one M1 bar per stage and side, one for every cascode
+# Base bars
 for side in (-1, 1):
     for stage in (1, 4, 16):
         xs = [xc for (s, i), xc in column_x.items() if s == side and STAGES[i] == stage]
@@ -367,7 +369,7 @@ outer = max(abs(x) for x in column_x.values()) + 0.975
 box("m1", -outer, cascode_y - 1.6, outer, cascode_y - 1.02)
 label("m1", "vcas", -outer, cascode_y - 1.6, -outer + 1.5, cascode_y - 1.02)
 
-# Output bars on Metal4 and Metal5: the cascodes on the left carry outn, those on the right outp
+# Output bars
 bar_low, bar_high = cascode_y + 1.01, cascode_y + 13.0
 outer = max(abs(x) for x in column_x.values()) + 0.925
 for side, name in ((-1, "outn"), (1, "outp")):
