@@ -307,7 +307,7 @@ TAIL_Y = {1: gate_y + gate_height + 2.5, 4: gate_y + gate_height + 4.1, 16: gate
 TAIL_HEIGHT = {1: 1.0, 4: 1.0, 16: 4.0}
 steer_y = TAIL_Y[16] + TAIL_HEIGHT[16] + 4.4
 cascode_y = steer_y + 8.0
-STAGES = [1, 4, 4] + [16] * 8                   # columns from the axis outwards
+STAGES = [1, 4, 4, 16, 16, 16, 16, 16, 16, 16, 16]  # columns from the axis outwards
 PORTS = {1: ("d1p", "d1n"), 4: ("d4p", "d4n"), 16: ("d16p", "d16n")}
 
 column_x = {}
