@@ -210,6 +210,25 @@ about 3.5 sigma.
 These come from `signoff run signoff/output_core.toml` (core_ratio bench, extracted layout, C only), which
 passed every check, the planted fault included.
 
+### In the whole circuit
+
+signoff/pailine.toml gives output_core its own entry with `layout = "build/gds/output_core.gds"`, so
+every whole-circuit bench simulates the extracted core (C only) in all three cells. Two benches were run
+at tt without mismatch, once on the schematic (`--schematic`) and once on the extracted core.
+
+| Bench and figure | Schematic | Extracted core |
+|---|---|---|
+| linearity, DNL and INL | 0.0041 and 0.0033 LSB | 0.0041 and 0.0033 LSB |
+| linearity, DC swing | 1.8203 Vppd | 1.8203 Vppd |
+| fullscale, swing | 1.818 Vppd | 1.8193 Vppd |
+| fullscale, largest HBT VCE | 1.4758 V | 1.4806 V |
+| fullscale, latency | 78.25 ps | 79.75 ps |
+| fullscale, power | 470.26 mW | 470.24 mW |
+| fullscale, ngspice run time | 93 s | 261 s |
+
+Magic writes one device for each finger, so the extracted core holds many more MOS instances than the
+schematic, and the whole-circuit runs take about 2.8 times as long.
+
 ## PCell gates without contacts
 
 The nmos and nmosHV PCells draw their gate fingers with no poly contact and no gate strap. The script
