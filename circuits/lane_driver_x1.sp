@@ -23,6 +23,11 @@ xoutputn common loadn outn vss npn13G2 Nx=1 m=1
 xsourceoutp outp vbn vss vss sg13_hv_nmos w=25u l=0.5u ng=2       ; 0.5 mA
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=25u l=0.5u ng=2
 
+* EDGE SHAPING
+* Stretches the load time constant by 8 ps, so the steering currents carry little
+* energy near the line's cutoff, where each tap rings with its own phase at the load.
+xshape loadp loadn cap_cmim w=2.145u l=2.145u
+
 * WIRING
 cshiftp shiftp vss 2f
 cshiftn shiftn vss 2f

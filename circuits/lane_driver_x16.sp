@@ -23,6 +23,11 @@ xoutputn common loadn outn vss npn13G2 Nx=1 m=2
 xsourceoutp outp vbn vss vss sg13_hv_nmos w=90u l=0.5u ng=9       ; 1.8 mA, slews the steering bases
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=90u l=0.5u ng=9
 
+* EDGE SHAPING
+* Stretches the load time constant by 8 ps, so the steering currents carry little
+* energy near the line's cutoff, where each tap rings with its own phase at the load.
+xshape loadp loadn cap_cmim w=3.43u l=3.43u
+
 * WIRING
 cshiftp shiftp vss 3f
 cshiftn shiftn vss 3f
