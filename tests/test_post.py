@@ -17,8 +17,12 @@ GAIN = 0.028  # volts a code, 1.764 Vppd full scale
 # SYNTHETIC RUNS
 
 def write_run(folder, codes, levels=None, latency_ps=140.0, edge_ps=6.0, power_mw=500.0,
-              end_ps=300.0):
-    """A run folder whose output settles to each symbol's level with tanh edges."""
+              end_ps=300.0, overshoot=None, ripple=None):
+    """A run folder whose output settles to each symbol's level with tanh edges.
+
+    overshoot maps a symbol index to a bump, as a share of that symbol's step, 30 ps after
+    its edge. ripple lists (first symbol, end symbol, peak-to-peak volts) of a 32 GHz sine.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     codes = np.asarray(codes)
     levels = GAIN * (codes - 31.5) if levels is None else np.asarray(levels, dtype=float)
@@ -29,6 +33,13 @@ def write_run(folder, codes, levels=None, latency_ps=140.0, edge_ps=6.0, power_m
         step = levels[index] - levels[index - 1]
         if step:
             signal += step * 0.5 * (1 + np.tanh((time_ps - launch[index] - latency_ps) / edge_ps))
+    for index, share in (overshoot or {}).items():
+        step = levels[index] - levels[index - 1]
+        signal += share * step * np.exp(-0.5 * ((time_ps - launch[index] - latency_ps - 30) / 5) ** 2)
+    for first, end, peak_to_peak in ripple or []:
+        stop = launch[end] + latency_ps if end < len(codes) else np.inf
+        inside = (time_ps >= launch[first] + latency_ps) & (time_ps < stop)
+        signal += inside * 0.5 * peak_to_peak * np.sin(2 * np.pi * 0.032 * time_ps)
 
     with open(folder / "wave.txt", "w") as wave:
         wave.write(" time            v(outp)-v(outn) v(vdd)\n")
@@ -70,6 +81,49 @@ def test_fullscale_known(tmp_path):
     assert figures["swing_vppd"] == pytest.approx(63 * GAIN, rel=1e-3)
     assert figures["pair_mismatch_pct"] == pytest.approx(0, abs=0.05)
     assert figures["fom_gbd"] == pytest.approx(16 * (63 * GAIN) ** 2 / (8 * 100 * 0.5), rel=2e-3)
+    assert abs(figures["overshoot_pct"]) < 0.05
+    assert figures["ripple_mv"] < 0.1
+
+
+def test_fullscale_overshoot_known(tmp_path):
+    folder = write_run(tmp_path, FULLSCALE, overshoot={12: 0.08, 16: 0.08, 20: 0.08})
+    code, figures, error = run_script("fullscale", folder)
+    assert code == 0, error
+    assert figures["overshoot_pct"] == pytest.approx(8.0, abs=0.1)
+    assert figures["swing_vppd"] == pytest.approx(63 * GAIN, rel=1e-3)
+
+
+def test_fullscale_overshoot_on_falling_edge(tmp_path):
+    # A falling edge overshoots downwards, so a sign error would read it as no overshoot
+    folder = write_run(tmp_path, FULLSCALE, overshoot={16: 0.06})
+    code, figures, error = run_script("fullscale", folder)
+    assert code == 0, error
+    assert figures["overshoot_pct"] == pytest.approx(6.0, abs=0.1)
+
+
+@pytest.mark.parametrize("large, small", [(12, 20), (20, 12)])
+def test_fullscale_largest_overshoot_either_order(tmp_path, large, small):
+    folder = write_run(tmp_path, FULLSCALE, overshoot={large: 0.10, small: 0.04})
+    code, figures, error = run_script("fullscale", folder)
+    assert code == 0, error
+    assert figures["overshoot_pct"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_fullscale_ripple_known(tmp_path):
+    folder = write_run(tmp_path, FULLSCALE, ripple=[(8, 24, 0.020)])
+    code, figures, error = run_script("fullscale", folder)
+    assert code == 0, error
+    assert figures["ripple_mv"] == pytest.approx(20.0, abs=0.3)
+    assert figures["swing_vppd"] == pytest.approx(63 * GAIN, abs=2e-3)
+
+
+@pytest.mark.parametrize("large, small", [(12, 20), (20, 12)])
+def test_fullscale_largest_ripple_either_order(tmp_path, large, small):
+    folder = write_run(tmp_path, FULLSCALE, ripple=[(large, large + 4, 0.030),
+                                                    (small, small + 4, 0.010)])
+    code, figures, error = run_script("fullscale", folder)
+    assert code == 0, error
+    assert figures["ripple_mv"] == pytest.approx(30.0, abs=0.4)
 
 
 def test_figure_of_merit_of_the_inp_driver():

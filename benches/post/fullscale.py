@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import waves
 
 PATTERN = [0] * 4 + [63] * 4 + [0] * 4 + [63] * 4
@@ -25,20 +27,33 @@ def measure(folder):
 
     latency = waves.find_latency(time_ps, signal, codes, launch_ps)
 
-    # HOLD LEVELS
+    # HOLD LEVELS AND RIPPLE
     # Each hold is read over its last two symbols, stopping a quarter symbol short of
-    # the next transition so that its edge does not pull the mean.
-    levels = []
+    # the next transition so that its edge does not pull the mean. The ripple window
+    # stops half a symbol short, because the foot of the next edge would count as ripple.
+    levels, ripples = [], []
     for hold in range(4):
         start = launch_ps[waves.WARMUP + 4 * hold + 2] + latency
-        stop = start + 1.75 * waves.SYMBOL_PS
-        levels.append(waves.mean_between(time_ps, signal, start, stop))
+        levels.append(waves.mean_between(time_ps, signal, start, start + 1.75 * waves.SYMBOL_PS))
+        held = waves.values_between(time_ps, signal, start, start + 1.5 * waves.SYMBOL_PS)
+        ripples.append(float(np.ptp(held)))
     swing_first = levels[1] - levels[0]
     swing_second = levels[3] - levels[2]
     swing = min(swing_first, swing_second)
     mean_swing = (swing_first + swing_second) / 2
     if mean_swing <= 0:
         raise waves.InputError(f"code 63 does not sit above code 0 (swing {mean_swing:.3g} V)")
+
+    # OVERSHOOT
+    # Every hold after the first starts with a full-scale edge, and its peak beyond the
+    # settled level is taken in the direction of the step.
+    overshoots = []
+    for hold in range(1, 4):
+        start = launch_ps[waves.WARMUP + 4 * hold] + latency
+        stop = start + 3.75 * waves.SYMBOL_PS
+        step = levels[hold] - levels[hold - 1]
+        beyond = np.sign(step) * (waves.values_between(time_ps, signal, start, stop) - levels[hold])
+        overshoots.append(100 * float(np.max(beyond)) / abs(step))
 
     return {
         "swing_vppd": swing,
@@ -47,6 +62,8 @@ def measure(folder):
         "pair_mismatch_pct": 100 * abs(swing_first - swing_second) / mean_swing,
         "latency_ps": latency,
         "fom_gbd": figure_of_merit(SYMBOL_RATE_GBD, swing, power_mw),
+        "overshoot_pct": max(overshoots),
+        "ripple_mv": 1e3 * max(ripples),
     }
 
 

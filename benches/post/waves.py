@@ -132,10 +132,14 @@ def covered(time_ps, start, stop):
                          f"not {start:.1f} to {stop:.1f} ps")
 
 
-def mean_between(time_ps, signal, start, stop):
+def values_between(time_ps, signal, start, stop):
     covered(time_ps, start, stop)
     points = np.arange(start, stop, GRID_PS)
-    return float(np.mean(np.interp(points, time_ps, signal)))
+    return np.interp(points, time_ps, signal)
+
+
+def mean_between(time_ps, signal, start, stop):
+    return float(np.mean(values_between(time_ps, signal, start, stop)))
 
 
 def sample_at(time_ps, signal, times):
