@@ -76,12 +76,79 @@ The deck now prints the largest magnitude, as the stress probes of the transient
 
 ## Full-scale overshoot and PAM-4 levels at ss_cold
 
-Full-scale edges overshoot by about 0.35 V and settle within about 20 ps, with a 16 GHz ripple of about
-20 mV from the clock (fullscale and pam4 benches, tt, schematic). At ss_cold the PAM-4 levels at the eye
-centre come out at -0.820, -0.258, 0.270 and 0.814 V, so the middle step is short and RLM is 0.935 against
-the specification's 0.95 (pam4 bench, ss_cold, schematic, no mismatch). The DC transfer at ss_cold is
-linear to 0.006 LSB, so the error is in settling. This row stays pending until the output stage's edges are
-tuned.
+The first cut gave RLM 0.935 at ss_cold and 0.959 at tt (pam4 bench, schematic, no mismatch), and 0.930
+at ss_cold sample 1. At ss_cold the code-21 level, where cell 2 switches alone, sat 21 mV (0.7 LSB) inside
+its place while code 42 (cells 1 and 3) sat where it should, and the DC transfer was linear to 0.006 LSB.
+Full-scale edges overshot by 12.8% of the step and a ripple of 27 mV peak to peak rode on every held level
+(fullscale bench, tt, no mismatch).
+
+We took the fault apart in three steps, from the smallest circuit up.
+
+- Line alone at the ss_cold resistor and capacitor corners, with a 15 ps current step of 21 units at one
+  tap and 46 fF of cell at every tap. At the eye centre (31 ps after the 50% point) the load had reached
+  0.980, 0.977 and 0.936 of its final value for taps 1, 2 and 3, against 0.982, 0.992 and 0.983 at tt.
+  The rppd termination is 54.8 ohm at ss_cold while the padded line is near 48 ohm, so the backward wave
+  comes back from the near end with about 6% of its size, 2 t_d after a tap-1 step but 5 t_d after a
+  tap-3 step, which is after the eye centre.
+- Lane drivers, output cores, bias and line (without clocks and retimers), driven at retimer levels
+  through 50 ohm with 15 ps edges on the pam4 bench's codes. This gave RLM 0.929 at ss_cold and 0.960 at
+  tt, with code 21 again 20 mV inside, so the fault lies in this path. A step of one cell alone showed a
+  13% current overshoot at the tap followed by ringing near the line's cutoff, and each tap's ringing
+  reaches the load with its own phase (0.982, 0.985 and 0.950 of the final value at the eye centre for
+  cells 1, 2 and 3 at ss_cold).
+- Whole circuit, with each change below.
+
+Two causes add up. The lane drivers switch the steering bases in well under 10 ps, so the cell currents
+carry energy close to the line's 42 GHz cutoff, where the three taps ring differently at the load. The
+termination also drifts 10% with the rppd corner while the line's Z0 moves the other way with the MIM
+corner, and the reflection of the backward wave reaches the load at a different time for each tap.
+Because the lane map puts a single use of a weight in cell 2 and a double use in cells 1 and 3, both show
+up as a difference between the middle levels.
+
+Attempts, on the path without clocks and retimers (RLM, schematic, no mismatch):
+
+| Change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first cut | 0.960 | 0.929 | 0.987 |
+| ideal 50 ohm terminations, as a probe only | | 0.953 | |
+| 40 fF more on each 16-unit steering base, as a probe only | | 0.955 | |
+| lane-driver load time constant 4 ps longer | | 0.956 | |
+| lane-driver load time constant 8 ps longer | 0.999 | 0.976 | 0.959 |
+| the same and short termination segments | | 0.978 | 0.967 |
+| the same with the kit's MIM across each load pair (as built) | 0.996 | 0.987 | 0.970 |
+
+With slower edges alone ff_hot fell, because the termination error has the other sign there (45.2 ohm
+against about 52 ohm) and the ringing had been hiding it. The fix carries both changes:
+
+- Each lane driver has a cap_cmim between its two load nodes that makes the load time constant 8 ps longer
+  (18.2, 9.9 and 7.2 fF for the 16, 4 and 1 drivers).
+- Each near-end termination is five rppd segments of 20 um by 0.5 um in series. The contacts, which have
+  no corner, then hold 35% of the resistance, so R_T is 46.7, 50.0 and 53.2 ohm at the bcs, typical and
+  wcs resistor corners instead of 45.2, 50.0 and 54.8 ohm. The current density falls to 0.9 mA/um.
+
+Results on the whole circuit (schematic):
+
+| Bench | Corner and sample | Before | After |
+|---|---|---|---|
+| pam4, RLM | ss_cold, no mismatch | 0.935 | 0.997 |
+| pam4, RLM | ss_cold, sample 1 | 0.930 | 0.990 |
+| pam4, RLM | ss_cold, sample 2 | | 1.000 |
+| pam4, RLM | tt, no mismatch | 0.959 | 0.995 |
+| pam4, RLM | tt, sample 1 | 0.951 | 0.991 |
+| pam4, RLM | tt, sample 2 | | 0.992 |
+| fullscale, overshoot | tt, no mismatch | 12.8% | 10.0% |
+| fullscale, ripple on held levels | tt, no mismatch | 27.3 mV | 13.3 mV |
+| fullscale, swing | tt, no mismatch | 1.818 Vppd | 1.817 Vppd |
+
+Symbol errors stayed at 0, and the latency from cell 1's lanes to the load grew by about 5 ps (84 ps at
+tt). The ripple is mostly at 32 GHz, twice the clock, and the slower lane-driver loads halve it. At ff_hot
+the whole circuit's operating point still fails without mismatch, so its RLM comes only from the path
+without clocks and retimers (0.970) until that is fixed.
+
+The deck benches/cells_pam4.sp runs the path without clocks and retimers on the pam4 bench's stimulus,
+and its wave goes through benches/post/pam4.py. It takes about 100 s of CPU, against about 260 s for the
+pam4 bench, and gave RLM 0.987 at ss_cold and 0.970 at ff_hot with the fix (no mismatch). Its transient
+limits the step to 0.5 ps, because at ss_cold it otherwise stops on a cascode with "timestep too small".
 
 ## Operating point lost in mismatch samples (open)
 
