@@ -88,12 +88,12 @@ We took the fault apart in three steps, from the smallest circuit up.
   tap and 46 fF of cell at every tap. At the eye centre (31 ps after the 50% point) the load had reached
   0.980, 0.977 and 0.936 of its final value for taps 1, 2 and 3, against 0.982, 0.992 and 0.983 at tt.
   The rppd termination is 54.8 ohm at ss_cold while the padded line is near 48 ohm, so the backward wave
-  comes back from the near end with about 6% of its size, 2 t_d after a tap-1 step but 5 t_d after a
+  comes back from the near end with about 6% of its size, 1 t_d after a tap-1 step but 5 t_d after a
   tap-3 step, which is after the eye centre.
 - Lane drivers, output cores, bias and line (without clocks and retimers), driven at retimer levels
   through 50 ohm with 15 ps edges on the pam4 bench's codes. This gave RLM 0.929 at ss_cold and 0.960 at
   tt, with code 21 again 20 mV inside, so the fault lies in this path. A step of one cell alone showed a
-  13% current overshoot at the tap followed by ringing near the line's cutoff, and each tap's ringing
+  13% current overshoot at the tap (tt) followed by ringing near the line's cutoff, and each tap's ringing
   reaches the load with its own phase (0.982, 0.985 and 0.950 of the final value at the eye centre for
   cells 1, 2 and 3 at ss_cold).
 - Whole circuit, with each change below.
@@ -136,14 +136,38 @@ Results on the whole circuit (schematic):
 | pam4, RLM | tt, no mismatch | 0.959 | 0.995 |
 | pam4, RLM | tt, sample 1 | 0.951 | 0.991 |
 | pam4, RLM | tt, sample 2 | | 0.992 |
+| pam4, RLM | ff_hot, no mismatch | not converged | 0.964 |
+| pam4, RLM | ff_hot, sample 1 | not converged | 0.965 |
+| pam4, RLM | ff_hot, sample 2 | not converged | 0.962 |
 | fullscale, overshoot | tt, no mismatch | 12.8% | 10.0% |
+| fullscale, overshoot | ss_cold, no mismatch | | 5.2% |
+| fullscale, overshoot | ff_hot, no mismatch | | 14.8% |
 | fullscale, ripple on held levels | tt, no mismatch | 27.3 mV | 13.3 mV |
+| fullscale, ripple on held levels | ss_cold, no mismatch | | 14.8 mV |
+| fullscale, ripple on held levels | ff_hot, no mismatch | | 11.5 mV |
 | fullscale, swing | tt, no mismatch | 1.818 Vppd | 1.817 Vppd |
+| fullscale, swing | ss_cold, no mismatch | | 1.792 Vppd |
+| fullscale, swing | ff_hot, no mismatch | | 1.822 Vppd |
 
 Symbol errors stayed at 0, and the latency from cell 1's lanes to the load grew by about 5 ps (84 ps at
-tt). The ripple is mostly at 32 GHz, twice the clock, and the slower lane-driver loads halve it. At ff_hot
-the whole circuit's operating point still fails without mismatch, so its RLM comes only from the path
-without clocks and retimers (0.970) until that is fixed.
+tt). The ripple is mostly at 32 GHz, twice the clock, and the slower lane-driver loads halve it. The
+ff_hot runs converged only with nodesets on the four bias nets and on each clock buffer's pair drains
+(2.2 V) and common source (0.95 V), which the committed benches do not carry.
+
+ff_hot keeps the least margin. There the termination is 46.7 ohm against a line near 52.6 ohm (taps of
+136 fF), and code 21 sits 11 mV outside its place. No kit resistor moves against the MIM corner, so the
+rest of this error stays until the termination can follow the line, for example with a trim.
+The overshoot at ff_hot is also the largest (14.8%), against about 18% before the fix (0.33 V on the
+full-scale edges at ff_hot sample 1).
+
+Return loss and cutoff with the new terminations (outport bench, schematic):
+
+| Corner and sample | S22 | Cutoff |
+|---|---|---|
+| tt, no mismatch | -22.7 dB | 32.9 GHz |
+| ss_cold, no mismatch | -18.0 dB | 30.3 GHz |
+| ss_cold, samples 1 and 2 | -18.1 and -17.9 dB | 30.3 and 30.4 GHz |
+| ff_hot, no mismatch | -21.1 dB | 35.6 GHz |
 
 The deck benches/cells_pam4.sp runs the path without clocks and retimers on the pam4 bench's stimulus,
 and its wave goes through benches/post/pam4.py. It takes about 100 s of CPU, against about 260 s for the
