@@ -149,6 +149,14 @@ def test_fullscale_smaller_pair(tmp_path, low_pair):
     assert figures["pair_mismatch_pct"] == pytest.approx(100 * 0.1 / mean, rel=1e-2)
 
 
+def test_fullscale_missing_edge_fails(tmp_path):
+    levels = GAIN * (np.array(FULLSCALE) - 31.5)
+    levels[16:20] = levels[12]
+    code, figures, error = run_script("fullscale", write_run(tmp_path, FULLSCALE, levels))
+    assert code != 0 and figures == {}
+    assert "step" in error
+
+
 def test_fullscale_inverted_output_fails(tmp_path):
     levels = -GAIN * (np.array(FULLSCALE) - 31.5)
     code, _, _ = run_script("fullscale", write_run(tmp_path, FULLSCALE, levels))

@@ -52,6 +52,8 @@ def measure(folder):
         start = launch_ps[waves.WARMUP + 4 * hold] + latency
         stop = start + 3.75 * waves.SYMBOL_PS
         step = levels[hold] - levels[hold - 1]
+        if abs(step) < 0.5 * mean_swing:
+            raise waves.InputError(f"hold {hold} does not step by full scale from the one before")
         beyond = np.sign(step) * (waves.values_between(time_ps, signal, start, stop) - levels[hold])
         overshoots.append(100 * float(np.max(beyond)) / abs(step))
 

@@ -150,7 +150,7 @@ Results on the whole circuit (schematic):
 | fullscale, swing | ff_hot, no mismatch | | 1.822 Vppd |
 
 Symbol errors stayed at 0, and the latency from cell 1's lanes to the load grew by about 5 ps (84 ps at
-tt). The ripple is mostly at 32 GHz, twice the clock, and the slower lane-driver loads halve it. The
+tt). The ripple is mostly at 32 GHz, twice the clock, and fell by half with the slower lane-driver loads. The
 ff_hot runs converged only with nodesets on the four bias nets and on each clock buffer's pair drains
 (2.2 V) and common source (0.95 V), which the committed benches do not carry.
 
