@@ -24,9 +24,9 @@ xsourceoutp outp vbn vss vss sg13_hv_nmos w=25u l=0.5u ng=2       ; 0.5 mA
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=25u l=0.5u ng=2
 
 * EDGE SHAPING
-* Stretches the load time constant by 8 ps, so the steering currents carry little
+* Stretches the load time constant by 6 ps, so the steering currents carry little
 * energy near the line's cutoff, where each tap rings with its own phase at the load.
-xshape loadp loadn cap_cmim w=2.145u l=2.145u
+xshape loadp loadn cap_cmim w=1.85u l=1.85u
 
 * WIRING
 cshiftp shiftp vss 2f

@@ -24,9 +24,9 @@ xsourceoutp outp vbn vss vss sg13_hv_nmos w=90u l=0.5u ng=9       ; 1.8 mA, slew
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=90u l=0.5u ng=9
 
 * EDGE SHAPING
-* Stretches the load time constant by 8 ps, so the steering currents carry little
+* Stretches the load time constant by 6 ps, so the steering currents carry little
 * energy near the line's cutoff, where each tap rings with its own phase at the load.
-xshape loadp loadn cap_cmim w=3.43u l=3.43u
+xshape loadp loadn cap_cmim w=2.96u l=2.96u
 
 * WIRING
 cshiftp shiftp vss 3f

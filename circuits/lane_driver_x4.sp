@@ -24,9 +24,9 @@ xsourceoutp outp vbn vss vss sg13_hv_nmos w=42.5u l=0.5u ng=4     ; 0.85 mA
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=42.5u l=0.5u ng=4
 
 * EDGE SHAPING
-* Stretches the load time constant by 8 ps, so the steering currents carry little
+* Stretches the load time constant by 6 ps, so the steering currents carry little
 * energy near the line's cutoff, where each tap rings with its own phase at the load.
-xshape loadp loadn cap_cmim w=2.52u l=2.52u
+xshape loadp loadn cap_cmim w=2.17u l=2.17u
 
 * WIRING
 cshiftp shiftp vss 2f
