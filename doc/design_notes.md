@@ -115,50 +115,55 @@ Attempts, on the path without clocks and retimers (RLM, schematic, no mismatch):
 | lane-driver load time constant 4 ps longer | | 0.956 | |
 | lane-driver load time constant 8 ps longer | 0.999 | 0.976 | 0.959 |
 | the same and short termination segments | | 0.978 | 0.967 |
-| the same with the kit's MIM across each load pair (as built) | 0.996 | 0.987 | 0.970 |
+| the same with the kit's MIM across each load pair | 0.996 | 0.987 | 0.970 |
+| as above with 6 ps in place of 8 ps (as built) | | 0.974 | 0.977 |
 
 With slower edges alone ff_hot fell, because the termination error has the other sign there (45.2 ohm
-against about 52 ohm) and the ringing had been hiding it. The fix carries both changes:
+against about 52 ohm) and the ringing had been hiding it. We first built the fix with 8 ps, but then the
+staircase's step error at tt rose from 0.21 to 0.503 LSB, over its 0.5 LSB row, because the foot of the
+next edge reached the reading point at three quarters of a symbol (worst at the step from 31 to 32). With
+6 ps it is 0.463 LSB, and ff_hot gains margin. The fix carries both changes:
 
-- Each lane driver has a cap_cmim between its two load nodes that makes the load time constant 8 ps longer
-  (18.2, 9.9 and 7.2 fF for the 16, 4 and 1 drivers).
+- Each lane driver has a cap_cmim between its two load nodes that makes the load time constant 6 ps longer
+  (13.6, 7.4 and 5.4 fF for the 16, 4 and 1 drivers).
 - Each near-end termination is five rppd segments of 20 um by 0.5 um in series. The contacts, which have
   no corner, then hold 35% of the resistance, so R_T is 46.7, 50.0 and 53.2 ohm at the bcs, typical and
   wcs resistor corners instead of 45.2, 50.0 and 54.8 ohm. The current density falls to 0.9 mA/um.
 
-Results on the whole circuit (schematic):
+Results on the whole circuit (schematic). The mismatch samples ran with the 8 ps loads only.
 
-| Bench | Corner and sample | Before | After |
-|---|---|---|---|
-| pam4, RLM | ss_cold, no mismatch | 0.935 | 0.997 |
-| pam4, RLM | ss_cold, sample 1 | 0.930 | 0.990 |
-| pam4, RLM | ss_cold, sample 2 | | 1.000 |
-| pam4, RLM | tt, no mismatch | 0.959 | 0.995 |
-| pam4, RLM | tt, sample 1 | 0.951 | 0.991 |
-| pam4, RLM | tt, sample 2 | | 0.992 |
-| pam4, RLM | ff_hot, no mismatch | not converged | 0.964 |
-| pam4, RLM | ff_hot, sample 1 | not converged | 0.965 |
-| pam4, RLM | ff_hot, sample 2 | not converged | 0.962 |
-| fullscale, overshoot | tt, no mismatch | 12.8% | 10.0% |
-| fullscale, overshoot | ss_cold, no mismatch | | 5.2% |
-| fullscale, overshoot | ff_hot, no mismatch | | 14.8% |
-| fullscale, ripple on held levels | tt, no mismatch | 27.3 mV | 13.3 mV |
-| fullscale, ripple on held levels | ss_cold, no mismatch | | 14.8 mV |
-| fullscale, ripple on held levels | ff_hot, no mismatch | | 11.5 mV |
-| fullscale, swing | tt, no mismatch | 1.818 Vppd | 1.817 Vppd |
-| fullscale, swing | ss_cold, no mismatch | | 1.792 Vppd |
-| fullscale, swing | ff_hot, no mismatch | | 1.822 Vppd |
+| Bench and figure | Corner and sample | Before | 8 ps | 6 ps, as built |
+|---|---|---|---|---|
+| pam4, RLM | ss_cold, no mismatch | 0.935 | 0.997 | 0.986 |
+| pam4, RLM | ss_cold, sample 1 | 0.930 | 0.990 | |
+| pam4, RLM | ss_cold, sample 2 | | 1.000 | |
+| pam4, RLM | tt, no mismatch | 0.959 | 0.995 | 0.993 |
+| pam4, RLM | tt, sample 1 | 0.951 | 0.991 | |
+| pam4, RLM | tt, sample 2 | | 0.992 | |
+| pam4, RLM | ff_hot, no mismatch | not converged | 0.964 | 0.973 |
+| pam4, RLM | ff_hot, sample 1 | not converged | 0.965 | |
+| pam4, RLM | ff_hot, sample 2 | not converged | 0.962 | |
+| staircase, step error | tt, no mismatch | 0.21 LSB | 0.503 LSB | 0.463 LSB |
+| fullscale, overshoot | tt, no mismatch | 12.8% | 10.0% | 11.0% |
+| fullscale, overshoot | ss_cold, no mismatch | | 5.2% | |
+| fullscale, overshoot | ff_hot, no mismatch | | 14.8% | |
+| fullscale, ripple on held levels | tt, no mismatch | 27.3 mV | 13.3 mV | 15.2 mV |
+| fullscale, ripple on held levels | ss_cold, no mismatch | | 14.8 mV | |
+| fullscale, ripple on held levels | ff_hot, no mismatch | | 11.5 mV | |
+| fullscale, swing | tt, no mismatch | 1.818 Vppd | 1.817 Vppd | 1.817 Vppd |
+| fullscale, swing | ss_cold, no mismatch | | 1.792 Vppd | |
+| fullscale, swing | ff_hot, no mismatch | | 1.822 Vppd | |
 
-Symbol errors stayed at 0, and the latency from cell 1's lanes to the load grew by about 5 ps (84 ps at
-tt). The ripple is mostly at 32 GHz, twice the clock, and fell by half with the slower lane-driver loads. The
-ff_hot runs converged only with nodesets on the four bias nets and on each clock buffer's pair drains
+Symbol errors stayed at 0, codes_wrong stayed at 0, and the latency from cell 1's lanes to the load grew
+by about 4 ps (83 ps at tt). The ripple is mostly at 32 GHz, twice the clock, and the slower lane-driver
+loads take out about half of it. The ff_hot runs converged only with nodesets on the four bias nets and on each clock buffer's pair drains
 (2.2 V) and common source (0.95 V), which the committed benches do not carry.
 
 ff_hot keeps the least margin. There the termination is 46.7 ohm against a line near 52.6 ohm (taps of
-136 fF), and code 21 sits 11 mV outside its place. No kit resistor moves against the MIM corner, so the
+136 fF), and with the 8 ps loads code 21 sat 11 mV outside its place. No kit resistor moves against the MIM corner, so the
 rest of this error stays until the termination can follow the line, for example with a trim.
-The overshoot at ff_hot is also the largest (14.8%), against about 18% before the fix (0.33 V on the
-full-scale edges at ff_hot sample 1).
+The overshoot at ff_hot is also the largest (14.8% with the 8 ps loads), against about 18% before the fix
+(0.33 V on the full-scale edges at ff_hot sample 1).
 
 Return loss and cutoff with the new terminations (outport bench, schematic):
 
