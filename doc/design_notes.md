@@ -130,19 +130,19 @@ next edge reached the reading point at three quarters of a symbol (worst at the 
   no corner, then hold 35% of the resistance, so R_T is 46.7, 50.0 and 53.2 ohm at the bcs, typical and
   wcs resistor corners instead of 45.2, 50.0 and 54.8 ohm. The current density falls to 0.9 mA/um.
 
-Results on the whole circuit (schematic). The mismatch samples ran with the 8 ps loads only.
+Results on the whole circuit (schematic). The tt mismatch samples ran with the 8 ps loads only.
 
 | Bench and figure | Corner and sample | Before | 8 ps | 6 ps, as built |
 |---|---|---|---|---|
 | pam4, RLM | ss_cold, no mismatch | 0.935 | 0.997 | 0.986 |
-| pam4, RLM | ss_cold, sample 1 | 0.930 | 0.990 | |
-| pam4, RLM | ss_cold, sample 2 | | 1.000 | |
+| pam4, RLM | ss_cold, sample 1 | 0.930 | 0.990 | 0.991 |
+| pam4, RLM | ss_cold, sample 2 | | 1.000 | 0.990 |
 | pam4, RLM | tt, no mismatch | 0.959 | 0.995 | 0.993 |
 | pam4, RLM | tt, sample 1 | 0.951 | 0.991 | |
 | pam4, RLM | tt, sample 2 | | 0.992 | |
 | pam4, RLM | ff_hot, no mismatch | not converged | 0.964 | 0.973 |
-| pam4, RLM | ff_hot, sample 1 | not converged | 0.965 | |
-| pam4, RLM | ff_hot, sample 2 | not converged | 0.962 | |
+| pam4, RLM | ff_hot, sample 1 | not converged | 0.965 | 0.973 |
+| pam4, RLM | ff_hot, sample 2 | not converged | 0.962 | 0.968 |
 | staircase, step error | tt, no mismatch | 0.21 LSB | 0.503 LSB | 0.463 LSB |
 | fullscale, overshoot | tt, no mismatch | 12.8% | 10.0% | 11.0% |
 | fullscale, overshoot | ss_cold, no mismatch | | 5.2% | |
