@@ -176,7 +176,7 @@ Return loss and cutoff with the new terminations (outport bench, schematic):
 
 The deck benches/cells_pam4.sp runs the path without clocks and retimers on the pam4 bench's stimulus,
 and its wave goes through benches/post/pam4.py. It takes about 100 s of CPU, against about 260 s for the
-pam4 bench, and gave RLM 0.987 at ss_cold and 0.970 at ff_hot with the fix (no mismatch). Its transient
+pam4 bench, and gave RLM 0.974 at ss_cold and 0.977 at ff_hot with the fix (no mismatch). Its transient
 limits the step to 0.5 ps, because at ss_cold it otherwise stops on a cascode with "timestep too small".
 
 ## Operating point lost in mismatch samples (open)
