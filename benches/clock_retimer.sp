@@ -19,6 +19,14 @@ xclock vddclock 0 clkinp clkinn clkp clkn vbn clock_buffer
 cwirep clkp 0 30f
 cwiren clkn 0 30f
 
+* INITIAL GUESS
+* Newton must start near the real operating point, or an HBT thermal node goes to NaN
+* a second time and ngspice no longer repairs it. The values follow the corner through vdd.
+.nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)} v(clkp)={1.5 * vdd - 2.77} v(clkn)={1.5 * vdd - 2.77}
+.nodeset v(xclock.vcascode)={0.867 * vdd} v(xclock.vgate)={0.498 * vdd} v(xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
++ v(xclock.loadp)={vdd - 0.2} v(xclock.loadn)={vdd - 0.2}
++ v(xclock.drainp)={1.367 * vdd - 2.553} v(xclock.drainn)={1.367 * vdd - 2.553}
+
 * LANE DATA
 * Each bit is centred on a rising clock edge and changes at the falling edge between.
 * retimer 1
@@ -96,7 +104,7 @@ cwire3p q3p 0 15f
 cwire3n q3n 0 15f
 
 .control
-save vddclock clkp clkn q1p q1n q2p q2n q3p q3n vddclock#branch vddretimer#branch
+save vbn vddclock clkp clkn q1p q1n q2p q2n q3p q3n vddclock#branch vddretimer#branch
 + xclock.gatep xclock.gaten xclock.drainp xclock.drainn xclock.source xclock.loadp xclock.loadn
 + xretimer1.masterp xretimer1.mastern xretimer1.masterdata xretimer1.masterlatch xretimer1.mastertail
 + xretimer1.slavedata xretimer1.slavelatch xretimer1.slavetail
@@ -105,6 +113,18 @@ save vddclock clkp clkn q1p q1n q2p q2n q3p q3n vddclock#branch vddretimer#branc
 + xretimer3.masterp xretimer3.mastern xretimer3.masterdata xretimer3.masterlatch xretimer3.mastertail
 + xretimer3.slavedata xretimer3.slavelatch xretimer3.slavetail
 tran 0.5p 2.1n 0 0.5p
+
+* OPERATING POINT CHECK
+* A failed analysis leaves these measures at zero, so the deck stops before any figure.
+let finished = 0
+let bias_vbn_v = 0
+meas tran finished max time > /dev/null
+meas tran bias_vbn_v find v(vbn) at=0 > /dev/null
+if finished < 2.099n or not (bias_vbn_v > 0.5)
+  echo "clock_retimer: the analysis failed"
+  quit 1
+end
+print bias_vbn_v
 
 define lower(x, y) (x + y - abs(x - y)) / 2
 define higher(x, y) (x + y + abs(x - y)) / 2

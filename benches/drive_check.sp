@@ -34,6 +34,16 @@ rload_clk3 clk3p clk3n 1k
 .control
 tran 0.25p 4.6n 0 0.25p
 
+* ANALYSIS CHECK
+* The harness has no bias network of its own. A failed analysis leaves the measure at
+* zero, so the deck stops before any figure.
+let finished = 0
+meas tran finished max time > /dev/null
+if finished < 4.599n
+  echo "drive_check: the analysis failed"
+  quit 1
+end
+
 * EDGES
 * Rising edge of the warm-up pulse (symbol 4) and the clock edge after it
 let clock1 = v(clk1p) - v(clk1n)

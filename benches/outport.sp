@@ -1,50 +1,5 @@
 outport: output return loss and line cutoff with the cells on the line
-vdd vdd 0 {vdd}
-iref vdd iref dc 100u
-vcode code 0 dc 0
-
-* LANE SOURCES
-* Retimer levels through 50 ohm, decoded from the code as the lane map does.
-.func count(code, weight) {floor((code + 0.5) / weight) - 4 * floor((code + 0.5) / (4 * weight))}
-.func state(code, weight, outer) {outer * floor(count(code, weight) / 2) + (1 - outer) * (count(code, weight) - 2 * floor(count(code, weight) / 2))}
-.func blend(code, weight, outer) {state(floor(code + 1e-6), weight, outer)
-+ + (code - floor(code + 1e-6)) * (state(floor(code + 1e-6) + 1, weight, outer) - state(floor(code + 1e-6), weight, outer))}
-.subckt lane_source code vdd inp inn weight=16 outer=1
-bsourcep sourcep 0 v = v(vdd) - 0.3 * (1 - blend(v(code), weight, outer))
-bsourcen sourcen 0 v = v(vdd) - 0.3 * blend(v(code), weight, outer)
-rsourcep sourcep inp 50
-rsourcen sourcen inn 50
-.ends lane_source
-
-* BIAS
-xbias vdd 0 iref vtail vcg vcas vbn bias
-
-* CELL 1
-xlane16c1 code vdd in16c1p in16c1n lane_source weight=16 outer=1
-xlane4c1 code vdd in4c1p in4c1n lane_source weight=4 outer=1
-xlane1c1 code vdd in1c1p in1c1n lane_source weight=1 outer=1
-xdrive16c1 vdd 0 in16c1p in16c1n s16c1p s16c1n vbn lane_driver_x16
-xdrive4c1 vdd 0 in4c1p in4c1n s4c1p s4c1n vbn lane_driver_x4
-xdrive1c1 vdd 0 in1c1p in1c1n s1c1p s1c1n vbn lane_driver_x1
-xcore1 tap1p tap1n s16c1p s16c1n s4c1p s4c1n s1c1p s1c1n vcas vcg vtail 0 output_core
-
-* CELL 2
-xlane16c2 code vdd in16c2p in16c2n lane_source weight=16 outer=0
-xlane4c2 code vdd in4c2p in4c2n lane_source weight=4 outer=0
-xlane1c2 code vdd in1c2p in1c2n lane_source weight=1 outer=0
-xdrive16c2 vdd 0 in16c2p in16c2n s16c2p s16c2n vbn lane_driver_x16
-xdrive4c2 vdd 0 in4c2p in4c2n s4c2p s4c2n vbn lane_driver_x4
-xdrive1c2 vdd 0 in1c2p in1c2n s1c2p s1c2n vbn lane_driver_x1
-xcore2 tap2p tap2n s16c2p s16c2n s4c2p s4c2n s1c2p s1c2n vcas vcg vtail 0 output_core
-
-* CELL 3
-xlane16c3 code vdd in16c3p in16c3n lane_source weight=16 outer=1
-xlane4c3 code vdd in4c3p in4c3n lane_source weight=4 outer=1
-xlane1c3 code vdd in1c3p in1c3n lane_source weight=1 outer=1
-xdrive16c3 vdd 0 in16c3p in16c3n s16c3p s16c3n vbn lane_driver_x16
-xdrive4c3 vdd 0 in4c3p in4c3n s4c3p s4c3n vbn lane_driver_x4
-xdrive1c3 vdd 0 in1c3p in1c3n s1c3p s1c3n vbn lane_driver_x1
-xcore3 tap3p tap3n s16c3p s16c3n s4c3p s4c3n s1c3p s1c3n vcas vcg vtail 0 output_core
+.include $ROOT/benches/static.inc
 
 * PROBE CELL
 * A fourth cell whose outputs sit on sources at the tap level, to read the
@@ -59,9 +14,6 @@ xcore4 probep proben s16c4p s16c4n s4c4p s4c4n s1c4p s1c4n vcas vcg vtail 0 outp
 vprobep probep vdd dc -0.45 ac 0
 vproben proben vdd dc -0.45 ac 0
 
-* LINE
-xline vdd 0 tap1p tap1n tap2p tap2n tap3p tap3n outp outn output_line
-
 * PORTS
 * Each port is also its side's 50 ohm load and DC return to vdd.
 vportp outp vdd dc 0 portnum 1 z0 50
@@ -69,6 +21,22 @@ vportn outn vdd dc 0 portnum 2 z0 50
 itap tap1n tap1p dc 0 ac 0
 
 .control
+
+* OPERATING POINT CHECK
+* A failed analysis leaves these measures at zero, so the deck stops before any figure.
+dc vcode 0 0 1
+let bias_vbn_v = 0
+let bias_vtail_v = 0
+let bias_vcg_v = 0
+let bias_vcas_v = 0
+meas dc bias_vbn_v find v(vbn) at=0 > /dev/null
+meas dc bias_vtail_v find v(vtail) at=0 > /dev/null
+meas dc bias_vcg_v find v(vcg) at=0 > /dev/null
+meas dc bias_vcas_v find v(vcas) at=0 > /dev/null
+if not (bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
+  echo "outport: the operating point failed"
+  quit 1
+end
 
 * RETURN LOSS
 set worst = -1000
@@ -88,7 +56,12 @@ alter itap acmag = 1
 ac dec 50 100meg 100g
 let transimpedance = db(v(outp) - v(outn))
 let edge = transimpedance[0] - 3
+let cutoff_hz = 0
 meas ac cutoff_hz when transimpedance=$&edge fall=1
+if not (cutoff_hz > 1e9 and cutoff_hz < 1e12)
+  echo "outport: the cutoff was not found"
+  quit 1
+end
 set cutoff = "$&cutoff_hz"
 alter itap acmag = 0
 
@@ -107,6 +80,7 @@ set capn = "$&capacitance"
 let s22_db = $worst
 let cutoff_ghz = $cutoff / 1e9
 let cell_cap_ff = 1e15 * ($capp + $capn + abs($capp - $capn)) / 2
+print bias_vbn_v bias_vtail_v bias_vcg_v bias_vcas_v
 print s22_db cutoff_ghz cell_cap_ff
 rusage totalcputime
 .endc

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import fnmatch
 import re
 import sys
 from pathlib import Path
@@ -92,6 +93,23 @@ def parse_library(paths):
     return cells
 
 
+def included_files(path, title=True):
+    """The deck and the project files that it includes, outside .control."""
+    text = Path(path).read_text()
+    body = "\n".join(text.splitlines()[1:] if title else text.splitlines())
+    files = [Path(path)]
+    control = False
+    for _, line in logical_lines(body, path):
+        keyword = line.split()[0]
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif not control and keyword == ".include":
+            name = line.split()[1].strip("'\"").replace("$root", str(ROOT))
+            if "build/probes/" not in name:
+                files += included_files(Path(path).parent / name, title=False)
+    return files
+
+
 def deck_instances(path, title=True):
     """Top-level X lines of a deck and of the project files that it includes, outside .control and .subckt."""
     text = Path(path).read_text()
@@ -164,17 +182,22 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def update_max(figure, expression, lines):
+def update_max(figure, expression, lines, points=None):
+    if points:
+        # Points outside the deck's mask are pushed far below any real stress
+        expression = f"({expression}) * {points} - (1 - {points}) * 100"
     lines.append(f"let stress_probe = vecmax({expression})")
     lines.append(f"let {figure} = {figure} + (stress_probe - {figure}) * (stress_probe gt {figure})")
 
 
-def update_min(figure, expression, lines):
+def update_min(figure, expression, lines, points=None):
+    if points:
+        expression = f"({expression}) * {points} + (1 - {points}) * 100"
     lines.append(f"let stress_probe = vecmin({expression})")
     lines.append(f"let {figure} = {figure} + (stress_probe - {figure}) * (stress_probe lt {figure})")
 
 
-def fragment(found, group, title):
+def fragment(found, group, title, roles=(), points=None):
     hbt_pairs = sorted({(c, e) for _, _, c, e in found["hbt"]})
     group_pairs = sorted({(c, e) for _, groups, c, e in found["hbt"] if group in groups})
     lv = sorted({(kind, d, g, s) for _, kind, d, g, s in found["lv"]})
@@ -191,23 +214,31 @@ def fragment(found, group, title):
     if hbt_pairs:
         lines.append("let vce_max_v = -100")
         for c, e in hbt_pairs:
-            update_max("vce_max_v", f"{voltage(c)} - {voltage(e)}", lines)
+            update_max("vce_max_v", f"{voltage(c)} - {voltage(e)}", lines, points)
         printed.append("vce_max_v")
     if group_pairs:
         lines.append(f"let {group}_vce_min_v = 100")
         for c, e in group_pairs:
-            update_min(f"{group}_vce_min_v", f"{voltage(c)} - {voltage(e)}", lines)
+            update_min(f"{group}_vce_min_v", f"{voltage(c)} - {voltage(e)}", lines, points)
         printed.append(f"{group}_vce_min_v")
+    for role, pattern in roles:
+        pairs = sorted({(c, e) for name, _, c, e in found["hbt"] if fnmatch.fnmatchcase(name, pattern)})
+        if not pairs:
+            raise NetlistError(f"no HBT instance matches {pattern} for vce_{role}_v")
+        lines.append(f"let vce_{role}_v = -100")
+        for c, e in pairs:
+            update_max(f"vce_{role}_v", f"{voltage(c)} - {voltage(e)}", lines, points)
+        printed.append(f"vce_{role}_v")
     if lv:
         lines.append("let lv_vds_max_v = -100")
         lines.append("let lv_vdg_max_v = -100")
         for kind, d, g, s in lv:
             drain, gate, source = voltage(d), voltage(g), voltage(s)
-            update_max("lv_vds_max_v", f"abs({drain} - {source})", lines)
+            update_max("lv_vds_max_v", f"abs({drain} - {source})", lines, points)
             # The drain is the higher terminal of an nmos and the lower of a pmos
             sign = "+" if kind == "n" else "-"
             outer = f"({drain} + {source} {sign} abs({drain} - {source})) / 2"
-            update_max("lv_vdg_max_v", f"abs({outer} - {gate})", lines)
+            update_max("lv_vdg_max_v", f"abs({outer} - {gate})", lines, points)
         printed += ["lv_vds_max_v", "lv_vdg_max_v"]
 
     lines.append("print " + " ".join(printed))
@@ -223,6 +254,9 @@ def main(argv=None):
     source.add_argument("--top", action="append", help="top instance line, repeatable")
     parser.add_argument("--out", required=True, help="fragment to write")
     parser.add_argument("--group", default="retimer", help="cell whose HBTs get a VCE minimum")
+    parser.add_argument("--most", action="append", default=[], metavar="ROLE=PATTERN",
+                        help="also print the largest VCE of the HBTs whose full instance name matches, repeatable")
+    parser.add_argument("--points", help="deck vector, 1 at the points to judge and 0 elsewhere")
     parser.add_argument("library", nargs="+", help="files holding the subcircuits")
     args = parser.parse_args(argv)
 
@@ -230,8 +264,9 @@ def main(argv=None):
         cells = parse_library(args.library)
         if args.deck:
             instances = deck_instances(args.deck)
-            for subckt, data in parse_library([args.deck]).items():
-                cells.setdefault(subckt, data)
+            for path in included_files(args.deck):
+                for subckt, data in parse_library([path]).items():
+                    cells.setdefault(subckt, data)
             title = Path(args.deck).stem
         else:
             instances = [(split_instance(normalise(line.lower()).split(), "--top"), "--top")
@@ -245,7 +280,18 @@ def main(argv=None):
     if not found["hbt"] and not found["lv"]:
         print("probes: no HBT or sg13_lv device below the top instances", file=sys.stderr)
         return 1
-    text, printed = fragment(found, args.group, title)
+    roles = []
+    for item in args.most:
+        role, _, pattern = item.partition("=")
+        if not re.fullmatch(r"[a-z]\w*", role) or not pattern:
+            print(f"probes: --most needs ROLE=PATTERN, got {item}", file=sys.stderr)
+            return 1
+        roles.append((role, pattern.lower()))
+    try:
+        text, printed = fragment(found, args.group, title, roles, args.points)
+    except NetlistError as error:
+        print(f"probes: {error}", file=sys.stderr)
+        return 1
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

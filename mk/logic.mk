@@ -19,8 +19,12 @@ CIRCUITS := $(wildcard circuits/*.sp circuits/*.lib)
 
 probes: $(PROBE_FILES)
 
+# The linearity sweep steps in quarter codes, and only whole codes are judged.
+PROBE_OPTIONS_linearity := --points oncode --most 'followers=*.xoutput[pn]'
+PROBE_OPTIONS_linearity += --most 'steering=*.xsteer*' --most 'cascodes=*.xcascode*'
+
 build/probes/%.inc: benches/%.sp benches/probes.py $(CIRCUITS) $(wildcard benches/*.inc)
-	$(PYTHON) benches/probes.py --deck $< --out $@ $(CIRCUITS)
+	$(PYTHON) benches/probes.py --deck $< --out $@ $(PROBE_OPTIONS_$*) $(CIRCUITS)
 
 # SCRIPT TESTS
 POST_TESTS := tests/test_lane_map.py tests/test_stimulus.py tests/test_probes.py tests/test_post.py

@@ -83,3 +83,42 @@ def test_included_instances_are_probed(tmp_path):
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "v(xret.e1)" in text and "xtop" not in text
+
+
+def generate_with(tmp_path, *options):
+    out = tmp_path / "probes.inc"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--deck", str(CASES / "probes_deck.sp"), "--out", str(out),
+                             *options, str(CASES / "probes_cells.sp")], capture_output=True, text=True)
+    return result, out
+
+
+@pytest.mark.parametrize("tail, tail_vce", [("9k", 0.2), ("0.25k", 1.6)])
+def test_role_maximum(tmp_path, tail, tail_vce):
+    result, out = generate_with(tmp_path, "--most", "inner=xtop.*", "--most", "tail=xret.xq1")
+    assert result.returncode == 0, result.stderr
+    figures = simulate(tmp_path, out, tail)
+    assert figures["vce_inner_v"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["vce_tail_v"] == pytest.approx(tail_vce, abs=1e-6)
+
+
+@pytest.mark.parametrize("option", ["inner=xnone.*", "inner", "=xtop.*"])
+def test_role_without_devices_fails(tmp_path, option):
+    result, out = generate_with(tmp_path, "--most", option)
+    assert result.returncode != 0
+    assert "--most" in result.stderr or "no HBT instance" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("keep, vce_max", [("time lt 1.5n", 1.0), ("time gt 2.5n", 1.5)])
+def test_points_mask(tmp_path, keep, vce_max):
+    result, out = generate_with(tmp_path, "--points", "keep")
+    assert result.returncode == 0, result.stderr
+    deck = (CASES / "probes_deck.sp").read_text()
+    deck = deck.replace("vtop top 0 2.0", "vtop top 0 pwl(0 2.0 2n 2.0 2.1n 3.0)")
+    deck = deck.replace("tran 1n 4n\n", f"tran 0.1n 4n\nlet keep = {keep}\n")
+    deck += (CASES / "probes_cells.sp").read_text() + f".include {out}\n.end\n"
+    path = tmp_path / "run.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, flags=re.M)}
+    assert figures["vce_max_v"] == pytest.approx(vce_max, abs=1e-6)
