@@ -138,8 +138,8 @@ let q3 = v(q3p) - v(q3n)
 
 * LATENCY
 * Retimer 1 goes from 0 to 1 at bit 8, the first checked bit.
-meas tran clock_edge when clockdiff=0 rise=1 td=490p
-meas tran output_edge when q1=0 rise=1 td=490p
+meas tran clock_edge when clockdiff=0 rise=1 td=490p > /dev/null
+meas tran output_edge when q1=0 rise=1 td=490p > /dev/null
 let buffer_delay_ps = (clock_edge - checkstart) * 1e12
 let latency_ps = (output_edge - checkstart) * 1e12
 let clock_to_output_ps = latency_ps - buffer_delay_ps
@@ -154,9 +154,9 @@ let n = 8
 while n lt 32
   let sample = n * period + latency_ps * 1p + 0.7 * period
   unlet level1 level2 level3
-  meas tran level1 find q1 at=$&sample
-  meas tran level2 find q2 at=$&sample
-  meas tran level3 find q3 at=$&sample
+  meas tran level1 find q1 at=$&sample > /dev/null
+  meas tran level2 find q2 at=$&sample > /dev/null
+  meas tran level3 find q3 at=$&sample > /dev/null
   let bit_errors = bit_errors + ((bits1[n] eq 1) & (level1 lt 0.1)) + ((bits1[n] eq 0) & (level1 gt -0.1))
   let bit_errors = bit_errors + ((bits2[n] eq 1) & (level2 lt 0.1)) + ((bits2[n] eq 0) & (level2 gt -0.1))
   let bit_errors = bit_errors + ((bits3[n] eq 1) & (level3 lt 0.1)) + ((bits3[n] eq 0) & (level3 gt -0.1))
@@ -205,21 +205,21 @@ let vdg = higher(v(xclock.drainp) - v(xclock.gatep), v(xclock.drainn) - v(xclock
 let lv_vdg_max_v = vecmax(vdg)
 
 * CLOCK LEVELS
-meas tran clock_high max v(clkp) from=$&checkstart to=2.1n
-meas tran clock_low min v(clkp) from=$&checkstart to=2.1n
+meas tran clock_high max v(clkp) from=$&checkstart to=2.1n > /dev/null
+meas tran clock_low min v(clkp) from=$&checkstart to=2.1n > /dev/null
 let clk_swing_v = clock_high - clock_low
 let gatediff = v(xclock.gatep) - v(xclock.gaten)
 let lastwarmup = checkstart - period
-meas tran gate_mean avg gatediff from=$&lastwarmup to=$&checkstart
-meas tran gate_high max gatediff from=$&lastwarmup to=$&checkstart
-meas tran gate_low min gatediff from=$&lastwarmup to=$&checkstart
+meas tran gate_mean avg gatediff from=$&lastwarmup to=$&checkstart > /dev/null
+meas tran gate_high max gatediff from=$&lastwarmup to=$&checkstart > /dev/null
+meas tran gate_low min gatediff from=$&lastwarmup to=$&checkstart > /dev/null
 let clk_offset_pct = 100 * abs(gate_mean) / ((gate_high - gate_low) / 2)
 
 * SUPPLY CURRENTS
 let clockcurrent = -i(vddclock)
 let retimercurrent = -i(vddretimer)
-meas tran clock_current avg clockcurrent from=$&checkstart to=2.1n
-meas tran retimer_current avg retimercurrent from=$&checkstart to=2.1n
+meas tran clock_current avg clockcurrent from=$&checkstart to=2.1n > /dev/null
+meas tran retimer_current avg retimercurrent from=$&checkstart to=2.1n > /dev/null
 let i_clock_buffer_ma = clock_current * 1e3
 let i_retimer_ma = retimer_current * 1e3
 

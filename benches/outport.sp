@@ -1,5 +1,6 @@
 outport: output return loss and line cutoff with the cells on the line
 .include $ROOT/benches/static.inc
+vcode code 0 dc 0
 
 * PROBE CELL
 * A fourth cell whose outputs sit on sources at the tap level, to read the

@@ -1,12 +1,12 @@
 * Bias, lane sources, three cells and the output line, for the static and small-signal decks
 vdd vdd 0 {vdd}
 iref vdd iref dc 100u
-vcode code 0 dc 0
 
 * LANE SOURCES
 * Retimer levels through 50 ohm, decoded from the code as the lane map does.
-* Between whole codes the lanes are blended linearly, so a sweep can step in
-* fractions of a code. Newton fails too often when up to nine lanes flip in one step.
+* Between whole codes the lanes are blended linearly, so the code node can ramp from
+* one code to the next. Newton fails too often when up to nine lanes flip in one step.
+* The deck drives the code node (vcode).
 .func count(code, weight) {floor((code + 0.5) / weight) - 4 * floor((code + 0.5) / (4 * weight))}
 .func state(code, weight, outer) {outer * floor(count(code, weight) / 2) + (1 - outer) * (count(code, weight) - 2 * floor(count(code, weight) / 2))}
 .func blend(code, weight, outer) {state(floor(code + 1e-6), weight, outer)

@@ -19,8 +19,8 @@ CIRCUITS := $(wildcard circuits/*.sp circuits/*.lib)
 
 probes: $(PROBE_FILES)
 
-# The linearity sweep steps in quarter codes, and only whole codes are judged.
-PROBE_OPTIONS_linearity := --points oncode --most 'followers=*.xoutput[pn]'
+# The linearity staircase is judged at the end of each hold only.
+PROBE_OPTIONS_linearity := --points settled --most 'followers=*.xoutput[pn]'
 PROBE_OPTIONS_linearity += --most 'steering=*.xsteer*' --most 'cascodes=*.xcascode*'
 
 build/probes/%.inc: benches/%.sp benches/probes.py $(CIRCUITS) $(wildcard benches/*.inc)
