@@ -2,26 +2,27 @@ linearity: static transfer of three cells over the 64 codes
 .include $ROOT/benches/static.inc
 
 * CODE STAIRCASE
-* Each code is held 30 ns, six thermal time constants of an npn13G2, and the code then
-* ramps to the next in 2 ns. A DC sweep of the same codes fell back to gmin stepping at
-* most points and took up to 10 minutes a sample, or lost its operating point.
+* Each code is held 36 ns and then ramps to the next in 6 ns, so every code settles for
+* 30 ns, six thermal time constants of an npn13G2. A DC sweep of the same codes fell back
+* to gmin stepping at most points and took up to 10 minutes a sample, or lost its
+* operating point. Faster ramps or a step limit above 1 ns lose the timestep at ff_hot.
 vcode code 0 pwl(
-+ 0 0 28n 0 30n 1 58n 1 60n 2 88n 2 90n 3 118n 3
-+ 120n 4 148n 4 150n 5 178n 5 180n 6 208n 6 210n 7 238n 7
-+ 240n 8 268n 8 270n 9 298n 9 300n 10 328n 10 330n 11 358n 11
-+ 360n 12 388n 12 390n 13 418n 13 420n 14 448n 14 450n 15 478n 15
-+ 480n 16 508n 16 510n 17 538n 17 540n 18 568n 18 570n 19 598n 19
-+ 600n 20 628n 20 630n 21 658n 21 660n 22 688n 22 690n 23 718n 23
-+ 720n 24 748n 24 750n 25 778n 25 780n 26 808n 26 810n 27 838n 27
-+ 840n 28 868n 28 870n 29 898n 29 900n 30 928n 30 930n 31 958n 31
-+ 960n 32 988n 32 990n 33 1018n 33 1020n 34 1048n 34 1050n 35 1078n 35
-+ 1080n 36 1108n 36 1110n 37 1138n 37 1140n 38 1168n 38 1170n 39 1198n 39
-+ 1200n 40 1228n 40 1230n 41 1258n 41 1260n 42 1288n 42 1290n 43 1318n 43
-+ 1320n 44 1348n 44 1350n 45 1378n 45 1380n 46 1408n 46 1410n 47 1438n 47
-+ 1440n 48 1468n 48 1470n 49 1498n 49 1500n 50 1528n 50 1530n 51 1558n 51
-+ 1560n 52 1588n 52 1590n 53 1618n 53 1620n 54 1648n 54 1650n 55 1678n 55
-+ 1680n 56 1708n 56 1710n 57 1738n 57 1740n 58 1768n 58 1770n 59 1798n 59
-+ 1800n 60 1828n 60 1830n 61 1858n 61 1860n 62 1888n 62 1890n 63)
++ 0 0 30n 0 36n 1 66n 1 72n 2 102n 2 108n 3 138n 3
++ 144n 4 174n 4 180n 5 210n 5 216n 6 246n 6 252n 7 282n 7
++ 288n 8 318n 8 324n 9 354n 9 360n 10 390n 10 396n 11 426n 11
++ 432n 12 462n 12 468n 13 498n 13 504n 14 534n 14 540n 15 570n 15
++ 576n 16 606n 16 612n 17 642n 17 648n 18 678n 18 684n 19 714n 19
++ 720n 20 750n 20 756n 21 786n 21 792n 22 822n 22 828n 23 858n 23
++ 864n 24 894n 24 900n 25 930n 25 936n 26 966n 26 972n 27 1002n 27
++ 1008n 28 1038n 28 1044n 29 1074n 29 1080n 30 1110n 30 1116n 31 1146n 31
++ 1152n 32 1182n 32 1188n 33 1218n 33 1224n 34 1254n 34 1260n 35 1290n 35
++ 1296n 36 1326n 36 1332n 37 1362n 37 1368n 38 1398n 38 1404n 39 1434n 39
++ 1440n 40 1470n 40 1476n 41 1506n 41 1512n 42 1542n 42 1548n 43 1578n 43
++ 1584n 44 1614n 44 1620n 45 1650n 45 1656n 46 1686n 46 1692n 47 1722n 47
++ 1728n 48 1758n 48 1764n 49 1794n 49 1800n 50 1830n 50 1836n 51 1866n 51
++ 1872n 52 1902n 52 1908n 53 1938n 53 1944n 54 1974n 54 1980n 55 2010n 55
++ 2016n 56 2046n 56 2052n 57 2082n 57 2088n 58 2118n 58 2124n 59 2154n 59
++ 2160n 60 2190n 60 2196n 61 2226n 61 2232n 62 2262n 62 2268n 63)
 
 * LOADS
 rloadp outp vdd 50
@@ -29,7 +30,7 @@ rloadn outn vdd 50
 .save v(outp) v(outn) v(code) v(vbn) v(vtail) v(vcg) v(vcas)
 
 .control
-tran 0.1n 1920n 0 1n
+tran 0.1n 2304n 0 1n
 let transfer = v(outp) - v(outn)
 
 * OPERATING POINT CHECK
@@ -47,7 +48,7 @@ meas tran bias_vbn_v find v(vbn) at=0 > /dev/null
 meas tran bias_vtail_v find v(vtail) at=0 > /dev/null
 meas tran bias_vcg_v find v(vcg) at=0 > /dev/null
 meas tran bias_vcas_v find v(vcas) at=0 > /dev/null
-if finished < 1919.9n or not (largest < 5 and bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
+if finished < 2303.9n or not (largest < 5 and bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
   echo "linearity: the analysis failed"
   quit 1
 end
@@ -58,7 +59,7 @@ print bias_vbn_v bias_vtail_v bias_vcg_v bias_vcas_v
 let output = vector(64)
 let index = 0
 while index < 64
-  let moment = (index + 1) * 30n - 2n
+  let moment = (index + 1) * 36n - 6n
   meas tran level find transfer at=$&moment > /dev/null
   let output[index] = level
   let index = index + 1
@@ -71,9 +72,9 @@ let dnl_lsb = vecmax(abs(dnl))
 let inl_lsb = vecmax(abs(inl))
 let swing_dc_vppd = output[63] - output[0]
 
-* The stress probes judge the last 2.5 ns of each hold only.
-let phase = time - 30n * floor(time / 30n)
-let settled = (phase gt 25.5n) * (phase lt 28.01n)
+* The stress probes judge the last 2.5 ns before each ramp only.
+let phase = time - 36n * floor(time / 36n)
+let settled = (phase gt 27.5n) * (phase lt 30.01n)
 
 print dnl_lsb inl_lsb swing_dc_vppd
 rusage totalcputime

@@ -1,5 +1,7 @@
 outport: output return loss and line cutoff with the cells on the line
 .include $ROOT/benches/static.inc
+
+* CODE
 vcode code 0 dc 0
 
 * PROBE CELL
