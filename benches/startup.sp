@@ -46,10 +46,11 @@ rloadn outn vdd 50
 .save v(outp) v(outn) i(vdd) v(xdut.vbn) v(xdut.vtail) v(xdut.vcg) v(xdut.vcas)
 
 .control
-tran 0.1n 400n
+tran 0.1n 800n
 
 * END STATE CHECK
-* The run powers up from 0 V, so the bias is read where it has settled, at the end.
+* The run powers up from 0 V, so the bias is read at the end. At ff_hot the bias and the
+* supply current take about 400 ns after iref arrives to settle.
 * A failed analysis leaves these measures at zero, so the deck stops before any figure.
 let finished = 0
 let bias_vbn_v = 0
@@ -57,17 +58,17 @@ let bias_vtail_v = 0
 let bias_vcg_v = 0
 let bias_vcas_v = 0
 meas tran finished max time > /dev/null
-meas tran bias_vbn_v find v(xdut.vbn) at=400n > /dev/null
-meas tran bias_vtail_v find v(xdut.vtail) at=400n > /dev/null
-meas tran bias_vcg_v find v(xdut.vcg) at=400n > /dev/null
-meas tran bias_vcas_v find v(xdut.vcas) at=400n > /dev/null
-if finished < 399.9n or not (bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
+meas tran bias_vbn_v find v(xdut.vbn) at=800n > /dev/null
+meas tran bias_vtail_v find v(xdut.vtail) at=800n > /dev/null
+meas tran bias_vcg_v find v(xdut.vcg) at=800n > /dev/null
+meas tran bias_vcas_v find v(xdut.vcas) at=800n > /dev/null
+if finished < 799.9n or not (bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
   echo "startup: the analysis failed"
   quit 1
 end
 print bias_vbn_v bias_vtail_v bias_vcg_v bias_vcas_v
 
-meas tran supply_a avg i(vdd) from=390n to=400n > /dev/null
+meas tran supply_a avg i(vdd) from=790n to=800n > /dev/null
 let supply_end_ma = -supply_a * 1e3
 print supply_end_ma
 rusage totalcputime
