@@ -1,6 +1,13 @@
 linearity: static transfer of three cells over the 64 codes
 .include $ROOT/benches/static.inc
 
+* INITIAL GUESS
+* Newton must start near the real operating point, or an HBT thermal node goes to NaN
+* a second time and ngspice no longer repairs it. The values follow the corner through vdd.
+* The outport deck goes without, because its operating points at codes 31 and 63 failed
+* at ff_hot with these nodesets.
+.nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)} v(vtail)=0.58 v(vcg)=1.40 v(vcas)={0.824 * vdd}
+
 * CODE STAIRCASE
 * Each code is held 36 ns and then ramps to the next in 6 ns, so every code settles for
 * 30 ns, six thermal time constants of an npn13G2. A DC sweep of the same codes fell back

@@ -27,7 +27,7 @@ itap tap1n tap1p dc 0 ac 0
 
 * OPERATING POINT CHECK
 * A failed analysis leaves these measures at zero, so the deck stops before any figure.
-dc vcode 0 0 1
+dc vcode 0 1 1
 let bias_vbn_v = 0
 let bias_vtail_v = 0
 let bias_vcg_v = 0

@@ -21,11 +21,6 @@ rsourcen sourcen inn 50
 * BIAS
 xbias vdd 0 iref vtail vcg vcas vbn bias
 
-* INITIAL GUESS
-* Newton must start near the real operating point, or an HBT thermal node goes to NaN
-* a second time and ngspice no longer repairs it. The values follow the corner through vdd.
-.nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)} v(vtail)=0.58 v(vcg)=1.40 v(vcas)={0.824 * vdd}
-
 * CELL 1
 xlane16c1 code vdd in16c1p in16c1n lane_source weight=16 outer=1
 xlane4c1 code vdd in4c1p in4c1n lane_source weight=4 outer=1

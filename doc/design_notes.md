@@ -83,18 +83,52 @@ the specification's 0.95 (pam4 bench, ss_cold, schematic, no mismatch). The DC t
 linear to 0.006 LSB, so the error is in settling. This row stays pending until the output stage's edges are
 tuned.
 
-## Operating point lost in mismatch samples (open)
+## Operating point lost in mismatch samples
 
-With the kit's mismatch models, the operating point of the whole circuit fails in every sample we ran
-(fullscale and pam4, two samples at each corner), and so does the clock_retimer bench's in its tt and
-ff_hot samples and one linearity sample at ff_hot (sample 10, at code 22.75). Every node goes to NaN and
-ngspice reports that the temperature limiting function received NaN, first at a clock_buffer cascode. The
-nominal runs converge at every corner. We tried these on the failing clock_retimer deck, without a cure:
-turning off HBT self-heating (selft=0), ideal resistors in place of the clock_buffer's bias rppd, other
-clock-pair and tail sizes, more gmin and source steps, and trap integration. A 1e12 ohm rshunt with
-gmin=1e-15 made five of the six clock_retimer samples converge, which shows a near-floating node rather
-than a real bias fault, but one sample still failed, so the option is not kept. The rows that these runs
-feed stay on the pending list until the cause is found.
+With the kit's mismatch models the operating point of the whole circuit failed in every sample, at
+ff_hot it failed with the nominal models too, and the clock_retimer bench failed in its tt and ff_hot
+samples. Every node went to NaN after ngspice reported that the temperature limiting function received
+NaN.
+
+The circuit has a sound operating point in every case. The failure is in the search for it. Newton
+starts with every node at 0 V, and on the way the thermal node of an npn13G2 (VBIC with self-heating)
+turns NaN. ngspice repairs such a NaN only the first time in a process, so a second one spreads to
+every node and gmin, source and transient stepping all fail. Whether a second NaN appears depends on
+the path Newton takes, which is why a small change decides it. On the clock_retimer bench at ff_hot,
+sample 1, mismatch on the resistors alone was enough to fail, the MOS, HBT or capacitor mismatch alone
+was not, and turning resistor mismatch off in different subsets of the clock buffer and retimers passed
+or failed with no pattern. No node floats and no bias starts wrong.
+
+The cure is an initial guess near the real solution. The whole-circuit, clock_retimer and linearity
+benches now set `.nodeset` on the bias nets and, where a clock buffer is present, on its bias divider,
+common source, drains, loads and outputs. The start-up bench powers up from 0 V and needs none. The
+outport bench also goes without, because with the bias nodesets its operating points at codes 31 and
+63 failed at ff_hot (sample 1), where they converge without. The values follow the corner through vdd and sit within about 0.1 V of the solved ones:
+
+| Net | Guess | Solved, tt nominal | Solved, ff_hot nominal |
+|---|---|---|---|
+| vbn | 1.02 - 0.3 (vdd - 3.3) | 1.019 | 0.960 |
+| vtail | 0.58 | 0.580 | 0.562 |
+| vcg | 1.40 | 1.401 | 1.320 |
+| vcas | 0.824 vdd | 2.705 | 2.844 |
+
+Op-only copies of the decks (schematic) converged with these guesses where they had failed before:
+
+| Deck | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fullscale, nominal | converges | converges | converges (failed before) |
+| fullscale, mismatch seeds 1 and 2 | 2 of 2 | 2 of 2 | 2 of 2 (0 of 2 before) |
+| clock_retimer, mismatch seeds 1 and 2 | 2 of 2 (0 of 2 before) | not run | 2 of 2 (0 of 2 before) |
+
+Newton still starts with dynamic gmin stepping, which fails, and then completes true gmin stepping, so
+the guess matters. Self-heating stays on in every device and no tolerance is eased. The full-scale run
+at ff_hot, sample 1, gives the same figures as the earlier run with selft=0 on the clock buffer
+cascodes, within 5 mV on the sg13_lv stress.
+
+Every deck with a bias network also prints the bias it reached (bias_vbn_v and the others, from the
+first point of the analysis, or from the end of the start-up run), and every deck stops with exit
+code 1 and no figure when its analysis failed or stopped early. Before, a failed meas kept its old value, so the clock_retimer deck
+printed zeros after a failed operating point.
 
 ## Dead-lane check could not run
 
@@ -114,3 +148,54 @@ vectors.
 The first CI run printed no time for any bench, because the run-time script looked for ngspice's "Total
 analysis time" line, while `rusage totalcputime` at the end of a batch deck prints "Total elapsed time". The
 script now reads the elapsed time, which for a single-threaded run is its CPU time while no core is shared.
+
+## Linearity sweep time and lost points
+
+The DC sweep in quarter codes took 3 to 10 minutes a sample, because most points fell back to gmin
+stepping, and one ff_hot sample (10) lost its operating point at code 22.75. With the bias nodesets
+the fallback got worse: both ff_hot samples we ran (1 and 2) stopped at code 11.75, with ngspice
+naming the input follower of cell 1's weight-16 lane driver, whose inputs do not change there. The
+same sample without the nodesets ran to the end (166 s), so the nodesets make the fallback worse.
+
+The bench now runs a transient in which each code is held and the code node then ramps to the next
+code, with the lanes blended as before. Each code is read just before the next ramp, and the stress
+probes judge only the last 2.5 ns before each ramp. We tried these timings at ff_hot, with 1 ns as
+the largest step unless noted:
+
+| Hold and ramp | Result |
+|---|---|
+| 20 ns, 1 ns ramp | sample 2 ran (50 s) |
+| 40 ns, 1 ns ramp, 2 ns largest step | sample 2 lost its timestep at code 2 to 3 |
+| 30 ns, 2 ns ramp | samples 1 to 3, 7 and 10 ran (64 s each), samples 4, 5, 6, 8 and 9 lost their timestep during a ramp |
+| 30 ns, 2 ns ramp, 0.25 ns largest step | sample 4 ran (126 s) |
+| 36 ns, 6 ns ramp | samples 4 and 8 ran (65 s each) |
+
+The bench uses 36 ns holds with 6 ns ramps, so every code settles for 30 ns. That is six thermal time
+constants of an npn13G2 (cth about 0.43 pF with rth about 11 kK/W). The slowest node is vcg, which
+was still moving by 0.4 mV 30 ns after a step from code 0 to 16 (ff_hot sample 2), and the output was
+then 44 uV (0.0015 LSB) from its final value.
+
+| Figure, ff_hot sample 2 | DC sweep, quarter codes | Staircase, 30 ns and 2 ns | Staircase, 36 ns and 6 ns |
+|---|---|---|---|
+| dnl_lsb | 0.0319 | 0.0342 | 0.0367 |
+| inl_lsb | 0.0214 | 0.0239 | 0.0275 |
+| swing_dc_vppd | 1.81333 | 1.81334 | 1.81337 |
+| vce_max_v and vce_cascodes_v | 1.4085 | 1.4096 | 1.4092 |
+| vce_followers_v | 1.1629 | 1.1633 | 1.1633 |
+| vce_steering_v | 1.0308 | 1.0315 | 1.0314 |
+| lv_vds_max_v | 0.3335 | 0.3337 | 0.3339 |
+| lv_vdg_max_v | 0.2429 | 0.2429 | 0.2429 |
+| run time | 166 s | 64 s | about 65 s |
+
+Note that DNL and INL read up to 0.006 LSB higher in the staircase than in the DC sweep, which is more
+than the settling error above. The rest is the transient's own convergence error at a held point
+(reltol 1e-4 of node voltages near 3.4 V allows up to 0.3 mV). The limits are 0.5 and 0.7 LSB. The
+swing, VCE and sg13_lv figures agree within about 1 mV.
+
+## Start-up settling
+
+The bias and the supply current take about 400 ns after iref arrives to settle at ff_hot (nominal
+models, schematic). At the end of the old 400 ns start-up run, 90 ns after iref, vtail was 0.390 V
+and vcg 0.803 V against 0.562 V and 1.320 V at the operating point, and the supply carried 89 mA of
+its 148 mA. The start-up bench now runs to 800 ns, so its stress figures cover the whole approach to
+the operating point.
