@@ -40,14 +40,23 @@ if not (bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vc
   echo "outport: the operating point failed"
   quit 1
 end
+set vbn = "$&bias_vbn_v"
+set vtail = "$&bias_vtail_v"
+set vcg = "$&bias_vcg_v"
+set vcas = "$&bias_vcas_v"
 
 * RETURN LOSS
 set worst = -1000
 foreach code 0 31 63
   alter vcode dc = $code
   sp dec 20 100meg 12g
+  let level = -2000
   let sdd22 = (s_1_1 - s_1_2 - s_2_1 + s_2_2) / 2
   let level = vecmax(db(sdd22))
+  if level < -1000
+    echo "outport: the analysis at code $code failed"
+    quit 1
+  end
   if level > $worst
     set worst = "$&level"
   end
@@ -83,6 +92,10 @@ set capn = "$&capacitance"
 let s22_db = $worst
 let cutoff_ghz = $cutoff / 1e9
 let cell_cap_ff = 1e15 * ($capp + $capn + abs($capp - $capn)) / 2
+let bias_vbn_v = $vbn
+let bias_vtail_v = $vtail
+let bias_vcg_v = $vcg
+let bias_vcas_v = $vcas
 print bias_vbn_v bias_vtail_v bias_vcg_v bias_vcas_v
 print s22_db cutoff_ghz cell_cap_ff
 rusage totalcputime
