@@ -93,17 +93,19 @@ NaN.
 The circuit has a sound operating point in every case. The failure is in the search for it. Newton
 starts with every node at 0 V, and on the way the thermal node of an npn13G2 (VBIC with self-heating)
 turns NaN. ngspice repairs such a NaN only the first time in a process, so a second one spreads to
-every node and gmin, source and transient stepping all fail. Whether a second NaN appears depends on
+every node and gmin, source and transient stepping all fail. Even a single npn13G2 biased on its own
+prints the notice in its first iteration. Whether a second NaN appears depends on
 the path Newton takes, which is why a small change decides it. On the clock_retimer bench at ff_hot,
 sample 1, mismatch on the resistors alone was enough to fail, the MOS, HBT or capacitor mismatch alone
 was not, and turning resistor mismatch off in different subsets of the clock buffer and retimers passed
-or failed with no pattern. No node floats and no bias starts wrong.
+or failed with no pattern. We found no floating node and no bias that starts wrong.
 
 The cure is an initial guess near the real solution. The whole-circuit, clock_retimer and linearity
 benches now set `.nodeset` on the bias nets and, where a clock buffer is present, on its bias divider,
 common source, drains, loads and outputs. The start-up bench powers up from 0 V and needs none. The
 outport bench also goes without, because with the bias nodesets its operating points at codes 31 and
-63 failed at ff_hot (sample 1), where they converge without. The values follow the corner through vdd and sit within about 0.1 V of the solved ones:
+63 failed at ff_hot (sample 1), where they converge without. The values follow the corner through vdd
+and sit within about 0.1 V of the solved ones:
 
 | Net | Guess | Solved, tt nominal | Solved, ff_hot nominal |
 |---|---|---|---|
@@ -127,8 +129,19 @@ cascodes, within 5 mV on the sg13_lv stress.
 
 Every deck with a bias network also prints the bias it reached (bias_vbn_v and the others, from the
 first point of the analysis, or from the end of the start-up run), and every deck stops with exit
-code 1 and no figure when its analysis failed or stopped early. Before, a failed meas kept its old value, so the clock_retimer deck
-printed zeros after a failed operating point.
+code 1 and no figure when its analysis failed or stopped early. Before, a failed meas kept its old
+value, so the clock_retimer deck printed zeros after a failed operating point.
+
+The benches then ran through `signoff sim` (schematic):
+
+| Bench | Corner and samples | Result |
+|---|---|---|
+| fullscale | ff_hot, nominal and samples 1 and 2 | all ran, swing 1.810 to 1.865 Vppd, VCE up to 1.437 V, retimer VCE down to 0.454 V |
+| fullscale | tt, nominal | 1.818 Vppd, 470.26 mW, VCE 1.478 V, retimer VCE 0.520 V, as in the last CI run |
+| clock_retimer | tt and ff_hot, samples 1 and 2 | all ran, no bit errors, retimer VCE down to 0.457 V at ff_hot |
+| linearity | ff_hot and ss_cold, samples 1 to 10 | all ran, DNL up to 0.081 LSB, INL up to 0.052 LSB |
+| outport | ff_hot, samples 1 and 2 | both ran, S22 up to -21.5 dB, cutoff down to 34.9 GHz |
+| startup | ff_hot, nominal | ran, bias at the end as at the operating point |
 
 ## Dead-lane check could not run
 
