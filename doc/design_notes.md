@@ -140,6 +140,7 @@ The benches then ran through `signoff sim` (schematic):
 | fullscale | tt, nominal | 1.818 Vppd, 470.26 mW, VCE 1.478 V, retimer VCE 0.520 V, as in the last CI run |
 | clock_retimer | tt and ff_hot, samples 1 and 2 | all ran, no bit errors, retimer VCE down to 0.457 V at ff_hot |
 | linearity | ff_hot and ss_cold, samples 1 to 10 | all ran, DNL up to 0.081 LSB, INL up to 0.052 LSB |
+| linearity | tt, samples 1 to 10 | samples 3, 6, 7, 8 and 10 ran, samples 1, 2, 4, 5 and 9 lost their timestep (open, see below) |
 | outport | ff_hot, samples 1 and 2 | both ran, S22 up to -21.5 dB, cutoff down to 34.9 GHz |
 | startup | ff_hot, nominal | ran, bias at the end as at the operating point |
 
@@ -212,3 +213,12 @@ models, schematic). At the end of the old 400 ns start-up run, 90 ns after iref,
 and vcg 0.803 V against 0.562 V and 1.320 V at the operating point, and the supply carried 89 mA of
 its 148 mA. The start-up bench now runs to 800 ns, so its stress figures cover the whole approach to
 the operating point.
+
+## Linearity staircase at tt (open)
+
+With 36 ns holds and 6 ns ramps every ff_hot and ss_cold sample ran, but at tt samples 1, 2, 4, 5 and
+9 lost their timestep during a ramp between 1.2 and 2.2 us (codes 33 to 61), again with ngspice naming
+a lane-driver or core HBT of cell 1. Every op at t = 0 converged. A 0.25 ns step limit rescued the one
+ff_hot sample we tried it on (at twice the run time) and has not been run at tt. The old DC sweep,
+without the nodesets, converged in every tt sample of the last CI run, so the rows stay measured by
+that until the staircase is made robust at tt.
