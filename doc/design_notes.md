@@ -220,5 +220,5 @@ With 36 ns holds and 6 ns ramps every ff_hot and ss_cold sample ran, but at tt s
 9 lost their timestep during a ramp between 1.2 and 2.2 us (codes 33 to 61), again with ngspice naming
 a lane-driver or core HBT of cell 1. Every op at t = 0 converged. A 0.25 ns step limit rescued the one
 ff_hot sample we tried it on (at twice the run time) and has not been run at tt. The old DC sweep,
-without the nodesets, converged in every tt sample of the last CI run, so the rows stay measured by
-that until the staircase is made robust at tt.
+without the nodesets, converged in every tt sample of the last CI run, and it is the fallback for tt
+if the staircase cannot be made robust there.
