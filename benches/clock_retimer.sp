@@ -19,6 +19,14 @@ xclock vddclock 0 clkinp clkinn clkp clkn vbn clock_buffer
 cwirep clkp 0 30f
 cwiren clkn 0 30f
 
+* INITIAL GUESS
+* Newton must start near the real operating point, or an HBT thermal node goes to NaN
+* a second time and ngspice no longer repairs it. The values follow the corner through vdd.
+.nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)} v(clkp)={1.5 * vdd - 2.77} v(clkn)={1.5 * vdd - 2.77}
+.nodeset v(xclock.vcascode)={0.867 * vdd} v(xclock.vgate)={0.498 * vdd} v(xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
++ v(xclock.loadp)={vdd - 0.2} v(xclock.loadn)={vdd - 0.2}
++ v(xclock.drainp)={1.367 * vdd - 2.553} v(xclock.drainn)={1.367 * vdd - 2.553}
+
 * LANE DATA
 * Each bit is centred on a rising clock edge and changes at the falling edge between.
 * retimer 1
@@ -96,7 +104,7 @@ cwire3p q3p 0 15f
 cwire3n q3n 0 15f
 
 .control
-save vddclock clkp clkn q1p q1n q2p q2n q3p q3n vddclock#branch vddretimer#branch
+save vbn vddclock clkp clkn q1p q1n q2p q2n q3p q3n vddclock#branch vddretimer#branch
 + xclock.gatep xclock.gaten xclock.drainp xclock.drainn xclock.source xclock.loadp xclock.loadn
 + xretimer1.masterp xretimer1.mastern xretimer1.masterdata xretimer1.masterlatch xretimer1.mastertail
 + xretimer1.slavedata xretimer1.slavelatch xretimer1.slavetail
@@ -105,6 +113,18 @@ save vddclock clkp clkn q1p q1n q2p q2n q3p q3n vddclock#branch vddretimer#branc
 + xretimer3.masterp xretimer3.mastern xretimer3.masterdata xretimer3.masterlatch xretimer3.mastertail
 + xretimer3.slavedata xretimer3.slavelatch xretimer3.slavetail
 tran 0.5p 2.1n 0 0.5p
+
+* OPERATING POINT CHECK
+* A failed analysis leaves these measures at zero, so the deck stops before any figure.
+let finished = 0
+let bias_vbn_v = 0
+meas tran finished max time > /dev/null
+meas tran bias_vbn_v find v(vbn) at=0 > /dev/null
+if finished < 2.099n or not (bias_vbn_v > 0.5)
+  echo "clock_retimer: the analysis failed"
+  quit 1
+end
+print bias_vbn_v
 
 define lower(x, y) (x + y - abs(x - y)) / 2
 define higher(x, y) (x + y + abs(x - y)) / 2
@@ -118,8 +138,8 @@ let q3 = v(q3p) - v(q3n)
 
 * LATENCY
 * Retimer 1 goes from 0 to 1 at bit 8, the first checked bit.
-meas tran clock_edge when clockdiff=0 rise=1 td=490p
-meas tran output_edge when q1=0 rise=1 td=490p
+meas tran clock_edge when clockdiff=0 rise=1 td=490p > /dev/null
+meas tran output_edge when q1=0 rise=1 td=490p > /dev/null
 let buffer_delay_ps = (clock_edge - checkstart) * 1e12
 let latency_ps = (output_edge - checkstart) * 1e12
 let clock_to_output_ps = latency_ps - buffer_delay_ps
@@ -134,9 +154,9 @@ let n = 8
 while n lt 32
   let sample = n * period + latency_ps * 1p + 0.7 * period
   unlet level1 level2 level3
-  meas tran level1 find q1 at=$&sample
-  meas tran level2 find q2 at=$&sample
-  meas tran level3 find q3 at=$&sample
+  meas tran level1 find q1 at=$&sample > /dev/null
+  meas tran level2 find q2 at=$&sample > /dev/null
+  meas tran level3 find q3 at=$&sample > /dev/null
   let bit_errors = bit_errors + ((bits1[n] eq 1) & (level1 lt 0.1)) + ((bits1[n] eq 0) & (level1 gt -0.1))
   let bit_errors = bit_errors + ((bits2[n] eq 1) & (level2 lt 0.1)) + ((bits2[n] eq 0) & (level2 gt -0.1))
   let bit_errors = bit_errors + ((bits3[n] eq 1) & (level3 lt 0.1)) + ((bits3[n] eq 0) & (level3 gt -0.1))
@@ -185,21 +205,21 @@ let vdg = higher(v(xclock.drainp) - v(xclock.gatep), v(xclock.drainn) - v(xclock
 let lv_vdg_max_v = vecmax(vdg)
 
 * CLOCK LEVELS
-meas tran clock_high max v(clkp) from=$&checkstart to=2.1n
-meas tran clock_low min v(clkp) from=$&checkstart to=2.1n
+meas tran clock_high max v(clkp) from=$&checkstart to=2.1n > /dev/null
+meas tran clock_low min v(clkp) from=$&checkstart to=2.1n > /dev/null
 let clk_swing_v = clock_high - clock_low
 let gatediff = v(xclock.gatep) - v(xclock.gaten)
 let lastwarmup = checkstart - period
-meas tran gate_mean avg gatediff from=$&lastwarmup to=$&checkstart
-meas tran gate_high max gatediff from=$&lastwarmup to=$&checkstart
-meas tran gate_low min gatediff from=$&lastwarmup to=$&checkstart
+meas tran gate_mean avg gatediff from=$&lastwarmup to=$&checkstart > /dev/null
+meas tran gate_high max gatediff from=$&lastwarmup to=$&checkstart > /dev/null
+meas tran gate_low min gatediff from=$&lastwarmup to=$&checkstart > /dev/null
 let clk_offset_pct = 100 * abs(gate_mean) / ((gate_high - gate_low) / 2)
 
 * SUPPLY CURRENTS
 let clockcurrent = -i(vddclock)
 let retimercurrent = -i(vddretimer)
-meas tran clock_current avg clockcurrent from=$&checkstart to=2.1n
-meas tran retimer_current avg retimercurrent from=$&checkstart to=2.1n
+meas tran clock_current avg clockcurrent from=$&checkstart to=2.1n > /dev/null
+meas tran retimer_current avg retimercurrent from=$&checkstart to=2.1n > /dev/null
 let i_clock_buffer_ma = clock_current * 1e3
 let i_retimer_ma = retimer_current * 1e3
 

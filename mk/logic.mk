@@ -19,8 +19,12 @@ CIRCUITS := $(wildcard circuits/*.sp circuits/*.lib)
 
 probes: $(PROBE_FILES)
 
+# The linearity staircase is judged at the end of each hold only.
+PROBE_OPTIONS_linearity := --points settled --most 'followers=*.xoutput[pn]'
+PROBE_OPTIONS_linearity += --most 'steering=*.xsteer*' --most 'cascodes=*.xcascode*'
+
 build/probes/%.inc: benches/%.sp benches/probes.py $(CIRCUITS) $(wildcard benches/*.inc)
-	$(PYTHON) benches/probes.py --deck $< --out $@ $(CIRCUITS)
+	$(PYTHON) benches/probes.py --deck $< --out $@ $(PROBE_OPTIONS_$*) $(CIRCUITS)
 
 # SCRIPT TESTS
 POST_TESTS := tests/test_lane_map.py tests/test_stimulus.py tests/test_probes.py tests/test_post.py
