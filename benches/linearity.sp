@@ -1,13 +1,6 @@
 linearity: static transfer of three cells over the 64 codes
 .include $ROOT/benches/static.inc
 
-* INITIAL GUESS
-* Newton must start near the real operating point, or an HBT thermal node goes to NaN
-* a second time and ngspice no longer repairs it. The values follow the corner through vdd.
-* The outport deck goes without, because its operating points at codes 31 and 63 failed
-* at ff_hot with these nodesets.
-.nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)} v(vtail)=0.58 v(vcg)=1.40 v(vcas)={0.824 * vdd}
-
 * CODE STAIRCASE
 * Each code is held 36 ns and then ramps to the next in 6 ns, so every code settles for
 * 30 ns, six thermal time constants of an npn13G2. A DC sweep of the same codes fell back
@@ -37,38 +30,64 @@ rloadn outn vdd 50
 .save v(outp) v(outn) v(code) v(vbn) v(vtail) v(vcg) v(vcas)
 
 .control
-tran 0.1n 2304n 0 1n
-let transfer = v(outp) - v(outn)
+* ANALYSIS
+* At 27 C a DC sweep in quarter codes converges at every point in under a minute, while the
+* staircase loses its timestep in a ramp in about half the mismatch samples. At 0 C and 85 C
+* it is the other way round: most sweep points fall back to gmin stepping, up to 10 minutes
+* a sample, and the staircase runs through. Both read the same settled codes.
+let temperature = $temp
+let swept = abs(temperature - 27) lt 1
+if swept
+  dc vcode 0 63 0.25
+  let transfer = v(outp) - v(outn)
+  let finished = length(transfer) ge 253
+  let largest = vecmax(abs(transfer))
+  let bias_vbn_v = v(vbn)[0]
+  let bias_vtail_v = v(vtail)[0]
+  let bias_vcg_v = v(vcg)[0]
+  let bias_vcas_v = v(vcas)[0]
+else
+  tran 0.1n 2304n 0 1n
+  let transfer = v(outp) - v(outn)
+
+  * A failed meas keeps the value set here, so a failed run stops before any figure.
+  let finished = 0
+  let largest = 0
+  let bias_vbn_v = 0
+  let bias_vtail_v = 0
+  let bias_vcg_v = 0
+  let bias_vcas_v = 0
+  let magnitude = abs(transfer)
+  let stop = 0
+  meas tran stop max time > /dev/null
+  let finished = stop gt 2303.9n
+  meas tran largest max magnitude > /dev/null
+  meas tran bias_vbn_v find v(vbn) at=0 > /dev/null
+  meas tran bias_vtail_v find v(vtail) at=0 > /dev/null
+  meas tran bias_vcg_v find v(vcg) at=0 > /dev/null
+  meas tran bias_vcas_v find v(vcas) at=0 > /dev/null
+end
 
 * OPERATING POINT CHECK
-* A failed analysis leaves these measures at zero, so the deck stops before any figure.
-let finished = 0
-let largest = 0
-let bias_vbn_v = 0
-let bias_vtail_v = 0
-let bias_vcg_v = 0
-let bias_vcas_v = 0
-let magnitude = abs(transfer)
-meas tran finished max time > /dev/null
-meas tran largest max magnitude > /dev/null
-meas tran bias_vbn_v find v(vbn) at=0 > /dev/null
-meas tran bias_vtail_v find v(vtail) at=0 > /dev/null
-meas tran bias_vcg_v find v(vcg) at=0 > /dev/null
-meas tran bias_vcas_v find v(vcas) at=0 > /dev/null
-if finished < 2303.9n or not (largest < 5 and bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
+if not (finished and largest < 5 and bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
   echo "linearity: the analysis failed"
   quit 1
 end
 print bias_vbn_v bias_vtail_v bias_vcg_v bias_vcas_v
 
 * TRANSFER
-* Each code is read at the end of its hold, just before the ramp.
+* The sweep reads every fourth point. The staircase reads each code at the end of its hold,
+* just before the ramp.
 let output = vector(64)
 let index = 0
 while index < 64
-  let moment = (index + 1) * 36n - 6n
-  meas tran level find transfer at=$&moment > /dev/null
-  let output[index] = level
+  if swept
+    let output[index] = transfer[4 * index]
+  else
+    let moment = (index + 1) * 36n - 6n
+    meas tran level find transfer at=$&moment > /dev/null
+    let output[index] = level
+  end
   let index = index + 1
 end
 let codes = vector(64)
@@ -79,9 +98,14 @@ let dnl_lsb = vecmax(abs(dnl))
 let inl_lsb = vecmax(abs(inl))
 let swing_dc_vppd = output[63] - output[0]
 
-* The stress probes judge the last 2.5 ns before each ramp only.
-let phase = time - 36n * floor(time / 36n)
-let settled = (phase gt 27.5n) * (phase lt 30.01n)
+* The stress probes judge whole codes of the sweep, and the last 2.5 ns before each ramp of
+* the staircase.
+if swept
+  let settled = (v(code) - floor(v(code) + 1e-6)) lt 1e-3
+else
+  let phase = time - 36n * floor(time / 36n)
+  let settled = (phase gt 27.5n) * (phase lt 30.01n)
+end
 
 print dnl_lsb inl_lsb swing_dc_vppd
 rusage totalcputime

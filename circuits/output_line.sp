@@ -30,13 +30,13 @@ xl2n tap2n tap3n line_inductor l=375p
 xl3n tap3n outn line_inductor l=187.5p
 
 * TAP PADDING
-* makes each tap 150 fF with the cell's own capacitance
-xc1p tap1p vss cap_cmim w=8.26u l=8.26u
-xc2p tap2p vss cap_cmim w=8.26u l=8.26u
-xc3p tap3p vss cap_cmim w=8.26u l=8.26u
-xc1n tap1n vss cap_cmim w=8.26u l=8.26u
-xc2n tap2n vss cap_cmim w=8.26u l=8.26u
-xc3n tap3n vss cap_cmim w=8.26u l=8.26u
+* makes each tap 150 fF with the extracted cell's own 61 fF (outport, tt)
+xc1p tap1p vss cap_cmim w=7.62u l=7.62u
+xc2p tap2p vss cap_cmim w=7.62u l=7.62u
+xc3p tap3p vss cap_cmim w=7.62u l=7.62u
+xc1n tap1n vss cap_cmim w=7.62u l=7.62u
+xc2n tap2n vss cap_cmim w=7.62u l=7.62u
+xc3n tap3n vss cap_cmim w=7.62u l=7.62u
 
 * OUTPUT PADS
 cpadp outp vss 40f        ; pad and its ESD, estimated

@@ -3,9 +3,10 @@ Design review
 
 The plan went through a review before design work, taken from the specification and the plan alone. It
 recomputed headroom, stress, start-up and run time by hand and ran no simulation. A second reading of the
-plan added three cases (D1 to D3). Each case is kept below with the fix that the design carries and the row
-or run that covers it. Rows are judged by ``signoff run signoff/pailine.toml``. Many of them are open on
-the pending list while the mismatch runs lose their operating point (see the design notes).
+plan added three cases (D1 to D3). A review of the first whole circuit, made on its landed decks, added eight
+more (W1 to W8). Each case is kept below with the fix that the design carries and the row, test or run
+that covers it. Rows are judged by ``signoff run signoff/pailine.toml``, and signoff/pending lists any that
+are still open.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +52,8 @@ the pending list while the mismatch runs lose their operating point (see the des
        leaves an on cascode at 1.585 V cold or 0.45 V hot.
      - Moderate
      - vcas comes from an rppd ratio across the supply, which has no resistor corner.
-     - Rows vce_codes at ss_cold and ff_hot with 10 samples; crossed corners are still to run.
+     - Rows vce_codes at ss_cold and ff_hot with 10 samples; ``make crossed`` at the crossed corners
+       (doc/crossed_corners.md).
    * - R6
      - An AC-coupled clock whose source starts at one phase keeps an offset as large as its swing for
        about 1 ns, so the first symbols are lost.
@@ -91,4 +93,53 @@ the pending list while the mismatch runs lose their operating point (see the des
        sees the retimers or the top-level lane wiring.
      - Serious
      - A step error row on the transient staircase.
-     - Project row step_error (staircase.step_error_lsb at most 0.5 LSB, tt).
+     - Project row step_error (staircase.step_error_lsb at most 0.5 LSB, tt), and the planted fault
+       tests/faults/dead_lane.patch, which it must catch.
+   * - W1
+     - The whole circuit had no operating point at ff_hot, nor in any mismatch sample, because Newton
+       started from 0 V and an npn13G2 thermal node went to NaN a second time, which ngspice does not
+       repair.
+     - Serious
+     - Every whole-circuit and clock_retimer deck starts from ``.nodeset`` guesses on the bias nets and
+       the clock buffers' nodes that follow the corner, and prints the bias it reached (bias_vbn_v,
+       bias_vtail_v, bias_vcg_v, bias_vcas_v). Self-heating stays on.
+     - Every transistor row at tt, ss_cold and ff_hot with its mismatch samples.
+   * - W2
+     - PAM-4 RLM was 0.930 at ss_cold, because steering-base edges under 10 ps excite the line near
+       its cutoff and the rppd termination drifts 10% with the resistor corner.
+     - Serious
+     - A MIM across each lane driver's load pair slows its edges by 6 ps, and each termination is built
+       from five short rppd segments whose corner-free contacts carry a third of its resistance.
+     - Row pam4_rlm at every corner with 2 samples; fullscale prints overshoot_pct and ripple_mv.
+   * - W3
+     - fullscale.fom_gbd took the differential swing with 50 ohm, twice the figure of merit.
+     - Moderate
+     - The differential impedance, 100 ohm, as the InP DAC-driver paper defines it.
+     - tests/test_post.py reproduces that paper's 3.1 GBd from 90 GBd, 5.5 Vppd and 1.1 W.
+   * - W4
+     - Simulation output under build/ was tracked.
+     - Minor
+     - Removed from git. build/ stays ignored.
+     - tests/test_repository.py fails on any tracked file under build/.
+   * - W5
+     - The linearity deck listed its VCE and sg13_lv nodes by hand, so a device added later is missed.
+     - Moderate
+     - linearity takes the stress probes that benches/probes.py generates from its instances, and shares
+       its lane sources and three cells with outport through benches/static.inc.
+     - tests/test_probes.py; rows vce_followers, vce_steering, vce_cascodes, lv_vds_codes, lv_vdg_codes.
+   * - W6
+     - A deck whose analysis failed still printed figures (zeros kept from a failed meas).
+     - Moderate
+     - Every deck checks that its analysis reached its end with the bias in range before it prints
+       anything, and exits with code 1 otherwise.
+     - Every row: a run that fails gives no value and the row is not met.
+   * - W7
+     - The dead-lane case (D3) was not shown by a run.
+     - Serious
+     - A planted fault in which cell 3's weight-1 lane is left unconnected at the top level.
+     - The fault's [[fault]] entry in signoff/pailine.toml (row step_error).
+   * - W8
+     - ``make eye`` ran its two benches one after the other, about 40 minutes.
+     - Minor
+     - The two eye benches run side by side.
+     - The README states the time of ``make eye``.

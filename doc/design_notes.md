@@ -68,6 +68,11 @@ The first output line ignored the rppd contact resistance (35 ohm um over the wi
 47.8 ohm, and its padding assumed 100 fF of cell where the cell has about 46 fF a side. The strips are now
 6.66 um long (50.0 ohm) and each tap is padded to 150 fF (outport bench, tt, schematic).
 
+The drawn output_core carries more wiring than the schematic's estimates (outp and outn 31.7 fF each
+against 15 fF), so each cell loads its tap with 61.4 fF at tt (outport, tt, extracted core, against about
+47 fF on the schematic). The padding MIMs went from 8.26 um to 7.62 um square to keep each tap at 150 fF,
+which held the cutoff at 33.9 GHz and S22 at -22.8 dB (outport, tt, extracted core, nominal models).
+
 ## Drain-gate stress printed as a negative number
 
 The first linearity deck printed the largest drain-minus-gate voltage of the tail units, which is negative
@@ -240,12 +245,16 @@ The benches then ran through `signoff sim` (schematic):
 | outport | ff_hot, samples 1 and 2 | both ran, S22 up to -21.5 dB, cutoff down to 34.9 GHz |
 | startup | ff_hot, nominal | ran, bias at the end as at the operating point |
 
-## Dead-lane check could not run
+## Dead-lane fault that would not simulate
 
-A copy of the project with cell 3's weight-1 lane held at 0 at the DAC's pins was run through the staircase
-bench at tt, to show that step_error catches it. Its operating point failed in the same way, without
-mismatch, so the check gave no figure. The step_error row is in place and meets 0.5 LSB on the working
-design (0.21 LSB at tt, staircase bench in the CI run), but its catch of a dead lane is not yet shown by a run.
+A copy with cell 3's weight-1 lane held at 0 at the DAC's pins lost its operating point before the bias
+nodesets existed. With the nodesets, a copy whose cell 3 weight-1 inputs sat on nets of their own (the lane
+left open at the top level) reached its operating point but lost its timestep at 0.8 ns, at the master clock
+device of that lane's retimer, whose data bases float (staircase, tt, extracted core). A crash is no catch,
+so the planted fault takes the form of the same slip that a netlist can actually show: the top-level lane
+nets d1_3p and d1_3n reach no cell, and cell 3's weight-1 inputs were pasted onto the weight-4 nets. That
+copy ran through and the staircase gave step_error_lsb = 2.19 and codes_wrong = 17 (tt, extracted core,
+nominal models), against the limits 0.5 and 0.
 
 ## Measures that printed extra figures
 
