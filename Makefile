@@ -43,6 +43,7 @@ clean:
 # Outside CI. Each corner runs on two cores, all four side by side.
 CROSSED_CORNERS := slow_cold_high fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSED_BENCHES := clock_retimer drive_check outport linearity startup fullscale
+CROSSED_JOBS ?= 2
 CROSSED_RUNS := $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_CORNERS)))
 
 .PHONY: crossed
@@ -56,4 +57,4 @@ build/crossed/%.log:
 	mkdir -p $(@D)
 	echo "signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0" > build/crossed/$*.cmd
 	-signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0 \
-	  --out build/crossed/$* -j 2 > $@ 2>&1
+	  --out build/crossed/$* -j $(CROSSED_JOBS) > $@ 2>&1
