@@ -40,7 +40,7 @@ clean:
 	rm -rf build
 
 # CROSSED CORNERS
-# Outside CI. Each corner runs on two cores, all four side by side.
+# Outside CI. The four corners run side by side, each on CROSSED_JOBS cores.
 CROSSED_CORNERS := slow_cold_high fast_hot_low fast_wcs_passives slow_bcs_passives
 CROSSED_BENCHES := clock_retimer drive_check outport linearity startup fullscale
 CROSSED_JOBS ?= 2

@@ -272,7 +272,7 @@ script now reads the elapsed time, which for a single-threaded run is its CPU ti
 
 The output core is drawn by layout/output_core.py, which `make layout` runs in KLayout to write
 build/gds/output_core.gds. Every device comes from the PDK: the nmos and nmosHV PCells of SG13_dev, and the
-fixed npn13G2 cell of sg13g2_pr.gds, copied once and placed 88 times. The cell is 175.5 by 101.1 um.
+fixed npn13G2 cell of sg13g2_pr.gds, copied once and placed 44 times. The cell is 175.5 by 101.1 um.
 
 ![output_core as drawn](output_core.png)
 
