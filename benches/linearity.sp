@@ -47,7 +47,7 @@ if swept
   let bias_vcg_v = v(vcg)[0]
   let bias_vcas_v = v(vcas)[0]
 else
-  tran 0.1n 2304n 0 1n
+  tran 0.1n 2304n 0 0.25n
   let transfer = v(outp) - v(outn)
 
   * A failed meas keeps the value set here, so a failed run stops before any figure.
