@@ -475,3 +475,43 @@ a lane-driver or core HBT of cell 1. Every op at t = 0 converged. A 0.25 ns step
 ff_hot sample we tried it on (at twice the run time) and has not been run at tt. The old DC sweep,
 without the nodesets, converged in every tt sample of the last CI run, and it is the fallback for tt
 if the staircase cannot be made robust there.
+
+## Linearity at 0 C and 85 C
+
+With the extracted output core the staircase (36 ns holds, 6 ns ramps, 1 ns largest step) lost its
+timestep in ss_cold sample 1 (33 ns) and ff_hot sample 2 (212 ns), and the quarter-code DC sweep took
+over 10 minutes a sample at both corners. Every loss we have seen was in a ramp, with the step cut to
+about 1e-21 s before ngspice gave up. That fits a second NaN in the npn13G2 temperature limiter. Once
+the first one (in the operating point) has been repaired, a later one stays in the solution, and every
+retry at a shorter step starts from it. Short steps in the ramps keep each Newton solve close to the
+last solution, and then no second NaN appeared.
+
+The ramps now carry a PWL corner every 0.5 ns. ngspice restarts at a tenth of the corner spacing
+after every corner, so the step stays short in the ramps while the holds keep the 1 ns step. The
+holds, the read points, the settled window and the DC sweep at 27 C are unchanged.
+
+We tried these variants with the extracted core at ss_cold and ff_hot, mismatch samples 1 and 2
+(`signoff sim signoff/pailine.toml linearity --corner ss_cold,ff_hot --samples 2 -j 2`). The machine
+ran at a load of about 9 on 8 cores, so the times are longer than on a quiet machine.
+
+| Variant | ss_cold | ff_hot | Time a sample |
+|---|---|---|---|
+| Code eased by a half cosine (B-source), 1 ns largest step | sample 2 lost its timestep at 933 ns, sample 1 was stopped unfinished after 4 minutes | sample 1 lost its timestep at 212 ns, sample 2 was stopped after 35 s | not measured |
+| Linear ramps, 0.25 ns largest step throughout | 2 of 2 | 2 of 2 | 466 to 669 s, about 10,500 points |
+| Linear ramps with a PWL corner every 0.5 ns, 1 ns largest step | 2 of 2 | 2 of 2 | 319 to 454 s, about 6,500 points |
+
+The cosine easing has no breakpoints at the ramp corners, and it did worse than the linear ramps. Both short-step variants give the same figures within 6e-6 LSB and 0.1 mV, for
+example at ss_cold sample 1 a DNL of 0.0526 LSB, an INL of 0.0338 LSB, a swing of 1.8535 Vppd and a
+largest VCE of 1.4448 V (extracted output core, schematic for the other blocks).
+
+| Figure | ss_cold 1 | ss_cold 2 | ff_hot 1 | ff_hot 2 |
+|---|---|---|---|---|
+| dnl_lsb | 0.0526 | 0.0372 | 0.0373 | 0.0313 |
+| inl_lsb | 0.0338 | 0.0313 | 0.0250 | 0.0238 |
+| swing_dc_vppd | 1.8535 | 1.7955 | 1.8857 | 1.8251 |
+| vce_max_v | 1.4448 | 1.4377 | 1.4024 | 1.3959 |
+| lv_vds_max_v | 0.3692 | 0.3595 | 0.3455 | 0.3338 |
+
+Samples 3 to 10 at ss_cold and ff_hot have not been run with the new ramps. The gear against trap
+comparison, longer ramps, shorter holds, the DC sweep from code 63 down and gmin or source stepping
+options were not tried.
