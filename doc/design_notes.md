@@ -500,9 +500,9 @@ ran at a load of about 9 on 8 cores, so the times are longer than on a quiet mac
 | Linear ramps, 0.25 ns largest step throughout | 2 of 2 | 2 of 2 | 466 to 669 s, about 10,500 points |
 | Linear ramps with a PWL corner every 0.5 ns, 1 ns largest step | 2 of 2 | 2 of 2 | 319 to 454 s, about 6,500 points |
 
-The cosine easing has no breakpoints at the ramp corners, and it did worse than the linear ramps. Both short-step variants give the same figures within 6e-6 LSB and 0.1 mV, for
-example at ss_cold sample 1 a DNL of 0.0526 LSB, an INL of 0.0338 LSB, a swing of 1.8535 Vppd and a
-largest VCE of 1.4448 V (extracted output core, schematic for the other blocks).
+The cosine easing has no breakpoints at the ramp corners, and it did worse than the linear ramps.
+The two short-step variants agree within 6e-6 LSB and 0.1 mV. The figures of the PWL-corner variant
+are below (extracted output core, schematic for the other blocks).
 
 | Figure | ss_cold 1 | ss_cold 2 | ff_hot 1 | ff_hot 2 |
 |---|---|---|---|---|
@@ -511,6 +511,9 @@ largest VCE of 1.4448 V (extracted output core, schematic for the other blocks).
 | swing_dc_vppd | 1.8535 | 1.7955 | 1.8857 | 1.8251 |
 | vce_max_v | 1.4448 | 1.4377 | 1.4024 | 1.3959 |
 | lv_vds_max_v | 0.3692 | 0.3595 | 0.3455 | 0.3338 |
+
+At tt the deck still runs the quarter-code DC sweep, and with the extracted core samples 1 and 2
+converged in 39 and 45 s (DNL 0.0458 and 0.0301 LSB, swing 1.8826 and 1.8193 Vppd).
 
 Samples 3 to 10 at ss_cold and ff_hot have not been run with the new ramps. The gear against trap
 comparison, longer ramps, shorter holds, the DC sweep from code 63 down and gmin or source stepping
