@@ -515,6 +515,9 @@ are below (extracted output core, schematic for the other blocks).
 At tt the deck still runs the quarter-code DC sweep, and with the extracted core samples 1 and 2
 converged in 39 and 45 s (DNL 0.0458 and 0.0301 LSB, swing 1.8826 and 1.8193 Vppd).
 
-Samples 3 to 10 at ss_cold and ff_hot have not been run with the new ramps. The gear against trap
+A later run at ff_hot with samples 1 to 4 repeated the figures of samples 1 and 2 exactly and
+converged in samples 3 (304 s, DNL 0.0105 LSB, swing 1.7850 Vppd) and 4 (578 s, DNL 0.0309 LSB,
+swing 1.8164 Vppd). Samples 3 to 10 at ss_cold and 5 to 10 at ff_hot have not been run with the
+new ramps. The gear against trap
 comparison, longer ramps, shorter holds, the DC sweep from code 63 down and gmin or source stepping
 options were not tried.
