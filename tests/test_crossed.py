@@ -85,7 +85,14 @@ def test_not_a_number_fails(tmp_path):
 def test_run_without_figures_fails(tmp_path):
     code, table, _ = run(write_case(tmp_path, ["fullscale slow_cold_high could not be simulated"]))
     assert code == 1
-    assert "| fullscale | | no figures | | run failed |" in table
+    assert "| fullscale | | no figures: no line in the log | | run failed |" in table
+
+
+def test_run_that_signoff_reports_failed(tmp_path):
+    code, table, _ = run(write_case(tmp_path, [
+        "fullscale slow_cold_high: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.2e-06"]))
+    assert code == 1
+    assert "| fullscale | | no figures: ngspice: doAnalyses: TRAN:  Timestep too small" in table
 
 
 def test_garbled_figure_fails(tmp_path):

@@ -47,7 +47,8 @@ def judge(value_low, value_high, specs):
 # LOGS
 
 def read_log(path, benches):
-    """Figures of each bench in one signoff sim log, as {bench: {name: (low, high)}}."""
+    """Figures of each bench in one signoff sim log, as {bench: {name: (low, high)}}, or the reason
+    that signoff gave for a run without figures."""
     text = Path(path).read_text()
     found = {}
     for line in text.splitlines():
@@ -55,7 +56,11 @@ def read_log(path, benches):
         if not match or match["bench"] not in benches:
             continue
         figures = {}
-        for item in match["rest"].split(", "):
+        items = match["rest"].split(", ")
+        if not FIGURE.match(items[0].strip()):
+            found[match["bench"]] = match["rest"]
+            continue
+        for item in items:
             figure = FIGURE.match(item.strip())
             if not figure:
                 raise InputError(f"{path}: can't read '{item}' in the line of {match['bench']}")
@@ -83,8 +88,9 @@ def build_table(folder, corners, benches, config):
         lines += [f"## {corner}", "", f"`{command.read_text().strip()}`", "", views[0], "",
                   "| Bench | Figure | Value | Limit | Status |", "|---|---|---|---|---|"]
         for bench in benches:
-            if bench not in found:
-                lines.append(f"| {bench} | | no figures | | run failed |")
+            if not isinstance(found.get(bench), dict):
+                reason = found.get(bench, "no line in the log").replace("|", "/")[:160]
+                lines.append(f"| {bench} | | no figures: {reason} | | run failed |")
                 failed.append(f"{bench} at {corner}: no figures")
                 continue
             for name, (low, high) in found[bench].items():

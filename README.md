@@ -117,22 +117,26 @@ stage's current into outn, so v(outp) - v(outn) rises with the code.
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
-- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, and draws both eyes into build/eye/eye.png (about 20 minutes a bench, one core each).
+- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, side by side on one core each, and draws both eyes into build/eye/eye.png. It took 51 minutes on an 8-core machine on 2026-12-21 (ngspice reported 3042 s for the PAM-4 bench and 2772 s for the PAM-8 bench while other runs shared the cores).
 - `make check` passes the tests: the measurement scripts' tests, then `signoff run` on each configuration in signoff/.
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only SIGNOFF PASS is signed off),
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, make and Python 3, with the IHP SG13G2 kit under
-$PDK_ROOT. `make setup` (which both commands run first) puts numpy, matplotlib and pytest from PyPI into
-.venv. One bench runs alone with `signoff sim signoff/pailine.toml BENCH --corner tt`.
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, KLayout, make and Python 3, with the IHP SG13G2 kit
+under $PDK_ROOT. `make setup` (which both commands run first) puts numpy, matplotlib and pytest from PyPI
+into .venv. `make all` also draws output_core (build/gds/output_core.gds). One bench runs alone with
+`signoff sim signoff/pailine.toml BENCH --corner tt`, and `make crossed` runs each block's shortest bench
+at the crossed corners and writes doc/crossed_corners.md (outside CI).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one ngspice subcircuit a block; dac_cell and pailine are the levels above; line_inductor.lib models the line's spirals |
+| layout/ | the KLayout script that draws output_core, and the one that draws its picture |
 | rtl/ | the code-to-lane map |
-| benches/ | ngspice decks, the d_cosim stimulus harness, stress probes and the scripts that reduce transient data |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the scripts and the map; tests/cases holds inputs written here |
-| tools/ | the run-time record that CI prints |
-| doc/ | design review, design notes, run times and the eye plot |
+| benches/ | ngspice decks, the d_cosim stimulus harness, stress probes, the scripts that reduce transient data, and the crossed-corner configuration |
+| signoff/ | the sign-off configurations (pailine, and output_core alone), the locked limits and the pending list |
+| tests/ | tests of the scripts, the map and the layout; tests/cases holds inputs written here, tests/faults the planted faults |
+| tools/ | the run-time record that CI prints and the crossed-corner table |
+| mk/ | make rules for the logic, the stress probes and the layout |
+| doc/ | design review, design notes, crossed corners, run times, the eye plot and the layout picture |
