@@ -467,14 +467,32 @@ and vcg 0.803 V against 0.562 V and 1.320 V at the operating point, and the supp
 its 148 mA. The start-up bench now runs to 800 ns, so its stress figures cover the whole approach to
 the operating point.
 
-## Linearity staircase at tt (open)
+## Linearity staircase at tt
 
-With 36 ns holds and 6 ns ramps every ff_hot and ss_cold sample ran, but at tt samples 1, 2, 4, 5 and
-9 lost their timestep during a ramp between 1.2 and 2.2 us (codes 33 to 61), again with ngspice naming
-a lane-driver or core HBT of cell 1. Every op at t = 0 converged. A 0.25 ns step limit rescued the one
-ff_hot sample we tried it on (at twice the run time) and has not been run at tt. The old DC sweep,
-without the nodesets, converged in every tt sample of the last CI run, and it is the fallback for tt
-if the staircase cannot be made robust there.
+With 36 ns holds and 6 ns ramps every ff_hot and ss_cold sample ran on the schematic, but at tt samples
+1, 2, 4, 5 and 9 lost their timestep during a ramp between 1.2 and 2.2 us (codes 33 to 61), again with
+ngspice naming a lane-driver or core HBT of cell 1. With the extracted output core 8 of 10 tt samples
+lost it, and the two that ran took about 300 s each. The quarter-code DC sweep without nodesets ran
+every tt sample we tried on the extracted core in 32 to 45 s (samples 1 to 3), so the deck now picks
+its analysis by temperature: the DC sweep at 27 C, the staircase at any other temperature. These were
+tried on the way, each at tt with the extracted core:
+
+| Variant | Result |
+|---|---|
+| DC sweep with the bias nodesets | every sample fell back to gmin stepping at many points and had not ended after 4 minutes |
+| DC sweep with `.options itl2=500` (at ss_cold and ff_hot) | still in gmin stepping after 6 minutes, so more iterations only make each failed point slower |
+| DC sweep in eighth codes (at ss_cold) | 20 or more gmin fallbacks after 4 minutes, no better than quarter codes |
+| DC sweep on a netlist with parallel HBTs merged (below) | gmin fallbacks at tt too, not ended after 4 minutes |
+
+## Parallel HBTs merged in the extracted core
+
+Magic's netlist of output_core has one instance for each of the 44 drawn npn13G2 cells, where the
+schematic writes parallel copies with m, and the whole circuit ran about 2.8 times as long as on the
+schematic (fullscale, tt, 261 s against 93 s). A copy of the extraction with each group of parallel HBTs
+merged into one instance with m, and the four shorted dummies dropped, ran fullscale at tt in 168 s with
+the same figures (1.8193 Vppd, 470.24 mW, largest VCE 1.4806 V). The same copy made the DC sweep of the
+linearity bench fall back to gmin stepping at tt, where Magic's netlist runs through in under a minute,
+so we kept Magic's netlist and did not merge.
 
 ## Linearity at 0 C and 85 C
 
