@@ -31,25 +31,30 @@ One side of the differential line is drawn. The other side is the same, with its
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The table is signoff's specification
-table from `signoff run signoff/pailine.toml` in the CI run of 2026-12-20, which ended SIGNOFF OPEN. Worst is
-taken over the corners and mismatch samples that the row names. A row marked not measured has a bench whose
-mismatch runs lost their operating point, or a part that is not built yet; signoff/pending gives the reason
-for each, and the nominal figures below stand in until then.
+In every run below, output_core is simulated in all three cells from its drawn layout (Magic's C-only
+extraction through signoff), and every other block from its schematic. The table is signoff's specification
+table from `signoff run signoff/pailine.toml` in the CI run of 2026-12-21 on a clean clone (commit
+cf11c10), which ended SIGNOFF OPEN (output_core alone: SIGNOFF PASS). signoff's table says "on the schematic" for every row, because
+most blocks are still schematics. Its banner for the same runs leaves output_core out of the blocks that it
+simulated as schematics, and the run folders hold output_core's extracted netlist. Worst is taken over the corners and mismatch samples that
+the row names. A row marked not measured belongs to a part that is not built yet, and signoff/pending
+gives the reason for each. The same run caught the planted dead-lane fault (cell 3's weight-1 lane left
+unconnected at the top level) by the step_error row. Each block's shortest bench also ran at the crossed
+corners outside CI (`make crossed`), and every figure there met its rows (doc/crossed_corners.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 |  | V |  |  |  | not measured |
-| DNL over all 64 codes before any cell-order calibration | at most 0.5 |  | LSB |  |  |  | not measured |
-| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 |  | LSB |  |  |  | not measured |
-| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -17.362 | dB | ss_cold sample 1 | -23.679 | -17.362 | met on the schematic |
-| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 |  |  |  |  |  | not measured |
-| supply power at full-scale swing, terminations included | at most 750 | 470.26 | mW | tt | 470.26 | 470.26 | met on the schematic |
+| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 | 1.7938 | V | ss_cold sample 2 | 1.7938 | 1.8816 | met on the schematic |
+| DNL over all 64 codes before any cell-order calibration | at most 0.5 | 0.060506 | LSB | ss_cold sample 6 | 0.010037 | 0.060506 | met on the schematic |
+| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 | 0.035896 | LSB | ss_cold sample 4 | 0.008792 | 0.035896 | met on the schematic |
+| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -18.366 | dB | ss_cold sample 1 | -22.581 | -18.366 | met on the schematic |
+| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 | 0.95393 |  | tt sample 1 | 0.95393 | 0.98712 | met on the schematic |
+| supply power at full-scale swing, terminations included | at most 750 | 470.14 | mW | tt | 470.14 | 470.14 | met on the schematic |
 | whole circuit stepped through all 64 codes at 16 GS/s; a code is wrong when its settled level lies more than 1 LSB from the line through codes 0 and 63 | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| PAM-4 symbols decided wrongly at the eye centre, whole circuit | at most 0 |  | symbols |  |  |  | not measured |
-| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 |  | V |  |  |  | not measured |
-| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 |  | V |  |  |  | not measured |
-| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 29.055 | GHz | ss_cold sample 1 | 29.055 | 35.113 | met on the schematic |
+| PAM-4 symbols decided wrongly at the eye centre, whole circuit | at most 0 | 0 | symbols | tt sample 1 | 0 | 0 | met on the schematic |
+| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4448 | V | ss_cold sample 1 | 1.3947 | 1.4448 | met on the schematic |
+| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4766 | V | ss_cold sample 1 | 1.4051 | 1.4766 | met on the schematic |
+| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.459 | GHz | ss_cold sample 1 | 31.459 | 36.49 | met on the schematic |
 | largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 |  | LSB |  |  |  | not measured |
 | SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 |  | dBc |  |  |  | not measured |
 | failed checks of the self-checking lane-map bench around the model | at most 0 |  | checks |  |  |  | not measured |
@@ -58,46 +63,80 @@ for each, and the nominal figures below stand in until then.
 | worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route DRC and antenna violations of the routed lane-map block | at most 0 |  | violations |  |  |  | not measured |
 | INL after choosing the best cell order for each code, model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
-| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.28109 | GBd | tt | 0.28109 | 0.28109 | measured on the schematic (stretch) |
-| largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 |  | V |  |  |  | not measured |
-| largest VCE of the steering pairs over the 64 codes | at most 1.6 |  | V |  |  |  | not measured |
-| largest VCE of the output cascodes over the 64 codes | at most 1.6 |  | V |  |  |  | not measured |
-| largest sg13_lv drain-source voltage over the 64 codes | at most 1.32 |  | V |  |  |  | not measured |
-| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 |  | V |  |  |  | not measured |
-| largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.1821 | V | ss_cold | 1.1584 | 1.1821 | met on the schematic |
-| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.67882 | V | ff_hot | 0.66154 | 0.67882 | met on the schematic |
+| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.14053 | GBd | tt | 0.14053 | 0.14053 | measured on the schematic (stretch) |
+| largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 | 1.2838 | V | ss_cold sample 4 | 1.1503 | 1.2838 | met on the schematic |
+| largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.2577 | V | ss_cold sample 1 | 1.0095 | 1.2577 | met on the schematic |
+| largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4448 | V | ss_cold sample 1 | 1.3947 | 1.4448 | met on the schematic |
+| largest sg13_lv drain-source voltage over the 64 codes | at most 1.32 | 0.37309 | V | ss_cold sample 5 | 0.31844 | 0.37309 | met on the schematic |
+| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.27938 | V | ss_cold sample 3 | 0.23199 | 0.27938 | met on the schematic |
+| largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.2118 | V | ss_cold | 1.1898 | 1.2118 | met on the schematic |
+| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.67883 | V | ff_hot | 0.66154 | 0.67883 | met on the schematic |
 | largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5401 | V | ss_cold | 1.3374 | 1.5401 | met on the schematic |
-| bits retimed wrongly by three retimers on one clock buffer at 16 Gb/s | at most 0 |  | bits |  |  |  | not measured |
-| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 |  | V |  |  |  | not measured |
-| mean differential at the clock pair's gates over the last warm-up symbol, as a share of the clock amplitude | at most 5 |  | % |  |  |  | not measured |
-| difference between the two full-scale hold pairs | at most 1 |  | % |  |  |  | not measured |
-| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 |  | V |  |  |  | not measured |
-| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 |  | V |  |  |  | not measured |
-| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 |  | V |  |  |  | not measured |
-| largest error of one code step on the whole-circuit staircase, so that a dead lane shows | at most 0.5 | 0.20777 | LSB | tt | 0.20777 | 0.20777 | met on the schematic |
+| bits retimed wrongly by three retimers on one clock buffer at 16 Gb/s | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
+| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 | 0.45711 | V | ff_hot sample 1 | 0.45711 | 0.54589 | met on the schematic |
+| mean differential at the clock pair's gates over the last warm-up symbol, as a share of the clock amplitude | at most 5 | 0.052327 | % | ss_cold sample 2 | 0.0050767 | 0.052327 | met on the schematic |
+| difference between the two full-scale hold pairs | at most 1 | 0.076253 | % | ss_cold sample 2 | 0.02222 | 0.076253 | met on the schematic |
+| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 | 0.45058 | V | ff_hot sample 1 | 0.45058 | 0.53459 | met on the schematic |
+| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 | 1.2477 | V | ff_hot sample 2 | 1.1585 | 1.2477 | met on the schematic |
+| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 | 0.74283 | V | ff_hot sample 2 | 0.53924 | 0.74283 | met on the schematic |
+| largest error of one code step on the whole-circuit staircase, so that a dead lane shows | at most 0.5 | 0.40013 | LSB | tt | 0.40013 | 0.40013 | met on the schematic |
 
-Nominal runs of the same CI run, without mismatch, schematic:
+Two rows hold with little margin. PAM-4 RLM is lowest at tt (0.954 and 0.957 in the two samples), where
+the levels of codes 21 and 42 sit 14 mV and 4 mV inside their ideal places (sample 1), while ss_cold and ff_hot give
+0.971 to 0.987. The smallest retimer VCE in the full-scale run is 0.4506 V at ff_hot sample 1, against
+0.45 V. On the schematic, PAM-4 at tt gave an RLM near 0.99 (design notes), so the drawn core's wiring moves the middle
+levels, and the cause is not yet found.
+
+Nominal runs of the same CI run, without mismatch, extracted output_core:
 
 | Figure | Value | Bench and corner |
 |---|---|---|
-| full-scale swing | 1.82 Vppd (hold pairs 1.818 and 1.819) | fullscale, tt |
-| largest HBT VCE in the run | 1.48 V | fullscale, tt |
-| smallest retimer VCE in the run | 0.52 V | fullscale, tt |
-| largest sg13_lv VDS and VDG in the run | 1.19 V and 0.63 V | fullscale, tt |
-| latency from cell 1's lanes to the load | 79 ps | fullscale and staircase, tt |
-| LSB | 29.0 mV differential | staircase, tt |
-| retimed bit errors, smallest retimer VCE, clock offset | 0, 0.53 V, 0.05% | clock_retimer, ss_cold (both mismatch samples) |
+| full-scale swing | 1.818 Vppd (hold pairs 1.818 and 1.818) | fullscale, tt |
+| supply power | 470 mW | fullscale, tt |
+| figure of merit | 0.141 GBd | fullscale, tt |
+| overshoot of the full-scale edges, held-level ripple | 19.1% of the step, 29.8 mV peak to peak | fullscale, tt |
+| largest HBT VCE, smallest retimer VCE in the run | 1.464 V, 0.520 V | fullscale, tt |
+| largest sg13_lv VDS and VDG in the run | 1.191 V and 0.627 V | fullscale, tt |
+| latency from cell 1's lanes to the load | 82.8 ps | fullscale, tt |
+| LSB, largest step error, wrong codes | 29.0 mV differential, 0.400 LSB, 0 | staircase, tt |
+| bias reached (vbn, vtail, vcg, vcas) | 1.019, 0.580, 1.401, 2.705 V | fullscale, tt |
 
-The linearity bench's 29 converged mismatch samples give DNL up to 0.081 LSB, INL up to 0.050 LSB and a
-largest static VCE of 1.45 V. Single-corner pam4 runs made before the last bias trim gave RLM 0.959 at tt
-and 0.935 at ss_cold, with no symbol errors; the ss_cold figure misses the specification's 0.95.
+### Full-scale swing over the corners
+
+The full-scale current is 63 unit currents from the tail array, and each side of the line sees the
+near-end termination in parallel with the 50 ohm load. The swing is therefore 2 x 63 I_unit (R_T || 50).
+The unit current comes from iref through the vtail mirror and the replica, and the termination is rppd,
+so both move with the corner and partly cancel.
+
+| Corner | Unit current (schematic, no mismatch) | R_T | Full-scale swing, worst sample (CI) | Margin on 1.6 Vppd |
+|---|---|---|---|---|
+| tt | 0.578 mA | 50.0 ohm | 1.819 Vppd | 14% |
+| ss_cold | 0.549 mA | 53.2 ohm | 1.794 Vppd | 12% |
+| ff_hot | 0.608 mA | 46.7 ohm | 1.823 Vppd | 14% |
+
+The unit currents are from the linearity bench without mismatch on the schematic (design notes, "Unit
+current off by 7%, then by 3%"), and R_T is the termination's design value at the corner's resistor
+model. ss_cold keeps the least margin, because its unit current is lowest while its larger R_T gives back
+only part of it.
+
+### Drawn output core
+
+![output_core as drawn](doc/output_core.png)
+
+output_core is 175.5 by 101.1 um. Its 21 tail units sit in a 5 by 5 common-centroid array with the
+1-unit in the centre, the 4-unit stage on its diagonal neighbours, the 16-unit stage around them and
+dummies at the corners. The steering pairs and cascodes (44 npn13G2 cells from the kit) are mirrored about
+the array's axis. `signoff run signoff/output_core.toml` in the same CI run passed DRC (kit KLayout deck),
+netgen LVS and the stage ratio row at tt, ss_cold and ff_hot with 10 samples each (worst 1.15%,
+limit 4%), and caught the planted open tail unit. layout/picture.py draws the picture from the GDS.
+
+### Eyes
 
 ![PAM-4 and PAM-8 eyes at tt](doc/eye.png)
 
-The eyes above are from `make eye` at tt on 2026-12-20 (schematic, no mismatch, 255 PRBS7 symbols each after
-warm-up), drawn by benches/post/eye.py, which made doc/eye.png. The inner eye height is 542 mV for PAM-4
-and 195 mV for PAM-8, and the latency from cell 1's lanes to the load is 79 ps. Full-scale edges overshoot
-by about 0.35 V and settle within about 20 ps.
+The eyes above are from `make eye` at tt on 2026-12-21 (extracted output_core, no mismatch, 255 PRBS7
+symbols each after warm-up), drawn by benches/post/eye.py, which made doc/eye.png. The inner eye height
+is 548 mV for PAM-4 and 203 mV for PAM-8, and the latency from cell 1's lanes to the load is 82.5 ps.
 
 ## Ports
 
