@@ -539,3 +539,14 @@ swing 1.8164 Vppd). Samples 3 to 10 at ss_cold and 5 to 10 at ff_hot have not be
 new ramps. The gear against trap
 comparison, longer ramps, shorter holds, the DC sweep from code 63 down and gmin or source stepping
 options were not tried.
+
+## Crossed-corner table stopped on a failed run
+
+The first `make crossed` stopped in tools/crossed.py, which read signoff's line for a failed run
+("linearity fast_hot_low: ngspice: doAnalyses: TRAN: Timestep too small ...") as a garbled figure and
+wrote no table. A line whose first item is no figure is now recorded as a run without figures, with
+signoff's reason in the table, and the script still exits non-zero for it. A line with some figures and
+an unreadable one still fails as garbled. The linearity run at fast_hot_low was the staircase before its
+ramps took a PWL corner every 0.5 ns; the rerun with the new ramps at fast_hot_low and slow_cold_high
+converged (doc/crossed_corners.md).
+
