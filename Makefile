@@ -9,6 +9,8 @@ all: setup stim probes
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
 
 # TOOLS
 setup: $(VENV)/.ready
