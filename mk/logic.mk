@@ -31,3 +31,25 @@ POST_TESTS := tests/test_lane_map.py tests/test_stimulus.py tests/test_probes.py
 
 test-post:
 	$(PYTHON) -m pytest -q $(POST_TESTS)
+
+# ENCODER BENCHES
+# Both rebuild on every call, so that a patched copy is never judged by an old binary.
+ENCODER := rtl/lane_map.sv rtl/encoder.sv
+MODEL_SOURCE := model/pailine_model.sv
+MODEL_IDEAL := tests/cases/model_ideal.txt
+LOGIC_BENCH_DIR := build/logic/logic_bench
+RESET_TEST_BINARY := build/logic/reset_test.vvp
+
+.PHONY: logic_bench reset_test
+
+logic_bench: benches/logic/logic_bench.sv $(ENCODER) $(MODEL_SOURCE) $(MODEL_IDEAL)
+	rm -rf $(LOGIC_BENCH_DIR)
+	mkdir -p $(LOGIC_BENCH_DIR)
+	verilator --binary --timing --timescale 1ps/100fs -j 2 --top-module logic_bench --Mdir $(LOGIC_BENCH_DIR) -o logic_bench \
+	  $(filter %.sv,$^) > $(LOGIC_BENCH_DIR)/build.log 2>&1 || { cat $(LOGIC_BENCH_DIR)/build.log >&2; exit 1; }
+	$(LOGIC_BENCH_DIR)/logic_bench +verilator+quiet +parameters=$(MODEL_IDEAL)
+
+reset_test: benches/logic/reset_test.sv $(ENCODER)
+	mkdir -p $(dir $(RESET_TEST_BINARY))
+	iverilog -g2012 -Wall -Wno-timescale -o $(RESET_TEST_BINARY) -s reset_test $^
+	vvp -n $(RESET_TEST_BINARY)

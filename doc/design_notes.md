@@ -550,3 +550,19 @@ an unreadable one still fails as garbled. The linearity run at fast_hot_low was 
 ramps took a PWL corner every 0.5 ns; the rerun with the new ramps at fast_hot_low and slow_cold_high
 converged (doc/crossed_corners.md).
 
+
+## Encoder bench serialiser and calibration
+
+The first logic_bench runs, against a temporary ideal stand-in of the model, gave three bench faults
+and none in the encoder:
+- The serialiser waited for the next rising edge after each word. The last symbol is read 2.5 ps after
+  that edge, so every other word was skipped. The serialiser now runs on fixed 62.5 ps steps from 10 ps
+  after the first edge, and the check count fits one word a cycle.
+- The levels of codes 0 and 63 were read after lane changes at time 0, which the model's start missed,
+  so code 63 read 0 V. Both lane changes now come after 400 ps.
+- Loop variables declared with an initial value inside `initial` blocks are static in SystemVerilog,
+  so every random word would have drawn once only. Verilator's -Wall warned (IMPLICITSTATIC), and the
+  variables are now assigned on each pass.
+
+We found no fault in rtl/encoder.sv. The bench printed no failure on it and the expected failures on
+each changed copy in tests/test_logic_benches.py, all against the stand-in.
