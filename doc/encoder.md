@@ -51,7 +51,7 @@ It plays these words, each for one word clock:
 - all 0, all 63, the two alternations of 0 and 63, and 64 words in which slot j holds (n + 5 j) mod 64,
   so that every slot sees every code, in each of the 4 modes with each of the 64 lone_cell values;
 - 6000 random words with random mode and lone_cell (xorshift, fixed seed), with a reset of one cycle
-  at words 1000 and about one word in 330, and one of two cycles at word 3000.
+  at word 1000 and at about one word in 330, and one of two cycles at word 3000.
 
 A reference written in the bench from the counts of 16, 4 and 1 and the lone-cell rule gives each
 slot's nine lanes two cycles after its word, and the bench compares them once a cycle. Each word's 16
