@@ -1,1 +1,5 @@
 .PHONY: flow
+
+# OPENROAD FLOW
+flow:
+	flow/run.sh
