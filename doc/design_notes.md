@@ -550,3 +550,37 @@ an unreadable one still fails as garbled. The linearity run at fast_hot_low was 
 ramps took a PWL corner every 0.5 ns; the rerun with the new ramps at fast_hot_low and slow_cold_high
 converged (doc/crossed_corners.md).
 
+
+## Encoder setup slack at 1 GHz
+
+The first run of the encoder's flow (`flow/run.sh`, OR_SEED 1, routed layout with the flow's OpenRCX
+parasitics, each corner timed alone with the 5% derate) routed clean but missed setup at the slow corner.
+`signoff sim signoff/pailine.toml flow --corner tt --samples 0` repeated the same figures in 322 s.
+
+| Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack | -0.859 ns | +0.229 ns |
+| worst hold slack | +0.182 ns | +0.077 ns |
+| detailed-route DRC markers, antenna pins | 0, 0 | |
+
+Every register's D pin misses at the slow corner. The worst path starts at mode_q[0], which selects
+between the raw, PAM-4 and PAM-8 bits of all 96 code bits. Its decode gate and three buffers take
+0.75 ns, the mux's select pin 0.33 ns and the lane choice with the synchronous reset gate 0.26 ns, on
+top of 0.32 ns clock to Q and about 0.19 ns of setup. lone_q fans out to 48 lanes a weight in the same
+way. The input registers miss too (-0.371 ns at word_q[55]), because the reset port drives all 248
+registers through six buffers after its 0.2 ns input delay. The output ports keep 0.299 ns. The same routed layout timed with the typical library (1.2 V,
+25 C) gave -0.181 ns, so the miss is not a corner effect.
+
+Timing repair after CTS (SKIP_CTS_REPAIR_TIMING with the SDC read again in POST_CTS_TCL) stalled
+at -0.81 ns with 245 endpoints failing, and the repair after global routing at -0.95 ns. We kept
+the period and the derate, and rejected two other routes:
+
+- the 1.35 V slow library, because a 1.5 V logic supply puts up to 1.65 V across sg13_lv devices,
+  above the 1.32 V that the project holds them to;
+- Yosys retiming (SYNTH_RETIME_MODULES), which ORFS leaves unchecked for equivalence and which would
+  move registers that carry synchronous reset values.
+
+The fix belongs in the RTL and is open. Decoding mode and lone_cell ahead of their registers, with a
+copy of each select register per slot or per few slots, removes the select trees from the cycle.
+The reset needs a register stage of its own (one extra cycle of reset latency) or a budget larger
+than 20% of the period.
