@@ -550,7 +550,6 @@ an unreadable one still fails as garbled. The linearity run at fast_hot_low was 
 ramps took a PWL corner every 0.5 ns; the rerun with the new ramps at fast_hot_low and slow_cold_high
 converged (doc/crossed_corners.md).
 
-
 ## Encoder setup slack at 1 GHz
 
 The first run of the encoder's flow (`flow/run.sh`, OR_SEED 1, routed layout with the flow's OpenRCX
@@ -561,7 +560,7 @@ parasitics, each corner timed alone with the 5% derate) routed clean but missed 
 |---|---|---|
 | worst setup slack | -0.859 ns | +0.229 ns |
 | worst hold slack | +0.182 ns | +0.077 ns |
-| detailed-route DRC markers, antenna pins | 0, 0 | |
+| DRC markers and antenna pins of the routed block | 0 and 0 | |
 
 Every register's D pin misses at the slow corner. The worst path starts at mode_q[0], which selects
 between the raw, PAM-4 and PAM-8 bits of all 96 code bits. Its decode gate and three buffers take
