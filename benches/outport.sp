@@ -53,6 +53,7 @@ foreach code 0 31 63
   let level = -2000
   let sdd22 = (s_1_1 - s_1_2 - s_2_1 + s_2_2) / 2
   let level = vecmax(db(sdd22))
+  wrdata s22_code_$code db(sdd22)
   if level < -1000
     echo "outport: the analysis at code $code failed"
     quit 1
