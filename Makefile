@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup check test signoff eye clean
 
-all: setup stim probes
+all: setup stim static probes
 
 include mk/logic.mk
 include mk/layout.mk
