@@ -84,10 +84,10 @@ are still open.
      - A model that adds each cell's current t_d after the previous one at the load makes false
        glitches, such as 31, 42, 21, 32 on a step from 31 to 32, where the circuit makes one step.
      - Moderate
-     - The model is not built yet. It must delay cell k's switching by (k-1) t_d and its wave by
-       (3-k) t_d, so that the three currents arrive together, and its bench must check the 31 to 32
-       step.
-     - Pending with the model.
+     - The model delays cell k's switching by (k-1) t_d and its wave by (3-k) t_d, so that the three
+       currents arrive together, and its bench checks the 31 to 32 step before it prints any figure.
+     - The model bench at every corner and sample of rows model_agreement and sfdr;
+       tests/test_model.py (the model's own step, and the checker on a synthetic step both ways).
    * - D3
      - A dead 1-unit lane in one cell passes codes_wrong, RLM and swing, and the linearity bench never
        sees the retimers or the top-level lane wiring.

@@ -12,5 +12,6 @@ model: $(MODEL_BINARY)
 $(MODEL_BINARY): $(MODEL_SOURCES)
 	mkdir -p build/model
 	verilator --binary --timing --sched-zero-delay -Wall -Wno-DECLFILENAME -j 2 \
-	  --top-module pailine_bench -Mdir build/model/obj -o pailine_bench $(MODEL_SOURCES) > build/model/verilator.log
+	  --top-module pailine_bench -Mdir build/model/obj -o pailine_bench $(MODEL_SOURCES) \
+	  > build/model/verilator.log 2>&1 || (cat build/model/verilator.log; exit 1)
 	cp build/model/obj/pailine_bench $@

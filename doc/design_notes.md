@@ -550,3 +550,24 @@ an unreadable one still fails as garbled. The linearity run at fast_hot_low was 
 ramps took a PWL corner every 0.5 ns; the rerun with the new ramps at fast_hot_low and slow_cold_high
 converged (doc/crossed_corners.md).
 
+
+## Negative output conductance in the model's parameters
+
+The first model bench run at tt (nominal models, extracted output_core) stopped in the model, which
+refused the parameter file because every cell's output conductance was negative, -0.88 uS a side. A
+20 mV rise of the load return lifted the taps by about 10 mV and lowered each cell's current by 18 nA,
+at code 0 and at code 63 alike. We did not find the cause. The model now takes any finite conductance and
+checks instead that every transimpedance of the ladder is positive and finite. The effect is small
+either way: the largest difference between the model and the transistors was 0.0008 LSB with the
+conductance left out and 0.0002 LSB with it (same run, from the bench's own data).
+
+## Static decks wired from the top level
+
+The static decks wired each cell's lane sources, lane drivers and core themselves, so a slip in the top
+level's lane wiring could not reach linearity, outport or the model's parameters. benches/static.inc now
+includes build/static/cells.inc, which benches/static_cells.py writes from the xcell lines of the pailine
+subcircuit and the port order of dac_cell, with a zero-volt source between each core and its tap. The
+figures at tt did not move: linearity samples 1 and 2 gave DNL 0.045849 and 0.030072 LSB, INL 0.028829
+and 0.028923 LSB and a swing of 1.88263 and 1.81928 Vppd before and after, and outport without mismatch
+gave S22 -22.806 dB, a cutoff of 33.902 GHz and 61.41 fF of cell before and after (extracted
+output_core, schematic for the other blocks).

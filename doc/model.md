@@ -1,0 +1,87 @@
+# Timed model
+
+The timed real-number model (model/pailine_model.sv) holds the three cells and the output line, and is
+compiled with Verilator. `pailine_model` takes one code a symbol, maps it to the nine lanes with the
+product's lane map (rtl/lane_map.sv) and feeds `pailine_cells`, which other benches can also drive lane
+by lane.
+
+| Module | Port | Direction | Use |
+|---|---|---|---|
+| pailine_cells | lanes[8:0] | input | as lane_map: lanes[3(k-1)+i] is cell k, weight 16, 4, 1 for i = 0, 1, 2 |
+| pailine_cells | level | output, real | differential level at the load, V |
+| pailine_model | code[5:0] | input | one code a symbol, 62.5 ps at 16 GS/s |
+| pailine_model | level | output, real | as above |
+
+## Equations
+
+Each side of the line is a DC ladder: the near-end termination R_T to the supply, sections of L/2, L, L
+and L/2 with their series resistance, the 50 ohm load to the supply at the far end, and each cell's
+output conductance from its tap to the supply. A lane at 1 sinks its current on the n side, a lane at 0
+on the p side. The level at the load is
+
+    level = sum over cells k of ( Z_n(k) I_n(k) - Z_p(k) I_p(k) )
+
+where I_s(k) is the sum of the lane currents that cell k sinks on side s and Z_s(k) is the transimpedance
+from tap k to the load of that side. The model computes Z from the ladder at time 0 in series and
+parallel steps, so a lossless line (0 ohm sections) is exact.
+
+Cell k takes its lanes (k-1) t_d after cell 1 and its forward wave needs (3-k) t_d to reach the load, so
+every cell's current reaches the load 2 t_d after its lanes change and a step of the code is a single
+step of the level. A model that adds each cell's change t_d after the previous one would show 31, 42,
+21, 32 on the step from 31 to 32 (design review, case D2).
+
+## Parameters
+
+`pailine_cells` reads its parameters at time 0 from the file given by `+parameters=PATH` and stops with
+`$fatal` when the file is missing, short, garbled or followed by anything else. The keys come in this
+order, one line each.
+
+| Key | Values | Source in the model bench |
+|---|---|---|
+| lane_current_a | 9, in lane_map order | half the change of the cell's differential current (Norton, at the supply) from code 0 to the code that switches that lane alone (1, 2, 4, 8, 16, 32) |
+| output_conductance_s | 3, per side | change of the cell's current over the change of its taps when the load return rises by 20 mV, halved |
+| section_delay_s | 1 | 7.5 ps, the delay that the whole-circuit benches give each cell's inputs |
+| termination_ohm | 2, p and n | drop from the supply to tap 1 over the current into the near end, less section 0, at code 0 (p) and 63 (n) |
+| section_ohm | 4 | drop over current of sections 1 to 3 at the same codes; section 0 is taken as their mean |
+| load_ohm | 1 | the bench's 50 ohm load |
+
+tests/cases/model_ideal.txt holds equal unit currents and a lossless line, for which the level is an
+exact straight line in the code.
+
+## Bench
+
+The command bench `model` runs benches/model_bench.py once a corner and sample. In one ngspice run of
+the static circuit (benches/static.inc with the sample's header and netlist, so the extracted
+output_core and the sample's mismatch), it reads every side's current through a zero-volt source between
+each core and its tap, the taps and the load at all 64 codes, then raises the load return. At 27 C the
+codes are a DC sweep in quarter codes, elsewhere the held-code staircase of the linearity bench with the
+return step added after code 63. The choice is made in `swept()`.
+
+The bench writes the parameter file, runs the model and prints:
+
+| Figure | Definition |
+|---|---|
+| error_lsb | largest difference between the model's level (centred order) and the transistors' level at any code, in LSB of the transistors' line through codes 0 and 63 |
+| sfdr_dbc | SFDR of a full-scale coherent tone of 487 cycles in 4096 symbols (1.902 GHz), read from the model's timed output in the middle of each output symbol |
+| inl_best_order_lsb | INL against the centred order's line through codes 0 and 63, after choosing for each code the best of the 27 cell orders |
+
+A cell order names, for each weight, the cell that takes a lone unit, as the encoder's lone-cell choice
+does. Before any figure the bench checks that the model's step from code 31 to 32 is one clean step, and
+it exits non-zero with no figure when ngspice, the model or that check fails, when a file is missing or
+garbled, or when the model binary or the static wiring is older than its sources.
+
+## Results
+
+Runs of `signoff sim signoff/pailine.toml model` on the extracted output_core (the other blocks from
+their schematics). The model's figures use that run's parameters.
+
+| Corner and sample | error_lsb | sfdr_dbc | inl_best_order_lsb | ngspice time |
+|---|---|---|---|---|
+| tt, nominal | 0.00020 | 51.36 | 0.0033 | 27 s |
+| tt, sample 1 | 0.00103 | 51.40 | 0.0269 | 28 s |
+| tt, sample 2 | 0.00062 | 51.38 | 0.0220 | 37 s |
+
+An ideal 6-bit quantiser of the same tone gives 51.36 dBc, so at tt the SFDR is set by quantisation.
+With the planted fault tests/faults/crossed_lanes.patch (cell 2's weight-16 and weight-4 lanes crossed
+at the top level) the same bench at tt, nominal, gave error_lsb 0.00020, sfdr_dbc 13.2 and
+inl_best_order_lsb 12.0, so the sfdr row fails while the model still agrees with the transistors.
