@@ -31,6 +31,7 @@ SIGNALS = ["vdd", "outp", "outn", "vbn", "vtail", "vcg", "vcas"]
 SIGNALS += [f"tap{cell}{side}" for cell in CELLS for side in "pn"]
 CURRENTS = [f"vsense{cell}{side}" for cell in CELLS for side in "pn"]
 STAIRCASE_NS = 2304
+RETURN_READ_NS = 2340
 
 # Codes that switch each lane alone, by lane_map index 3 (k-1) + i: weight 16, 4, 1 for i = 0, 1, 2.
 # Codes 2, 8 and 32 switch cells 1 and 3 together, and each cell's own ammeter separates them.
@@ -61,34 +62,36 @@ def inline(path, seen=()):
 
 def deck(header, netlist, temperature):
     saved = " ".join([f"v({name})" for name in SIGNALS] + [f"i({name})" for name in CURRENTS] + ["v(code)"])
+
+    # The load return rises by RETURN_STEP_V once the codes are read: a DC sweep at code 0 at
+    # 27 C, a step after code 63 in the staircase elsewhere. A DC point at 0 C from scratch lands
+    # on a wrong bias (vcas 0.11 V low at ss_cold).
     if swept(temperature):
         code_source = "vcode code 0 dc 0"
+        return_source = "vret ret vdd dc 0"
         analysis = f"""dc vcode 0 63 0.25
 let finished = length(v(code)) ge 253
-wrdata codes.txt {saved}"""
-    else:
-        pairs = code_ramps.tokens()
-        code_source = "vcode code 0 pwl(\n+ " + "\n+ ".join(
-            " ".join(pairs[index:index + 12]) for index in range(0, len(pairs), 12)) + ")"
-        analysis = f"""tran 0.1n {STAIRCASE_NS}n 0 1n
-let finished = time[length(time) - 1] ge {STAIRCASE_NS - 0.1}n
-wrdata staircase.txt {saved}"""
-
-    # The conductance is read at code 0 in DC at every temperature. A transient reads each cell's
-    # current only to about a microampere, while the return step moves it by tens of nanoamperes.
-    analysis += f"""
+wrdata codes.txt {saved}
 if finished
   dc vret 0 {RETURN_STEP_V} {RETURN_STEP_V}
   let finished = length(v(ret)) ge 2
   wrdata return.txt {saved} v(ret)
 end"""
+    else:
+        pairs = code_ramps.tokens()
+        code_source = "vcode code 0 pwl(\n+ " + "\n+ ".join(
+            " ".join(pairs[index:index + 12]) for index in range(0, len(pairs), 12)) + ")"
+        return_source = (f"vret ret vdd pwl(0 0 {STAIRCASE_NS}n 0 {STAIRCASE_NS + 6}n {RETURN_STEP_V})")
+        analysis = f"""tran 0.1n {RETURN_READ_NS}n 0 1n
+let finished = time[length(time) - 1] ge {RETURN_READ_NS - 0.1}n
+wrdata staircase.txt {saved} v(ret)"""
     return f"""model: lane currents, output conductance and line of the static circuit
 .include "{header}"
 .include "{netlist}"
 {inline(STATIC)}
 * CODE AND LOAD RETURN
 {code_source}
-vret ret vdd dc 0
+{return_source}
 
 * LOADS
 rloadp outp ret {LOAD_OHM:g}
@@ -151,14 +154,17 @@ def whole_codes(table):
 
 
 def held_codes(table):
-    """Each code of the staircase just before the next ramp."""
+    """Each code of the staircase just before the next ramp, and the return step at code 63."""
     time = column(table, "time")
-    if time[-1] < STAIRCASE_NS * 1e-9 * (1 - 1e-6):
+    if time[-1] < RETURN_READ_NS * 1e-9 * (1 - 1e-6):
         raise BenchError("the staircase stopped early")
     reads = (np.arange(64) + 1) * code_ramps.HOLD_NS * 1e-9 - code_ramps.RAMP_NS * 1e-9
     if np.any(np.abs(np.interp(reads, time, column(table, "code")) - np.arange(64)) > 1e-6):
         raise BenchError("the staircase does not hold each code at its read point")
-    return {name: np.interp(reads, time, column(table, name)) for name in SIGNALS + CURRENTS}
+    codes = {name: np.interp(reads, time, column(table, name)) for name in SIGNALS + CURRENTS}
+    points = np.array([reads[63], RETURN_READ_NS * 1e-9])
+    stepped = {name: np.interp(points, time, column(table, name)) for name in SIGNALS + CURRENTS}
+    return codes, stepped
 
 
 def check_bias(codes):
@@ -343,17 +349,18 @@ def run():
     path = folder / "model_deck.sp"
     path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperature))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1380)
-    (folder / "model_deck.log").write_text(done.stdout + done.stderr)
+    # Named run.log as a deck's log is, so that tools/runtimes.py finds its time
+    (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "model: analysis finished" not in done.stdout:
-        raise BenchError(f"ngspice failed (exit {done.returncode}); see {path.with_suffix('.log')}")
+        raise BenchError(f"ngspice failed (exit {done.returncode}); see {folder / 'run.log'}")
     if swept(temperature):
         codes = whole_codes(read_table(folder / "codes.txt"))
+        returned = read_table(folder / "return.txt")
+        stepped = {name: column(returned, name) for name in SIGNALS + CURRENTS}
+        if len(stepped["vdd"]) != 2:
+            raise BenchError("return.txt does not hold the two points of the return step")
     else:
-        codes = held_codes(read_table(folder / "staircase.txt"))
-    returned = read_table(folder / "return.txt")
-    stepped = {name: column(returned, name) for name in SIGNALS + CURRENTS}
-    if len(stepped["vdd"]) != 2:
-        raise BenchError("return.txt does not hold the two points of the return step")
+        codes, stepped = held_codes(read_table(folder / "staircase.txt"))
     check_bias(codes)
     transistors = codes["outp"] - codes["outn"]
 

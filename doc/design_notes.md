@@ -571,3 +571,21 @@ figures at tt did not move: linearity samples 1 and 2 gave DNL 0.045849 and 0.03
 and 0.028923 LSB and a swing of 1.88263 and 1.81928 Vppd before and after, and outport without mismatch
 gave S22 -22.806 dB, a cutoff of 33.902 GHz and 61.41 fF of cell before and after (extracted
 output_core, schematic for the other blocks).
+
+## Output conductance at 0 C and 85 C
+
+Away from 27 C the model bench reads the output conductance in the staircase itself, with the load
+return stepped by 20 mV after code 63 and read 30 ns later. That gave -37 uS a side at ss_cold and
+-35 uS at ff_hot (nominal models, extracted output_core), forty times the DC figure at tt, and the model
+then missed the transistors by 0.041 LSB at ss_cold and 0.037 LSB at ff_hot. With the conductance set to
+zero the same ss_cold data gave 0.0075 LSB. The step moves a cell's current by tens of nanoamperes,
+while each cell's total drifted by 8 uA over the held codes at ss_cold, against 0.8 uA over the DC sweep
+at tt, so the transient reading is suspect.
+
+We then moved the return step to a DC sweep at code 0 after the staircase. At 0 C and 85 C that DC point,
+solved from scratch with gmin stepping, landed on a wrong bias (vcas at 2.451 V and 2.569 V for the two points, against
+2.564 V in the staircase at ss_cold), and the model missed the transistors by 4.0 LSB at ss_cold and
+5.5 LSB at ff_hot. The bench went back to the step in the staircase, whose figures the current code
+reproduces from the first runs' data. The conductance away from 27 C is still open. A longer hold after
+the step, tighter tolerances for that segment, and a DC point started from the staircase's last solution
+were not tried.

@@ -39,7 +39,7 @@ order, one line each.
 | Key | Values | Source in the model bench |
 |---|---|---|
 | lane_current_a | 9, in lane_map order | half the change of the cell's differential current (Norton, at the supply) from code 0 to the code that switches that lane alone (1, 2, 4, 8, 16, 32) |
-| output_conductance_s | 3, per side | change of the cell's current over the change of its taps when the load return rises by 20 mV, halved |
+| output_conductance_s | 3, per side | change of the cell's current over the change of its taps when the load return rises by 20 mV, halved (DC at code 0 at 27 C, a step after code 63 in the staircase elsewhere) |
 | section_delay_s | 1 | 7.5 ps, the delay that the whole-circuit benches give each cell's inputs |
 | termination_ohm | 2, p and n | drop from the supply to tap 1 over the current into the near end, less section 0, at code 0 (p) and 63 (n) |
 | section_ohm | 4 | drop over current of sections 1 to 3 at the same codes; section 0 is taken as their mean |
@@ -53,9 +53,10 @@ exact straight line in the code.
 The command bench `model` runs benches/model_bench.py once a corner and sample. In one ngspice run of
 the static circuit (benches/static.inc with the sample's header and netlist, so the extracted
 output_core and the sample's mismatch), it reads every side's current through a zero-volt source between
-each core and its tap, the taps and the load at all 64 codes, then raises the load return. At 27 C the
-codes are a DC sweep in quarter codes, elsewhere the held-code staircase of the linearity bench with the
-return step added after code 63. The choice is made in `swept()`.
+each core and its tap, the taps and the load at all 64 codes. At 27 C the codes are a DC sweep in
+quarter codes followed by a DC sweep of the load return at code 0. Elsewhere they are the held-code
+staircase of the linearity bench, as in that bench, with the return step after code 63. The choice is
+made in `swept()`.
 
 The bench writes the parameter file, runs the model and prints:
 
