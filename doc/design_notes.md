@@ -583,9 +583,9 @@ while each cell's total drifted by 8 uA over the held codes at ss_cold, against 
 at tt, so the transient reading is suspect.
 
 We then moved the return step to a DC sweep at code 0 after the staircase. At 0 C and 85 C that DC point,
-solved from scratch with gmin stepping, landed on a wrong bias (vcas at 2.451 V and 2.569 V for the two points, against
-2.564 V in the staircase at ss_cold), and the model missed the transistors by 4.0 LSB at ss_cold and
-5.5 LSB at ff_hot. The bench went back to the step in the staircase, whose figures the current code
+solved from scratch with gmin stepping, landed on a wrong bias. vcas sat at 2.451 V and 2.569 V in the
+two points against 2.564 V in the staircase at ss_cold, and at 2.814 V and 2.856 V against 2.844 V at
+ff_hot, and the model missed the transistors by 4.0 LSB at ss_cold and 5.5 LSB at ff_hot. The bench went back to the step in the staircase, whose figures the current code
 reproduces from the first runs' data. The conductance away from 27 C is still open. A longer hold after
 the step, tighter tolerances for that segment, and a DC point started from the staircase's last solution
 were not tried.
