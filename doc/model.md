@@ -81,6 +81,13 @@ their schematics). The model's figures use that run's parameters.
 | tt, nominal | 0.00020 | 51.36 | 0.0033 | 27 s |
 | tt, sample 1 | 0.00103 | 51.40 | 0.0269 | 28 s |
 | tt, sample 2 | 0.00062 | 51.38 | 0.0220 | 37 s |
+| ss_cold, nominal | 0.041 | 51.39 | 0.013 | 233 s |
+| ff_hot, nominal | 0.037 | 51.39 | 0.012 | 230 s |
+
+The ss_cold and ff_hot runs used the staircase deck that the bench still writes at those temperatures,
+and the present script gives the same figures from their data. Their agreement is worse than at tt
+because of the output conductance read in the transient (design notes, "Output conductance at 0 C and
+85 C"). No mismatch sample was run at ss_cold or ff_hot.
 
 An ideal 6-bit quantiser of the same tone gives 51.36 dBc, so at tt the SFDR is set by quantisation.
 With the planted fault tests/faults/crossed_lanes.patch (cell 2's weight-16 and weight-4 lanes crossed
