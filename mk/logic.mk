@@ -55,7 +55,7 @@ RESET_TEST_BINARY := build/logic/reset_test.vvp
 logic_bench: benches/logic/logic_bench.sv $(ENCODER) $(MODEL_SOURCE) $(MODEL_IDEAL)
 	rm -rf $(LOGIC_BENCH_DIR)
 	mkdir -p $(LOGIC_BENCH_DIR)
-	verilator --binary --timing --timescale 1ps/100fs -j 2 --top-module logic_bench --Mdir $(LOGIC_BENCH_DIR) -o logic_bench \
+	verilator --binary --timing --sched-zero-delay --timescale 1ps/100fs -j 2 --top-module logic_bench --Mdir $(LOGIC_BENCH_DIR) -o logic_bench \
 	  $(filter %.sv,$^) > $(LOGIC_BENCH_DIR)/build.log 2>&1 || { cat $(LOGIC_BENCH_DIR)/build.log >&2; exit 1; }
 	$(LOGIC_BENCH_DIR)/logic_bench +verilator+quiet +parameters=$(MODEL_IDEAL)
 
