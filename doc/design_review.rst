@@ -92,9 +92,12 @@ are still open.
      - A dead 1-unit lane in one cell passes codes_wrong, RLM and swing, and the linearity bench never
        sees the retimers or the top-level lane wiring.
      - Serious
-     - A step error row on the transient staircase.
+     - A step error row on the transient staircase. The static decks now take their lane wiring from
+       the top level (benches/static_cells.py), so a crossing there reaches the linearity, outport and
+       model benches too. They still drive the lane drivers directly, without retimers.
      - Project row step_error (staircase.step_error_lsb at most 0.5 LSB, tt), and the planted fault
-       tests/faults/dead_lane.patch, which it must catch.
+       tests/faults/dead_lane.patch, which it must catch. The planted fault
+       tests/faults/crossed_lanes.patch (row sfdr) covers the static decks' top-level wiring.
    * - W1
      - The whole circuit had no operating point at ff_hot, nor in any mismatch sample, because Newton
        started from 0 V and an npn13G2 thermal node went to NaN a second time, which ngspice does not
