@@ -16,8 +16,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
 # The core's lower left corner sits on a multiple of both track pitches (0.48 and 0.42).
-export DIE_AREA = 0 0 240 240
-export CORE_AREA = 20.16 20.16 220.32 216.72
+export DIE_AREA = 0 0 340 340
+export CORE_AREA = 20.16 20.16 320.16 318.78
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export PLACE_DENSITY = 0.45
 

@@ -8,65 +8,128 @@ module encoder (
     output logic [143:0] lanes       // slot j in bits 9j+8:9j, ordered as lane_map
 );
 
-    localparam logic [5:0] CENTRED = 6'b01_01_01;
+    localparam int SLOTS = 16;
+    localparam int PAIRS = SLOTS / 2;
+    localparam int QUADS = SLOTS / 4;
 
-    // INPUT REGISTERS
-    logic [1:0]  mode_q;
-    logic [5:0]  lone_q;
-    logic [95:0] word_q;
+    // Every stage has at most two gates between registers at the slow corner, so each select and
+    // reset register is copied until it drives a handful of loads. Copies of a register are equal,
+    // and keep on their processes stops Yosys from merging them back into one.
 
-    always_ff @(posedge clk) begin
-        if (reset) begin
-            mode_q <= 2'd0;
-            lone_q <= CENTRED;
-            word_q <= '0;
-        end else begin
-            mode_q <= mode;
-            lone_q <= lone_cell;
-            word_q <= word;
+    // RESET REGISTERS
+    // One copy a slot and stage. Only the data registers are reset. The select registers steer
+    // nothing but data that the same reset has cleared, so they need no reset of their own.
+    logic [3:0][SLOTS-1:0] reset_q;
+
+    for (genvar stage = 0; stage < 4; stage++) begin : g_reset_stage
+        for (genvar slot = 0; slot < SLOTS; slot++) begin : g_reset
+            (* keep *) always_ff @(posedge clk) reset_q[stage][slot] <= reset;
         end
     end
 
-    // SYMBOLS TO CODES
-    logic [5:0] codes [16];
+    // STAGE 1: INPUT REGISTERS
+    logic [PAIRS-1:0][1:0] mode_q;
+    logic [QUADS-1:0][5:0] lone_q;
+    logic [95:0]           word_q;
 
-    always_comb begin
-        for (int slot = 0; slot < 16; slot++) begin
-            case (mode_q)
-                2'd1:    codes[slot] = 6'(21 * word_q[6*slot +: 2]);
-                2'd2:    codes[slot] = 6'(9 * word_q[6*slot +: 3]);
-                default: codes[slot] = word_q[6*slot +: 6];
-            endcase
+    for (genvar pair = 0; pair < PAIRS; pair++) begin : g_mode
+        (* keep *) always_ff @(posedge clk) mode_q[pair] <= mode;
+    end
+
+    for (genvar quad = 0; quad < QUADS; quad++) begin : g_lone
+        (* keep *) always_ff @(posedge clk) lone_q[quad] <= lone_cell;
+    end
+
+    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_word
+        always_ff @(posedge clk) begin
+            if (reset_q[0][slot]) word_q[6*slot +: 6] <= '0;
+            else                  word_q[6*slot +: 6] <= word[6*slot +: 6];
         end
     end
 
-    // LANE MAP AND CELL ORDER
-    // The map places a lone unit in the middle cell. A chosen lone cell takes the middle
-    // cell's bit, and the other two take the outer bit, which the map gives both outer cells.
-    logic [8:0]   centred [16];
-    logic [143:0] lanes_d;
+    // STAGE 2: MODE AND LONE-CELL DECODE
+    // middle[3*position + weight] is set where a cell takes the middle cell's bit.
+    logic [PAIRS-1:0]      raw_q, pam4_q, pam8_q;
+    logic [QUADS-1:0][8:0] middle_q;
+    logic [95:0]           delayed_q;
 
-    for (genvar slot = 0; slot < 16; slot++) begin : g_slot
-        lane_map u_map (.code(codes[slot]), .lanes(centred[slot]));
+    for (genvar pair = 0; pair < PAIRS; pair++) begin : g_flags
+        (* keep *) always_ff @(posedge clk) begin
+            raw_q[pair]  <= (mode_q[pair] == 2'd0) || (mode_q[pair] == 2'd3);
+            pam4_q[pair] <= (mode_q[pair] == 2'd1);
+            pam8_q[pair] <= (mode_q[pair] == 2'd2);
+        end
+    end
 
+    for (genvar quad = 0; quad < QUADS; quad++) begin : g_select
         for (genvar weight = 0; weight < 3; weight++) begin : g_weight
             logic [1:0] lone;
-            logic       middle_bit, outer_bit;
 
-            assign lone       = (lone_q[2*weight +: 2] == 2'd3) ? 2'd1 : lone_q[2*weight +: 2];
-            assign middle_bit = centred[slot][3 + weight];
-            assign outer_bit  = centred[slot][weight];
+            assign lone = (lone_q[quad][2*weight +: 2] == 2'd3) ? 2'd1 : lone_q[quad][2*weight +: 2];
 
             for (genvar position = 0; position < 3; position++) begin : g_position
-                assign lanes_d[9*slot + 3*position + weight] = (lone == 2'(position)) ? middle_bit : outer_bit;
+                (* keep *) always_ff @(posedge clk) middle_q[quad][3*position + weight] <= (lone == 2'(position));
             end
         end
     end
 
-    // OUTPUT REGISTERS
-    always_ff @(posedge clk) begin
-        if (reset) lanes <= '0;
-        else       lanes <= lanes_d;
+    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_delay
+        always_ff @(posedge clk) begin
+            if (reset_q[1][slot]) delayed_q[6*slot +: 6] <= '0;
+            else                  delayed_q[6*slot +: 6] <= word_q[6*slot +: 6];
+        end
+    end
+
+    // STAGE 3: SYMBOLS TO CODES
+    // A PAM-4 symbol s is the code {s, s, s} and a PAM-8 symbol the code {s, s}, so code bits 1:0
+    // are the word's own in every mode and only bits 5:2 are selected.
+    logic [95:0]           codes_q;
+    logic [PAIRS-1:0][8:0] steer_q;
+
+    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_code
+        localparam int PAIR = slot / 2;
+
+        logic [5:0] bits;
+        logic [5:0] code;
+
+        assign bits = delayed_q[6*slot +: 6];
+        assign code = {({4{raw_q[PAIR]}}  & bits[5:2])
+                     | ({4{pam4_q[PAIR]}} & {bits[1:0], bits[1:0]})
+                     | ({4{pam8_q[PAIR]}} & {bits[2:0], bits[2]}),
+                       bits[1:0]};
+
+        always_ff @(posedge clk) begin
+            if (reset_q[2][slot]) codes_q[6*slot +: 6] <= '0;
+            else                  codes_q[6*slot +: 6] <= code;
+        end
+    end
+
+    for (genvar pair = 0; pair < PAIRS; pair++) begin : g_steer
+        (* keep *) always_ff @(posedge clk) steer_q[pair] <= middle_q[pair / 2];
+    end
+
+    // STAGE 4: LANE MAP, CELL ORDER AND OUTPUT REGISTERS
+    // The map places a lone unit in the middle cell. A chosen lone cell takes the middle cell's bit,
+    // and the other two take the outer bit, which the map gives both outer cells.
+    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_slot
+        localparam int PAIR = slot / 2;
+
+        logic [8:0] centred;
+        logic [8:0] slot_lanes;
+
+        lane_map u_map (.code(codes_q[6*slot +: 6]), .lanes(centred));
+
+        for (genvar weight = 0; weight < 3; weight++) begin : g_weight
+            for (genvar position = 0; position < 3; position++) begin : g_position
+                assign slot_lanes[3*position + weight] = (steer_q[PAIR][3*position + weight] & centred[3 + weight])
+                                                       | (!steer_q[PAIR][3*position + weight] & centred[weight]);
+            end
+        end
+
+        always_ff @(posedge clk) begin
+            if (reset_q[3][slot]) lanes[9*slot +: 9] <= '0;
+            else                  lanes[9*slot +: 9] <= slot_lanes;
+        end
     end
 
 endmodule

@@ -10,14 +10,18 @@ ENCODER = ROOT / "rtl" / "encoder.sv"
 LANE_MAP = ROOT / "rtl" / "lane_map.sv"
 MODEL = ROOT / "model" / "pailine_model.sv"
 
-# Lane checks: 16 slots in every cycle but the first of 23413 (2 reset, 4 x 64 x 68 corner,
-# 6000 random and 3 flush cycles). Level checks: the two calibration checks and 16 symbols of
-# every word after the calibration, the last word cut off after its seventh symbol.
-LANE_CHECKS = 16 * 23412
-LEVEL_CHECKS = 374585
+# Lane checks: 16 slots in every cycle but the first two of 23415 (2 reset, 4 x 64 x 68 corner,
+# 6000 random and 5 flush cycles). Level checks: the two calibration checks and 16 symbols of
+# every word from the first one checked, the last word cut off after its seventh symbol.
+LANE_CHECKS = 16 * 23413
+LEVEL_CHECKS = 2 + 16 * 23412 + 7
 
-OUTPUT_RESET = "        if (reset) lanes <= '0;\n        else       lanes <= lanes_d;\n"
-WORD_RESET = "            word_q <= '0;\n"
+OUTPUT_RESET = ("            if (reset_q[3][slot]) lanes[9*slot +: 9] <= '0;\n"
+                "            else                  lanes[9*slot +: 9] <= slot_lanes;\n")
+WORD_RESET = ("            if (reset_q[0][slot]) word_q[6*slot +: 6] <= '0;\n"
+              "            else                  word_q[6*slot +: 6] <= word[6*slot +: 6];\n")
+WORD_KEPT = "            word_q[6*slot +: 6] <= word[6*slot +: 6];\n"
+PAM4_CODE = "({4{pam4_q[PAIR]}} & {bits[1:0], bits[1:0]})"
 
 
 def figures(text):
@@ -98,8 +102,8 @@ def test_uncentred_fault_fails_lane_checks(tmp_path):
 
 
 def test_one_cycle_latency_fails(tmp_path):
-    encoder = changed_encoder(tmp_path, "    always_ff @(posedge clk) begin\n" + OUTPUT_RESET + "    end\n",
-                              "    assign lanes = lanes_d;\n")
+    encoder = changed_encoder(tmp_path, "        always_ff @(posedge clk) begin\n" + OUTPUT_RESET + "        end\n",
+                              "        assign lanes[9*slot +: 9] = slot_lanes;\n")
     status, values, log = logic_bench(tmp_path, encoder=encoder)
     assert status == 0, log
     assert values["lane_failures"] > LANE_CHECKS // 2
@@ -107,15 +111,15 @@ def test_one_cycle_latency_fails(tmp_path):
 
 
 def test_word_register_kept_through_reset_fails(tmp_path):
-    encoder = changed_encoder(tmp_path, WORD_RESET, "")
+    encoder = changed_encoder(tmp_path, WORD_RESET, WORD_KEPT)
     status, values, log = logic_bench(tmp_path, encoder=encoder)
     assert status == 0, log
     assert 0 < values["lane_failures"] < LANE_CHECKS // 100
     assert values["level_failures"] > 0
 
 
-def test_pam4_levels_off_by_one_fail(tmp_path):
-    encoder = changed_encoder(tmp_path, "6'(21 * word_q", "6'(20 * word_q")
+def test_pam4_weight_4_dropped_fails(tmp_path):
+    encoder = changed_encoder(tmp_path, PAM4_CODE, "({4{pam4_q[PAIR]}} & {bits[1:0], 2'b00})")
     status, values, log = logic_bench(tmp_path, encoder=encoder)
     assert status == 0, log
     assert values["lane_failures"] > 0
@@ -185,14 +189,14 @@ def test_product_leaves_no_unknown_output(tmp_path):
 
 
 def test_output_register_without_reset_fails(tmp_path):
-    encoder = changed_encoder(tmp_path, OUTPUT_RESET, "        lanes <= lanes_d;\n")
+    encoder = changed_encoder(tmp_path, OUTPUT_RESET, "            lanes[9*slot +: 9] <= slot_lanes;\n")
     status, values, log = reset_test(tmp_path, encoder)
     assert status == 0, log
     assert values == {"unknown_outputs": 144}
 
 
 def test_word_register_without_reset_fails(tmp_path):
-    encoder = changed_encoder(tmp_path, WORD_RESET, "")
+    encoder = changed_encoder(tmp_path, WORD_RESET, WORD_KEPT)
     status, values, log = reset_test(tmp_path, encoder)
     assert status == 0, log
     assert values == {"unknown_outputs": 144}

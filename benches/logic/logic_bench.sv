@@ -8,6 +8,7 @@ module logic_bench;
     localparam real TOLERANCE = 0.01;   // LSB
     localparam int  RANDOM_CYCLES = 6000;
     localparam int  REPORTED = 20;      // failures printed in full
+    localparam int  LATENCY = 4;        // word clocks from a word's cycle to its lanes
 
     // DEVICE AND MODEL
     logic         clk = 1'b0;
@@ -76,8 +77,9 @@ module logic_bench;
     endfunction
 
     // EXPECTED OUTPUT BY CYCLE
-    // Inputs driven in cycle n are taken at edge n + 1 and show on the lanes in cycle n + 2.
-    // A reset driven in cycle n clears the lanes in cycles n + 1 and n + 2.
+    // Inputs driven in cycle n are taken at edge n + 1 and show on the lanes in cycle n + 4. A reset
+    // driven in cycle n is registered at edge n + 1 and clears every stage at edge n + 2, so the
+    // lanes are 0 in cycles n + 2 to n + 5 and the words of cycles n - 2 to n + 1 are lost.
     bit           expect_valid [8];
     logic [143:0] expect_lanes [8];
     int           expect_codes [8][16];
@@ -109,6 +111,8 @@ module logic_bench;
     endfunction
 
     // ONE CYCLE OF STIMULUS
+    int last_reset = -2;
+
     task automatic apply(bit reset_value, logic [1:0] mode_value, logic [5:0] choice,
                          logic [95:0] bits);
         int entry;
@@ -131,11 +135,14 @@ module logic_bench;
         mode      = mode_value;
         lone_cell = choice;
         word      = bits;
+        // A later reset overwrites the entries that it clears, but one from the cycle before must
+        // be looked up.
         if (reset_value) begin
-            expect_cycle(cycle + 1, 1'b1, 2'd0, 6'b01_01_01, '0);
-            expect_cycle(cycle + 2, 1'b1, 2'd0, 6'b01_01_01, '0);
+            for (int delay = 2; delay <= LATENCY + 1; delay++)
+                expect_cycle(cycle + delay, 1'b1, 2'd0, 6'b01_01_01, '0);
+            last_reset = cycle;
         end else begin
-            expect_cycle(cycle + 2, 1'b0, mode_value, choice, bits);
+            expect_cycle(cycle + LATENCY, last_reset == cycle - 1, mode_value, choice, bits);
         end
     endtask
 
@@ -248,7 +255,7 @@ module logic_bench;
         end
 
         // flush the pipeline and the last word's symbols
-        repeat (3) apply(1'b0, 2'd0, 6'b01_01_01, '0);
+        repeat (LATENCY + 1) apply(1'b0, 2'd0, 6'b01_01_01, '0);
 
         failures = lane_failures + level_failures + other_failures;
         $display("lane_checks = %0d", lane_checks);

@@ -2,7 +2,7 @@
 
 module reset_test;
 
-    localparam int CYCLES_AFTER = 4;  // known inputs after the reset cycle
+    localparam int CYCLES_AFTER = 4;  // cycles of known inputs after the reset takes effect
 
     logic         clk = 1'b0;
     logic         reset;
@@ -29,8 +29,9 @@ module reset_test;
         return total;
     endfunction
 
-    // Reset is held for one cycle only. A second cycle would carry the input registers' reset
-    // values through an output register that has no reset of its own, and hide it.
+    // Reset is held for one cycle only, and takes effect one cycle later through its own register.
+    // The inputs stay unknown until then, so that every register that misses the reset is seen. A
+    // longer reset would carry cleared values through a register that had no reset of its own.
     int unknown = 0;
 
     initial begin
@@ -40,9 +41,11 @@ module reset_test;
         word      = 'x;
 
         @(negedge clk);
+        reset = 1'b0;
+
+        @(negedge clk);
         unknown += unknown_bits(lanes);
 
-        reset     = 1'b0;
         mode      = 2'd2;
         lone_cell = 6'b00_01_10;
         word      = {16{6'b101_011}};

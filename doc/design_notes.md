@@ -600,3 +600,39 @@ The fix belongs in the RTL and is open. Decoding mode and lone_cell ahead of the
 copy of each select register per slot or per few slots, removes the select trees from the cycle.
 The reset needs a register stage of its own (one extra cycle of reset latency) or a budget larger
 than 20% of the period.
+
+
+## Encoder pipeline for the slow corner
+
+We moved the select and reset fan-out out of the encoder's timed paths in the RTL and kept the period,
+the derate and the port budgets. At the slow corner a register's clock to Q and setup take about 0.6 ns
+of the 1 ns period, so one buffer on a select net and two gates already fill a cycle. The first try
+kept two logic stages (codes, then lanes) behind the input registers, decoded mode at the ports into
+flags copied per group of four slots, and registered the reset once a slot. Its flow run
+(`signoff sim signoff/pailine.toml flow --corner tt --samples 0`, run folder flow1, 265 s) still
+missed by 0.171 ns. The worst path ran from the mode port through its input buffer, an XOR for the raw
+flag, a buffer to the four far copies and the reset gate. Codes, lanes and selects missed by up to
+0.13 ns wherever a select or reset register drove a buffer ahead of its two gates.
+
+The encoder now has four stages and a latency of four word clocks (doc/encoder.md). Mode and lone_cell
+are registered plainly at the ports and decoded one stage later while the word waits in a second
+register. The reset has 64 copies, one a slot and stage, and clears only the word, code and lane
+registers, because the select registers steer nothing but cleared data. Mode flags are copied per slot
+pair, and the lone-cell selects per group of four slots and then per pair. The die grew from 240 to
+340 um on a side for the 668 registers (62% utilization after routing).
+
+Yosys merged the copies at first. keep on the register declarations did not stop it, and keep on the
+processes was lost for copies held in unpacked arrays, which collapsed to element 0. keep on the
+processes of packed vectors holds, and the synthesised netlist (1_2_yosys.v) has all 668 registers.
+
+| Run | setup slack, slow | setup slack, fast | hold slack, slow | hold slack, fast | route violations |
+|---|---|---|---|---|---|
+| first flow run, two-stage encoder | -0.859 ns | +0.229 ns | +0.182 ns | +0.077 ns | 0 |
+| flow1, three stages, 4 mode flag copies | -0.171 ns | not kept | +0.146 ns | +0.059 ns | 0 |
+| flow2, four stages (committed) | +0.017 ns | +0.469 ns | +0.126 ns | +0.056 ns | 0 |
+
+flow2 took 266 s of wall time and 422 s of CPU on two threads. Its worst setup path, 17 ps clear,
+runs from a reset copy through a weak NOR2B with a long wire into a code register, and the slow input
+slew raises that register's setup time to 0.29 ns. The margin is thin, and a change of seed or of the
+die may move it. The worst hold path, at the fast corner, runs from the reset port into one of its
+copies.

@@ -27,16 +27,42 @@ symbol is taken from the three low bits and gives 0, 9, ..., 63. The bits above 
 | 2 | 3 | 1 and 2 |
 | 3 | 2, as 1 | 1 and 3 |
 
-## Registers
+## Pipeline
+
+The encoder is a four-stage pipeline. At the slow corner (1.08 V, 125 C) a register's clock to Q and
+setup time take about 0.6 ns of the 1 ns period, so each stage holds at most two gates and every select
+or reset register is copied until it drives a handful of loads.
+
+| Stage | Registers | Copies | Logic ahead of the registers |
+|---|---|---|---|
+| 1 | mode, lone_cell, word | mode one a slot pair, lone_cell one a group of four slots | reset gate on the word |
+| 2 | mode flags (raw, PAM-4, PAM-8), lone-cell selects, word | flags one a slot pair, selects one a group of four slots | mode and lone_cell decode |
+| 3 | codes, lone-cell selects | selects one a slot pair | code bits 5:2 chosen by the mode flags |
+| 4 | lanes (outputs) | | lane map and lone-cell choice |
+
+A PAM-4 symbol s is the code {s, s, s} and a PAM-8 symbol the code {s, s}, so code bits 1:0 are the
+word's own bits in every mode and only bits 5:2 need a select. The copies are equal registers, and
+each copy's process carries the keep attribute so that Yosys does not merge them. The synthesised
+netlist holds all 668 registers, the reset copies included.
+
+Inputs taken at edge n reach the lanes at edge n + 3, so a word driven in cycle n shows on the lanes in
+cycle n + 4 (four word clocks of latency).
+
+## Reset
+
+The reset input is registered first, in one copy a slot and stage (64 copies), and each copy clears
+the data registers of its slot and stage one edge later.
+A reset driven in cycle n therefore holds the lanes at 0 in cycles n + 2 to n + 5, and the words driven
+in cycles n - 2 to n + 1 never reach the lanes. The first word after the reset shows in cycle n + 6.
 
 | Register | Reset value |
 |---|---|
-| mode, lone_cell and word inputs | 0, centred (6'b01_01_01), all codes 0 |
+| word, delayed word and codes | all codes 0 |
 | lanes output | all 0 |
+| mode, lone_cell, mode flags and lone-cell selects | none |
 
-The latency is two word clocks. Inputs taken at one rising edge reach the lanes at the next one. A
-reset asserted for one cycle clears the lanes at its edge, and the lanes stay at 0 for one more cycle
-while the cleared input registers pass through.
+The select registers have no reset because they steer only data that the same reset has cleared. A
+code of 0 switches no lane in any mode and for any lone-cell choice.
 
 ## Verification
 
@@ -54,18 +80,20 @@ It plays these words, each for one word clock:
   at word 1000 and at about one word in 330, and one of two cycles at word 3000.
 
 A reference written in the bench from the counts of 16, 4 and 1 and the lone-cell rule gives each
-slot's nine lanes two cycles after its word, and the bench compares them once a cycle. Each word's 16
+slot's nine lanes four cycles after its word, or 0 where a reset cleared them, and the bench compares
+them once a cycle. Five cycles of zero words end the run, so that the last random word is played. Each word's 16
 slots are then sent to the model one symbol (62.5 ps) apiece from 10 ps after the rising edge, and the
 level is read 55 ps into each symbol. The level relative to code 0 must lie within 0.01 LSB of the
 expected code times (level(63) - level(0)) / 63, with both ends taken from the model at the start. Two
 more checks require that the level rises with the code and that it has settled 55 ps after a step. The
 bench prints `failures = N` and `checks = N`, with the lane and level checks counted apart as well.
 
-**reset_test** (Icarus, `-g2012`) starts with every register unknown, holds reset for one cycle with
-mode, lone_cell and word unknown, then drives known inputs for four cycles. It counts the lane bits that
-are x or z at the end of the reset cycle and of each later cycle and prints `unknown_outputs = N`. One
-cycle of reset is used on purpose, since a second cycle would pass the input registers' cleared values
-through an output register that had no reset of its own.
+**reset_test** (Icarus, `-g2012`) starts with every register unknown and holds reset for one cycle.
+The mode, lone_cell and word inputs stay unknown for that cycle and the next, while the registered
+reset takes effect, and are known for the four cycles after. The test counts the lane bits that are x
+or z at the end of the cycle in which the reset takes effect and of each later cycle, and prints
+`unknown_outputs = N`. One cycle of reset is used on purpose, since a longer reset would pass cleared
+values through a register that had no reset of its own.
 
 ## Tests and planted fault
 
@@ -73,11 +101,11 @@ tests/test_logic_benches.py runs both make targets on changed copies of the enco
 
 | Case | Expected |
 |---|---|
-| product encoder and model | no failure, 374,592 lane checks and 374,585 level checks |
+| product encoder and model | no failure, 374,608 lane checks and 374,601 level checks |
 | tests/faults/uncentred_map.patch | lane failures in over a quarter of the lane checks |
-| output register bypassed (one cycle of latency) | lane and level failures in over half the checks |
+| output register bypassed (three cycles of latency) | lane and level failures in over half the checks |
 | word register kept through reset | a few lane and level failures, after the resets only |
-| PAM-4 symbols scaled by 20 in place of 21 | lane and level failures |
+| PAM-4 symbols without their weight-4 count (17 s in place of 21 s) | lane and level failures |
 | model level inverted | exactly one failure, the rise with the code |
 | cell 2's weight-16 and weight-1 lanes swapped before the model | level failures only |
 | model level delayed by 60 ps more | level failures in over half the checks |
@@ -86,11 +114,15 @@ tests/test_logic_benches.py runs both make targets on changed copies of the enco
 | reset test, output register or word register without reset | unknown_outputs = 144 |
 | reset test, encoder missing | non-zero exit and no figure |
 
-The planted fault compares the lone_cell field with cell numbers counted from 1. The centred choice
+The planted fault compares the lone_cell field with cell numbers counted from 1 in the lone-cell
+decode of stage 2. The centred choice
 then puts a lone unit in cell 1, and the choice of 0 switches no cell for a count of 1 and all three for
 a count of 2. Its [[fault]] entry must fail the logic_bench row.
 
 The model is not yet in the repository, so the logic_bench row, its tests and the fault's run can't
 pass yet. The bench and its tests were run only against a temporary ideal stand-in of pailine_cells
 (2 t_d of latency, equal units) that is not part of the project, where every case above gave the
-expected result. They have not been run with the project's model.
+expected result. With the four-stage pipeline, the logic_bench run through signoff on a copy that held
+the stand-in printed 0 failures in 749,209 checks, and the same copy with the planted fault printed
+381,677 failures (268,247 in the lane checks and 113,430 in the level checks). They have not been
+run with the project's model.
