@@ -31,7 +31,9 @@ export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export ENCODER_SDC = $(FLOW_DIR)/constraint.sdc
-export SETUP_SLACK_MARGIN = 0.05
+
+# Setup is repaired to 0.1 ns past zero, since routing took back about 35 ps of a 0.05 ns margin.
+export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.05
 
 # ROUTING

@@ -629,10 +629,14 @@ processes of packed vectors holds, and the synthesised netlist (1_2_yosys.v) has
 |---|---|---|---|---|---|
 | first flow run, two-stage encoder | -0.859 ns | +0.229 ns | +0.182 ns | +0.077 ns | 0 |
 | flow1, three stages, 4 mode flag copies | -0.171 ns | not kept | +0.146 ns | +0.059 ns | 0 |
-| flow2, four stages (committed) | +0.017 ns | +0.469 ns | +0.126 ns | +0.056 ns | 0 |
+| flow2, four stages | +0.017 ns | +0.469 ns | +0.126 ns | +0.056 ns | 0 |
+| flow3, four stages, setup repaired to a 0.1 ns margin (committed) | +0.035 ns | +0.466 ns | +0.125 ns | +0.055 ns | 0 |
 
-flow2 took 266 s of wall time and 422 s of CPU on two threads. Its worst setup path, 17 ps clear,
-runs from a reset copy through a weak NOR2B with a long wire into a code register, and the slow input
-slew raises that register's setup time to 0.29 ns. The margin is thin, and a change of seed or of the
+The worst setup path of flow2, 17 ps clear, ran from a reset copy through a weak NOR2B with a long
+wire into a code register, where the slow input slew raised the setup time to 0.29 ns. The repair
+after CTS had aimed at the flow's 0.05 ns margin, and routing took most of it back. With the margin
+at 0.1 ns (SETUP_SLACK_MARGIN, flow3) the repair upsized that path, and the worst setup path is now
+the reset port through four buffers into one of its 64 copies. flow3 took 268 s of wall time and
+416 s of CPU on two threads. The setup margin of 35 ps is still thin, so a change of seed or of the
 die may move it. The worst hold path, at the fast corner, runs from the reset port into one of its
 copies.
