@@ -619,11 +619,12 @@ are registered plainly at the ports and decoded one stage later while the word w
 register. The reset has 64 copies, one a slot and stage, and clears only the word, code and lane
 registers, because the select registers steer nothing but cleared data. Mode flags are copied per slot
 pair, and the lone-cell selects per group of four slots and then per pair. The die grew from 240 to
-340 um on a side for the 668 registers (62% utilization after routing).
+340 um on a side for the 668 registers (63% utilization after routing in flow3).
 
-Yosys merged the copies at first. keep on the register declarations did not stop it, and keep on the
-processes was lost for copies held in unpacked arrays, which collapsed to element 0. keep on the
-processes of packed vectors holds, and the synthesised netlist (1_2_yosys.v) has all 668 registers.
+In trial runs of Yosys's generic `synth -flatten`, the copies were merged at first. keep on the
+register declarations did not stop it, and keep on the processes was lost for copies held in unpacked
+arrays, which collapsed to element 0. keep on the processes of packed vectors holds, and the flow's
+synthesised netlist (1_2_yosys.v) has all 668 registers.
 
 | Run | setup slack, slow | setup slack, fast | hold slack, slow | hold slack, fast | route violations |
 |---|---|---|---|---|---|
