@@ -639,3 +639,44 @@ ff_hot, and the model missed the transistors by 4.0 LSB at ss_cold and 5.5 LSB a
 reproduces from the first runs' data. The conductance away from 27 C is still open. A longer hold after
 the step, tighter tolerances for that segment, and a DC point started from the staircase's last solution
 were not tried.
+
+
+## Encoder pipeline for the slow corner
+
+We moved the select and reset fan-out out of the encoder's timed paths in the RTL and kept the period,
+the derate and the port budgets. At the slow corner a register's clock to Q and setup take about 0.6 ns
+of the 1 ns period, so one buffer on a select net and two gates already fill a cycle. The first try
+kept two logic stages (codes, then lanes) behind the input registers, decoded mode at the ports into
+flags copied per group of four slots, and registered the reset once a slot. Its flow run
+(`signoff sim signoff/pailine.toml flow --corner tt --samples 0`, run folder flow1, 265 s) still
+missed by 0.171 ns. The worst path ran from the mode port through its input buffer, an XOR for the raw
+flag, a buffer to the four far copies and the reset gate. Codes, lanes and selects missed by up to
+0.13 ns wherever a select or reset register drove a buffer ahead of its two gates.
+
+The encoder now has four stages and a latency of four word clocks (doc/encoder.md). Mode and lone_cell
+are registered plainly at the ports and decoded one stage later while the word waits in a second
+register. The reset has 64 copies, one a slot and stage, and clears only the word, code and lane
+registers, because the select registers steer nothing but cleared data. Mode flags are copied per slot
+pair, and the lone-cell selects per group of four slots and then per pair. The die grew from 240 to
+340 um on a side for the 668 registers (63% utilization after routing in flow3).
+
+In trial runs of Yosys's generic `synth -flatten`, the copies were merged at first. keep on the
+register declarations did not stop it, and keep on the processes was lost for copies held in unpacked
+arrays, which collapsed to element 0. keep on the processes of packed vectors holds, and the flow's
+synthesised netlist (1_2_yosys.v) has all 668 registers.
+
+| Run | setup slack, slow | setup slack, fast | hold slack, slow | hold slack, fast | route violations |
+|---|---|---|---|---|---|
+| first flow run, two-stage encoder | -0.859 ns | +0.229 ns | +0.182 ns | +0.077 ns | 0 |
+| flow1, three stages, 4 mode flag copies | -0.171 ns | not kept | +0.146 ns | +0.059 ns | 0 |
+| flow2, four stages | +0.017 ns | +0.469 ns | +0.126 ns | +0.056 ns | 0 |
+| flow3, four stages, setup repaired to a 0.1 ns margin (committed) | +0.035 ns | +0.466 ns | +0.125 ns | +0.055 ns | 0 |
+
+The worst setup path of flow2, 17 ps clear, ran from a reset copy through a weak NOR2B with a long
+wire into a code register, where the slow input slew raised the setup time to 0.29 ns. The repair
+after CTS had aimed at the flow's 0.05 ns margin, and routing took most of it back. With the margin
+at 0.1 ns (SETUP_SLACK_MARGIN, flow3) the repair upsized that path, and the worst setup path is now
+the reset port through four buffers into one of its 64 copies. flow3 took 268 s of wall time and
+416 s of CPU on two threads. The setup margin of 35 ps is still thin, so a change of seed or of the
+die may move it. The worst hold path, at the fast corner, runs from the reset port into one of its
+copies.
