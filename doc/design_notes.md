@@ -680,3 +680,25 @@ the reset port through four buffers into one of its 64 copies. flow3 took 268 s 
 416 s of CPU on two threads. The setup margin of 35 ps is still thin, so a change of seed or of the
 die may move it. The worst hold path, at the fast corner, runs from the reset port into one of its
 copies.
+
+## Static sweep at 0 C and 85 C, further attempts
+
+The quarter-code DC sweep would cut the linearity and model benches at 0 C and 85 C from minutes to
+under a minute a sample, so we looked again at why it falls back to gmin stepping there. Each run
+below is the linearity deck at ss_cold, mismatch sample 1, extracted output_core, forced to the DC
+sweep, run by hand from signoff's run folder.
+
+| Variant | Result |
+|---|---|
+| as it is, .temp 0 | 45 gmin fallbacks in the first 3 minutes, stopped |
+| .temp 27, all else equal | 1 fallback (the operating point), whole sweep in 25 s |
+| .temp 0 with every npn13G2 at 27 C (`alterparam npn13g2 dtemp=27`) | 1 fallback, whole sweep in 29 s |
+| .temp 0, HBT self-heating off (`alterparam npn13g2 selft=0`) | 47 fallbacks, singular matrix at an rppd node of the termination |
+| .temp 0 with `gmin=1e-10` or `abstol=1e-10` | 9 and 6 fallbacks in the first 75 s, stopped |
+| .temp 0 with KLU | singular matrix at the 16-unit tail node of cell 2, fallbacks as before |
+
+So the npn13G2 at a temperature other than the model's 27 C is what breaks Newton in the sweep, with
+or without self-heating. With self-heating on, every run (27 C included) shows ngspice's once-only NaN
+notice in the operating point. A two-transistor pair at 85 C shows it too. Running the HBTs at 27 C is
+not the corner, so none of these variants was kept, and the decks keep the held-code staircase at 0 C
+and 85 C. The CI time stays over its aim because of it.
