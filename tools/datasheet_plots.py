@@ -91,15 +91,22 @@ def worst(values):
 def plot_linearity(spec, png):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100, sharex=True)
     summary = []
+    curves = {}
     for folder in run_folders(spec, "linearity"):
         corner, sample = point_name(folder)
         dnl, inl = dnl_inl(read_levels(folder / "run.log"))
-        colour = COLOURS.get(corner, "tab:gray")
-        upper.plot(np.arange(1, CODES), dnl, color=colour, alpha=0.5, linewidth=0.8)
-        lower.plot(np.arange(CODES), inl, color=colour, alpha=0.5, linewidth=0.8)
+        curves.setdefault(corner, []).append((dnl, inl))
         summary.append((folder.name, worst(dnl)[0], worst(inl)[0]))
-    for corner, colour in COLOURS.items():
-        lower.plot([], [], color=colour, label=corner)
+
+    # Envelope over the samples of each corner
+    for corner, pairs in curves.items():
+        colour = COLOURS.get(corner, "tab:gray")
+        dnl = np.array([pair[0] for pair in pairs])
+        inl = np.array([pair[1] for pair in pairs])
+        upper.fill_between(np.arange(1, CODES), dnl.min(0), dnl.max(0), color=colour, alpha=0.3,
+                           linewidth=0)
+        lower.fill_between(np.arange(CODES), inl.min(0), inl.max(0), color=colour, alpha=0.3,
+                           linewidth=0, label=f"{corner}, {len(pairs)} runs")
     upper.set_ylabel("DNL (LSB)")
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
