@@ -31,16 +31,20 @@ One side of the differential line is drawn. The other side is the same, with its
 
 ## Results
 
-In every run below, output_core is simulated in all three cells from its drawn layout (Magic's C-only
-extraction through signoff), and every other block from its schematic. The table is signoff's specification
-table from `signoff run signoff/pailine.toml` in the CI run of 2026-12-21 on a clean clone (commit
-cf11c10), which ended SIGNOFF OPEN (output_core alone: SIGNOFF PASS). signoff's table says "on the schematic" for every row, because
-most blocks are still schematics. Its banner for the same runs leaves output_core out of the blocks that it
-simulated as schematics, and the run folders hold output_core's extracted netlist. Worst is taken over the corners and mismatch samples that
-the row names. A row marked not measured belongs to a part that is not built yet, and signoff/pending
-gives the reason for each. The same run caught the planted dead-lane fault (cell 3's weight-1 lane left
-unconnected at the top level) by the step_error row. Each block's shortest bench also ran at the crossed
-corners outside CI (`make crossed`), and every figure there met its rows (doc/crossed_corners.md).
+In every transistor run below, output_core is simulated in all three cells from its drawn layout (Magic's
+C-only extraction through signoff), and every other block from its schematic. Model rows come from the
+timed real-number model with the parameters of the same corner and sample, and the logic and flow rows
+from the encoder. The table is signoff's specification table from `signoff run signoff/pailine.toml` in
+the CI run of 2026-12-21 on a clean clone (commit a00fc0d), which ended SIGNOFF PASS, as did
+output_core alone. signoff's table says "on the schematic" for every row, although output_core is
+extracted in those runs (its banner leaves output_core out of the blocks simulated as schematics, and
+signoff/pending keeps this as a tool item). Worst is taken over the corners and mismatch samples that the
+row names. The same run caught all three planted faults of this configuration: the dead lane (cell 3's
+weight-1 lane left unconnected at the top level) by step_error at 2.19 LSB, the crossed lanes (cell 2's
+weight-16 and weight-4 lanes crossed at the top level) by sfdr at 13.24 dBc in all 9 runs, and the
+uncentred encoder map by logic_bench with 381,677 failed checks. Each block's shortest bench also ran at
+the crossed corners outside CI (`make crossed`), and every figure there met its rows
+(doc/crossed_corners.md). doc/datasheet.md gives the same results by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,14 +59,14 @@ corners outside CI (`make crossed`), and every figure there met its rows (doc/cr
 | largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4448 | V | ss_cold sample 1 | 1.3947 | 1.4448 | met on the schematic |
 | largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4766 | V | ss_cold sample 1 | 1.4051 | 1.4766 | met on the schematic |
 | -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.459 | GHz | ss_cold sample 1 | 31.459 | 36.49 | met on the schematic |
-| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 |  | LSB |  |  |  | not measured |
-| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 |  | dBc |  |  |  | not measured |
-| failed checks of the self-checking lane-map bench around the model | at most 0 |  | checks |  |  |  | not measured |
-| output bits unknown after reset, in Icarus | at most 0 |  | bits |  |  |  | not measured |
-| worst setup slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route DRC and antenna violations of the routed lane-map block | at most 0 |  | violations |  |  |  | not measured |
-| INL after choosing the best cell order for each code, model | at most 0.5 |  | LSB |  |  |  | not measured (stretch) |
+| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 | 0.05613 | LSB | ss_cold sample 3 | 0.00062172 | 0.05613 | met on the schematic |
+| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 | 51.354 | dBc | tt sample 3 | 51.354 | 51.427 | met on the schematic |
+| failed checks of the self-checking lane-map bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| worst setup slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0352 | ns | tt | 0.0352 | 0.0352 | met |
+| worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0551 | ns | tt | 0.0551 | 0.0551 | met |
+| detailed-route DRC and antenna violations of the routed lane-map block | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| INL after choosing the best cell order for each code, model | at most 0.5 | 0.013115 | LSB | ss_cold | 0.0033399 | 0.013115 | met on the schematic (stretch) |
 | symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.14053 | GBd | tt | 0.14053 | 0.14053 | measured on the schematic (stretch) |
 | largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 | 1.2838 | V | ss_cold sample 4 | 1.1503 | 1.2838 | met on the schematic |
 | largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.2577 | V | ss_cold sample 1 | 1.0095 | 1.2577 | met on the schematic |
@@ -82,10 +86,11 @@ corners outside CI (`make crossed`), and every figure there met its rows (doc/cr
 | largest error of one code step on the whole-circuit staircase, so that a dead lane shows | at most 0.5 | 0.40013 | LSB | tt | 0.40013 | 0.40013 | met on the schematic |
 
 Two rows hold with little margin. PAM-4 RLM is lowest at tt (0.954 and 0.957 in the two samples), where
-the levels of codes 21 and 42 sit 14 mV and 4 mV inside their ideal places (sample 1), while ss_cold and ff_hot give
-0.971 to 0.987. The smallest retimer VCE in the full-scale run is 0.4506 V at ff_hot sample 1, against
-0.45 V. On the schematic, PAM-4 at tt gave an RLM near 0.99 (design notes), so the drawn core's wiring moves the middle
-levels, and the cause is not yet found.
+the levels of codes 21 and 42 sit 14 mV and 4 mV inside their ideal places (sample 1), while ss_cold and
+ff_hot give 0.971 to 0.987. The smallest retimer VCE in the full-scale run is 0.4506 V at ff_hot sample
+1, against 0.45 V. On the schematic, PAM-4 at tt gave an RLM near 0.99 (design notes), so the drawn
+core's wiring moves the middle levels, and the cause is not yet found. The encoder's setup slack of
+35 ps at the slow corner is also thin.
 
 Nominal runs of the same CI run, without mismatch, extracted output_core:
 
@@ -100,6 +105,7 @@ Nominal runs of the same CI run, without mismatch, extracted output_core:
 | latency from cell 1's lanes to the load | 82.8 ps | fullscale, tt |
 | LSB, largest step error, wrong codes | 29.0 mV differential, 0.400 LSB, 0 | staircase, tt |
 | bias reached (vbn, vtail, vcg, vcas) | 1.019, 0.580, 1.401, 2.705 V | fullscale, tt |
+| model against transistors, SFDR at 1.902 GHz, best-order INL | 0.00020 LSB, 51.36 dBc, 0.0033 LSB | model, tt |
 
 ### Full-scale swing over the corners
 

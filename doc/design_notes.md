@@ -702,3 +702,20 @@ or without self-heating. With self-heating on, every run (27 C included) shows n
 notice in the operating point. A two-transistor pair at 85 C shows it too. Running the HBTs at 27 C is
 not the corner, so none of these variants was kept, and the decks keep the held-code staircase at 0 C
 and 85 C. The CI time stays over its aim because of it.
+
+## Shorter staircase at 0 C and 85 C
+
+The staircase is the largest share of CI's CPU time (linearity and model at ss_cold and ff_hot, 8,085 s
+of 15,087 s in the CI run of commit a00fc0d), so we tried two lighter forms on ss_cold samples 1 and 2
+(`signoff sim` with two runs at a time on a quiet machine, against the same samples in that CI run with
+eight runs at a time).
+
+| Staircase | Sample 1 | Sample 2 | DNL, INL of sample 2 |
+|---|---|---|---|
+| 6 ns ramps, 1 ns largest step (CI) | 213 s | 233 s | 0.0372, 0.0313 LSB |
+| 6 ns ramps, 4 ns largest step | 190 s | 199 s | 0.0375, 0.0313 LSB |
+| 3 ns ramps, 4 ns largest step | 166 s | 176 s | 0.0351, 0.0310 LSB |
+
+Both converged and agree within 0.003 LSB, but the time falls by only 10 to 25%, part of which is the
+lighter load on the machine. That would take CI from 53 to about 49 minutes, still far over 30, so the
+deck was left as it is.

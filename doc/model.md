@@ -73,23 +73,25 @@ garbled, or when the model binary or the static wiring is older than its sources
 
 ## Results
 
-Runs of `signoff sim signoff/pailine.toml model` on the extracted output_core (the other blocks from
-their schematics). The model's figures use that run's parameters.
+The model bench's figures in the CI run of commit a00fc0d (`signoff run signoff/pailine.toml` on a clean
+clone), on the extracted output_core with the other blocks from their schematics. Each run's model
+figures use that run's own parameters. The ngspice time is the transistor run alone.
 
 | Corner and sample | error_lsb | sfdr_dbc | inl_best_order_lsb | ngspice time |
 |---|---|---|---|---|
-| tt, nominal | 0.00020 | 51.36 | 0.0033 | 27 s |
-| tt, sample 1 | 0.00103 | 51.40 | 0.0269 | 28 s |
-| tt, sample 2 | 0.00062 | 51.38 | 0.0220 | 37 s |
-| ss_cold, nominal | 0.041 | 51.39 | 0.013 | 233 s |
-| ff_hot, nominal | 0.037 | 51.39 | 0.012 | 230 s |
+| tt, nominal | 0.00020 | 51.36 | 0.0033 | 33 s |
+| tt, samples 1 to 3 | 0.00062 to 0.00103 | 51.35 to 51.40 | 0.015 to 0.027 | 29 to 38 s |
+| ss_cold, nominal | 0.041 | 51.39 | 0.013 | 238 s |
+| ss_cold, samples 1 to 3 | 0.034 to 0.056 | 51.38 to 51.43 | 0.019 to 0.039 | 263 to 519 s |
+| ff_hot, nominal | 0.037 | 51.39 | 0.012 | 245 s |
+| ff_hot, samples 1 to 3 | 0.029 to 0.052 | 51.40 to 51.41 | 0.016 to 0.030 | 230 to 327 s |
 
-The ss_cold and ff_hot runs used the staircase deck that the bench still writes at those temperatures,
-and the present script gives the same figures from their data. Their agreement is worse than at tt
-because of the output conductance read in the transient (design notes, "Output conductance at 0 C and
-85 C"). No mismatch sample was run at ss_cold or ff_hot.
+The agreement at ss_cold and ff_hot is worse than at tt because of the output conductance read in the
+transient (design notes, "Output conductance at 0 C and 85 C"). It stays inside the specification's
+0.2 LSB in every sample.
 
-An ideal 6-bit quantiser of the same tone gives 51.36 dBc, so at tt the SFDR is set by quantisation.
-With the planted fault tests/faults/crossed_lanes.patch (cell 2's weight-16 and weight-4 lanes crossed
-at the top level) the same bench at tt, nominal, gave error_lsb 0.00020, sfdr_dbc 13.2 and
-inl_best_order_lsb 12.0, so the sfdr row fails while the model still agrees with the transistors.
+An ideal 6-bit quantiser of the same tone gives 51.36 dBc, so the SFDR is set by quantisation at every
+corner. In the same CI run the planted fault tests/faults/crossed_lanes.patch (cell 2's weight-16 and
+weight-4 lanes crossed at the top level) gave sfdr_dbc between 13.24 and 13.25 in all 9 runs, so the
+sfdr row caught it. An earlier run of the same bench at tt, nominal, with the fault gave error_lsb
+0.00020, so the model still agrees with the transistors there.

@@ -1,0 +1,223 @@
+# Pailine datasheet
+
+Pailine is a 6-bit, 16 GS/s current-steering DAC in IHP SG13G2 that drives the PAM-4 and PAM-8
+modulator of an optical transmitter. It swings more than 1.6 Vpp differential into back-terminated
+50 ohm lines from one 3.3 V supply. Three identical cells tap a lumped artificial line, and each cell
+holds three HBT steering stages weighted 16, 4 and 1, so the 63 units of a code are spread over three
+short sections. Cell k is clocked and fed (k-1) t_d after cell 1 (t_d = 7.5 ps), so the cell currents
+add in phase at the far-end load and the backward wave dies in the near-end termination.
+
+A registered encoder takes 16 codes or symbols a word at 1 GHz and gives the 144 lane bits that the
+cells play at 16 GS/s. A timed real-number model of the cells and the line, held to the transistors at
+every corner, gives the spectral and calibrated figures.
+
+## Ports
+
+| Port | Direction | Level and use |
+|---|---|---|
+| vdd, vss | supply | 3.3 V (3.135 to 3.465 V) and ground |
+| iref | input | 100 uA into the pin, from a current source to vdd |
+| clk1p/n, clk2p/n, clk3p/n | input | 16 GHz clock of cell k, 0.5 Vpp a side, AC coupled on chip, delayed (k-1) t_d from cell 1 |
+| d16_kp/n, d4_kp/n, d1_kp/n | input | lanes of weights 16, 4 and 1 of cell k, CML from VDD (high) to VDD - 0.3 V (low), changing at the clock's falling edge and delayed like the cell's clock |
+| outp, outn | output | far-end line outputs, each into 50 ohm with its DC return to VDD |
+
+The encoder's ports (clk, reset, mode, lone_cell, word, lanes) and its four-clock latency are given in
+doc/encoder.md.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 3.135 to 3.465 V |
+| junction temperature range simulated | 0 to 85 C |
+| reference current | 100 uA |
+| load | 50 ohm a side to VDD, DC coupled (a DC-blocked or grounded load saturates the output cascodes) |
+| clock | 16 GHz, its source starting at its common-mode level |
+| code rate | 16 GS/s, 62.5 ps a symbol |
+
+Note that the near-end terminations carry up to 18 mA a side and the load as much again, so the load's
+DC return must take it.
+
+## Code map
+
+The code is 16 n16 + 4 n4 + n1, with each count from 0 to 3. A weight used once switches in cell 2, a
+weight used twice in cells 1 and 3, and three times in all cells. A gradient along the line then cancels
+to first order. A lane at 1 steers its stage's current into outn, so v(outp) - v(outn) rises with the
+code. The encoder's lone_cell field can move the lone unit of each weight to another cell for a
+cell-order calibration.
+
+## Results by corner
+
+Every figure below is from the CI run of 2026-12-21 on a clean clone of commit a00fc0d
+(`signoff run signoff/pailine.toml`, which ended SIGNOFF PASS). Each cell is the worst value over the
+mismatch samples that the row names at that corner, read from that run's values.csv by
+tools/corner_table.py. The corners are tt (27 C, 3.3 V), ss_cold (slow MOS and HBT, wcs passives, 0 C,
+3.135 V) and ff_hot (fast, bcs passives, 85 C, 3.465 V). Every specification row is met.
+
+### Static, transistors (extracted output_core, other blocks from schematic)
+
+DNL, INL and the stress rows take 10 mismatch samples at each corner, the others 2. Power is stated at
+tt without mismatch.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| swing | at least 1.6 | V | 1.819 | 1.794 | 1.823 |
+| dnl | at most 0.5 | LSB | 0.05541 | 0.06051 | 0.04866 |
+| inl | at most 0.7 | LSB | 0.02892 | 0.0359 | 0.02523 |
+| return_loss | at most -10 | dB | -22.49 | -18.37 | -20.85 |
+| line_cutoff | at least 24 | GHz | 33.84 | 31.46 | 36.42 |
+| power | at most 750 | mW | 470.1 |  |  |
+| vce_codes | at most 1.6 | V | 1.435 | 1.445 | 1.402 |
+| vce_followers | at most 1.6 | V | 1.237 | 1.284 | 1.169 |
+| vce_steering | at most 1.6 | V | 1.168 | 1.258 | 1.054 |
+| vce_cascodes | at most 1.6 | V | 1.435 | 1.445 | 1.402 |
+| lv_vds_codes | at most 1.32 | V | 0.3578 | 0.3731 | 0.3455 |
+| lv_vdg_codes | at most 1.32 | V | 0.2516 | 0.2794 | 0.2509 |
+
+The largest DNL steps are at codes 16, 32 and 48, where the weight-16 count changes and every weight-4
+and weight-1 lane switches, so the tail units' mismatch shows most there. The INL stays under 0.04 LSB
+at every corner.
+
+![DNL and INL over the codes](linearity.png)
+
+The worst return loss is at ss_cold, where the wcs resistor corner puts the terminations at about
+53 ohm.
+
+![Differential S22 at codes 0, 31 and 63](return_loss.png)
+
+### Dynamic, transistors (whole circuit, extracted output_core)
+
+Each whole-circuit run has the lane map in d_cosim with Icarus, 50 ohm sources with 15 ps edges and
+every cell's clock and lanes delayed by (k-1) t_d. PAM-4 and the full-scale rows take 2 samples at each
+corner. The start-up rows ramp VDD to 3.465 V with iref arriving 200 ns later. The figure of merit is
+the symbol rate times the differential swing squared over 8 x 100 ohm x the supply power, at tt.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pam4_rlm | at least 0.95 |  | 0.9539 | 0.9707 | 0.9847 |
+| function | at most 0 | symbols | 0 | 0 | 0 |
+| function_typical | at most 0 | codes | 0 |  |  |
+| step_error | at most 0.5 | LSB | 0.4001 |  |  |
+| vce_run | at most 1.6 | V | 1.464 | 1.477 | 1.417 |
+| hold_pairs | at most 1 | % | 0.04368 | 0.07625 | 0.05407 |
+| retimer_vce_run | at least 0.45 | V | 0.4988 | 0.5215 | 0.4506 |
+| lv_vds_run | at most 1.32 | V | 1.198 | 1.162 | 1.248 |
+| lv_vdg_run | at most 1.32 | V | 0.63 | 0.5417 | 0.7428 |
+| retimer_function | at most 0 | bits | 0 | 0 | 0 |
+| retimer_vce | at least 0.45 | V | 0.5088 | 0.5337 | 0.4571 |
+| clock_offset | at most 5 | % | 0.007298 | 0.05233 | 0.01326 |
+| startup_lv_vds | at most 1.32 | V |  | 1.212 | 1.19 |
+| startup_lv_vdg | at most 1.32 | V |  | 0.6615 | 0.6788 |
+| startup_vce | at most 1.6 | V |  | 1.54 | 1.337 |
+| fom | no limit | GBd | 0.1405 |  |  |
+
+![PAM-4 eye at tt, mismatch sample 1](eye_pam4.png)
+
+The PAM-4 eye above is from the same CI run (pam4 bench, tt, sample 1, 63 symbols after warm-up): inner
+eye 562 mV, latency from cell 1's lanes to the load 82.5 ps. The eyes below are from `make eye` at tt
+without mismatch (extracted output_core, 255 PRBS7 symbols each), made for commit cf11c10, whose circuits,
+eye benches and lane map are those of a00fc0d. The inner eye is 548 mV for PAM-4
+and 203 mV for PAM-8.
+
+![PAM-4 and PAM-8 eyes at tt](eye.png)
+
+### Model
+
+The timed real-number model (doc/model.md) takes each corner's and sample's lane currents, output
+conductance, termination and section resistance from one ngspice run of the static circuit with the
+extracted output_core, and is compared with that run's 64 levels. The SFDR is of a full-scale tone of
+487 cycles in 4096 symbols (1.902 GHz at 16 GS/s), and an ideal 6-bit quantiser gives 51.36 dBc for it.
+Agreement and SFDR take 3 samples at each corner, and the stretch row inl_best_order is taken without
+mismatch.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| model_agreement | at most 0.2 | LSB | 0.001029 | 0.05613 | 0.05179 |
+| sfdr | at least 38 | dBc | 51.35 | 51.38 | 51.4 |
+| inl_best_order | at most 0.5 | LSB | 0.00334 | 0.01311 | 0.01154 |
+
+In the mismatch samples the best-order INL lies between 0.015 and 0.039 LSB (doc/model.md).
+
+### Encoder
+
+The encoder rows have no transistor corner. logic_bench runs the encoder and the model (ideal
+parameters) in Verilator over 749,209 checks, reset_test runs the encoder in Icarus, and the flow takes
+it through OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5%
+derate. Setup is worst at the slow corner and hold at the fast corner.
+
+| Row | Limit | Unit | Value |
+|---|---|---|---|
+| logic_bench | at most 0 | checks | 0 |
+| reset | at most 0 | bits | 0 |
+| setup_slack | at least 0 | ns | 0.0352 |
+| hold_slack | at least 0 | ns | 0.0551 |
+| route_violations | at most 0 | violations | 0 |
+
+### Schematic against extracted core
+
+Two benches were run at tt without mismatch on the schematic (`signoff sim --schematic`) and on the
+extracted core when output_core was drawn (design notes, "Output core layout").
+
+| Bench and figure | Schematic | Extracted core |
+|---|---|---|
+| linearity, DNL and INL | 0.0041 and 0.0033 LSB | 0.0041 and 0.0033 LSB |
+| linearity, DC swing | 1.8203 Vppd | 1.8203 Vppd |
+| fullscale, swing | 1.818 Vppd | 1.8193 Vppd |
+| fullscale, largest HBT VCE | 1.4758 V | 1.4806 V |
+| fullscale, power | 470.26 mW | 470.24 mW |
+
+## Power by block
+
+Currents from the 3.3 V supply at tt, mismatch sample 1 of the same CI run. The output cores' current
+flows through the terminations and the loads, which return it to the supply.
+
+| Block | Current | Power | Bench |
+|---|---|---|---|
+| output cores, 3 | 37.6 mA | 124.0 mW | linearity (current through the taps at code 0) |
+| lane drivers and bias | 37.1 mA | 122.3 mW | linearity (supply at code 0 less the cores) |
+| clock buffers, 3 | 35.5 mA | 117.1 mW | clock_retimer (one buffer, 11.83 mA) |
+| retimers, 9 | 37.6 mA | 124.0 mW | clock_retimer (one retimer, 4.18 mA) |
+| sum | 147.7 mA | 487.5 mW | |
+| whole circuit | 147.5 mA | 486.9 mW | fullscale |
+
+Without mismatch, fullscale gives 470.1 mW at tt, the figure that the power row holds. The figure of
+merit is 0.141 GBd at 1.818 Vppd.
+
+## Layout
+
+![output_core as drawn](output_core.png)
+
+Only output_core is drawn, from the kit's nmos and nmosHV PCells and 44 fixed npn13G2 cells, 175.5 by
+101.1 um. Its 21 tail units sit in a 5 by 5 common-centroid array, and the steering pairs and cascodes
+are mirrored about the array's axis. In the same CI run `signoff run signoff/output_core.toml` passed
+DRC, netgen LVS, C-only extraction and the stage ratio row (worst 1.15% against 4% at three corners
+with 10 samples), and caught the planted open tail unit.
+
+## Changes from the seven-cell form
+
+Pailine follows the distributed segmented DAC of "A 6-bit Segmented DAC Architecture With up to 56-GHz
+Sampling Clock and 6-Vpp Differential Swing" (sections II and III). There, 2i - 1 = 7 identical cells tap
+an output transmission line, each cell holds two steering stages in an 8:1 ratio, and 14 data lanes
+carry the three MSBs and the three LSBs, each segmented over the seven cells. We changed the following.
+
+| Seven-cell form | Pailine | Reason |
+|---|---|---|
+| 7 cells, 2 stages each (8:1), 14 lanes | 3 cells, 3 stages each (16:4:1), 9 lanes | The code is read as three base-4 digits, and each digit's count of 0 to 3 is spread over the three cells. Three cells need only two sections between the first and the last tap, where seven need six, so the loss between the first and last cell's currents (section III) and the die length shrink with them. |
+| Cells fill in a fixed order | Centred map: a count of 1 in cell 2, a count of 2 in cells 1 and 3 | A gradient along the line (series loss, tail current) cancels to first order for every count, because the outer cells always switch as a pair about the middle one. |
+| Transmission-line sections of 660 um on the top metal | Lumped LC sections: spiral inductors of 375 pH (187.5 pH at the ends) and cap_cmim padding to 150 fF a tap | At 16 GS/s the cell is small next to a wavelength, so a lumped line of 50 ohm with a 42 GHz cutoff is enough and is much shorter. The loss is about 0.05 dB a section at 1.9 GHz. |
+| 3 V a side into 50 ohm from 2.5, 3.3 and 5.7 V supplies | 1.6 Vpp differential from one 3.3 V supply | The modulator needs 1.6 Vppd, and one supply is what the transmitter chip offers. The npn13G2 BVCEO (1.6 V typical, 1.4 V minimum) then bounds every HBT's VCE, so the output cascodes take their base from a divider across the supply instead of a fixed drop. |
+| Loss between cells compensated from the LSBs | A per-weight cell-order choice in the encoder, and the model's best-order INL | With three cells the line loss at 1.9 GHz is small, and the remaining static error is unit mismatch, which a choice of the cell that takes a lone unit can trim. |
+| HBT tail currents | 21-unit sg13_lv tail array under sg13_hv common-gate devices, in common centroid | The sg13_lv units match to about 1% each, and the sg13_hv device holds their drains near 0.35 V while the steering emitters move and while iref is absent at start-up. |
+
+## Open items
+
+Every row of the specification is met in the CI run above, stretch rows included, and no row is out of
+reach. These stay open in signoff/pending:
+- CI took 53.2 minutes on 8 cores, against an aim of 30 (doc/runtimes.md). The static transfer at 0 C
+  and 85 C needs a transient staircase, and the extracted core makes every whole-circuit run about 2.8
+  times as long as on the schematic. Three attempts to shorten it are in the design notes.
+- signoff's table labels every pailine row "on the schematic", although output_core is simulated from
+  its extraction in those runs.
+
+Three rows hold with little margin: PAM-4 RLM at tt (0.954 against 0.95), the smallest retimer VCE in the
+full-scale run at ff_hot (0.4506 V against 0.45 V) and the encoder's setup slack (35 ps).
