@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from probes import NetlistError, logical_lines
+
 WEIGHTS = (16, 4, 1)
 CELLS = (1, 2, 3)
 MIDDLE_CELL = 2
@@ -15,25 +17,14 @@ class WiringError(Exception):
     pass
 
 
-def logical_lines(text, source):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise WiringError(f"{source}:{number}: continuation with no line before it")
-            lines[-1] += " " + line[1:].strip()
-            continue
-        lines.append(line)
-    return [re.sub(r"\s*=\s*", "=", line.lower()) for line in lines]
-
-
 def subcircuit(text, name, source):
     """Ports and body lines of one .subckt."""
     ports, body, inside = None, [], False
-    for line in logical_lines(text, source):
+    try:
+        lines = [line for _, line in logical_lines(text, source)]
+    except NetlistError as error:
+        raise WiringError(str(error))
+    for line in lines:
         words = line.split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
             if ports is not None:

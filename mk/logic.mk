@@ -17,7 +17,7 @@ STATIC_CELLS := build/static/cells.inc
 
 static: $(STATIC_CELLS)
 
-$(STATIC_CELLS): benches/static_cells.py circuits/pailine.sp circuits/dac_cell.sp
+$(STATIC_CELLS): benches/static_cells.py benches/probes.py circuits/pailine.sp circuits/dac_cell.sp
 	$(PYTHON) benches/static_cells.py --top circuits/pailine.sp --cell circuits/dac_cell.sp --out $@
 
 # STRESS PROBES
