@@ -719,3 +719,10 @@ eight runs at a time).
 Both converged and agree within 0.003 LSB, but the time falls by only 10 to 25%, part of which is the
 lighter load on the machine. That would take CI from 53 to about 49 minutes, still far over 30, so the
 deck was left as it is.
+
+## Logic bench build with the model
+
+Once model/pailine_model.sv was in the repository, `make logic_bench` stopped in Verilator with two
+ZERODLY warnings: the model's delays (k t_d and (2 - k) t_d) are run-time values, one of which is 0 for
+cell 1, and the bench's build turns warnings into errors. The model's own build already passed
+`--sched-zero-delay`, so the logic bench's build now passes it too, and the bench gave 0 failures.

@@ -119,10 +119,8 @@ decode of stage 2. The centred choice
 then puts a lone unit in cell 1, and the choice of 0 switches no cell for a count of 1 and all three for
 a count of 2. Its [[fault]] entry must fail the logic_bench row.
 
-The model is not yet in the repository, so the logic_bench row, its tests and the fault's run can't
-pass yet. The bench and its tests were run only against a temporary ideal stand-in of pailine_cells
-(2 t_d of latency, equal units) that is not part of the project, where every case above gave the
-expected result. With the four-stage pipeline, the logic_bench run through signoff on a copy that held
-the stand-in printed 0 failures in 749,209 checks, and the same copy with the planted fault printed
-381,677 failures (268,247 in the lane checks and 113,430 in the level checks). They have not been
-run with the project's model.
+In the CI run of commit a00fc0d, with the project's model (model/pailine_model.sv), logic_bench printed
+0 failures in 749,209 checks, the planted fault gave 381,677 failures (caught by the logic_bench row),
+and tests/test_logic_benches.py passed with every case above. reset_test printed unknown_outputs = 0.
+Before the model was in the repository, the bench and its tests were first run against a temporary
+ideal stand-in of pailine_cells that is not part of the project, with the same counts.
