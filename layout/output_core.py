@@ -1,155 +1,22 @@
-import math
 import os
-import pya
+import sys
 
-PR_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Canvas  # noqa: E402
+
 OUTPUT = globals().get("output", "build/gds/output_core.gds")
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "tgo": (44, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
-    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
-}
-PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2)}
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25)}
-VIA_BELOW = {"v1": "m1", "v2": "m2", "v3": "m3", "v4": "m4"}
-VIA_ABOVE = {"v1": "m2", "v2": "m3", "v3": "m4", "v4": "m5"}
+canvas = Canvas("output_core")
+layout, top, index = canvas.layout, canvas.top, canvas.index
+box, vias, stack, label, place = canvas.box, canvas.vias, canvas.stack, canvas.label, canvas.place
+geometry, mos = canvas.geometry, canvas.mos
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("output_core")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def vias(via, x1, y1, x2, y2, metals=True):
-    """Fill a box with cuts of one via layer, and with both metals unless told not to."""
-    x1, x2 = sorted((x1, x2))
-    y1, y2 = sorted((y1, y2))
-    if metals:
-        box(VIA_BELOW[via], x1, y1, x2, y2)
-        box(VIA_ABOVE[via], x1, y1, x2, y2)
-    # Cuts sit on one global grid, so that arrays which overlap share their cuts.
-    size, pitch, margin = 0.19, 0.48, 0.06
-    first_x = math.ceil((x1 + margin) / pitch) * pitch
-    first_y = math.ceil((y1 + margin) / pitch) * pitch
-    columns = int((x2 - margin - size - first_x) // pitch) + 1
-    rows = int((y2 - margin - size - first_y) // pitch) + 1
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no {via} cut fits in ({x1}, {y1}; {x2}, {y2})")
-    for i in range(columns):
-        for j in range(rows):
-            x = round(first_x + i * pitch, 3)
-            y = round(first_y + j * pitch, 3)
-            box(via, x, y, x + size, y + size)
-
-
-def stack(low, high, x1, y1, x2, y2):
-    order = ["v1", "v2", "v3", "v4"]
-    for via in order[low - 1:high - 1]:
-        vias(via, x1, y1, x2, y2)
-
-
-def label(metal, name, x1, y1, x2, y2):
-    box(metal, x1, y1, x2, y2)
-    top.shapes(layout.layer(*PIN[metal])).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layout.layer(*TEXT[metal])).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def place(cell, x, y, mirror=False):
-    trans = pya.DTrans(pya.DTrans.M90 if mirror else pya.DTrans.R0, pya.DVector(x, y))
-    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-
-
-# DEVICE CELLS
-# PCells are made one at a time and turned into static cells, so that the GDS holds
-# plain geometry and no library proxies.
-def pcell(name, **params):
-    variant = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
-    layout.delete_cell(variant.cell_index())
-    return static
-
-
-unit_cell = pcell("nmos", w="32u", l="1u", ng=8)
-gate_cells = {16: pcell("nmosHV", w="304u", l="0.5u", ng=32),
-              4: pcell("nmosHV", w="76u", l="0.5u", ng=8),
-              1: pcell("nmosHV", w="19u", l="0.5u", ng=2)}
-tap_cell = pcell("ptap1", w="1u", l="40u")
-
-library = pya.Layout()
-library.read(PR_GDS)
-npn_cell = layout.create_cell("npn13G2")
-npn_cell.copy_tree(library.cell("npn13G2"))
-
-
-def geometry(cell):
-    """Activ box, M1 stripes and gate fingers of a MOS PCell, in um."""
-    dbu = layout.dbu
-    activ = pya.Region(cell.begin_shapes_rec(index["activ"])).bbox().to_dtype(dbu)
-    m1 = pya.Region(cell.begin_shapes_rec(index["m1"]))
-    m1.merge()
-    stripes = sorted((p.bbox().to_dtype(dbu) for p in m1.each()), key=lambda b: b.left)
-    poly = pya.Region(cell.begin_shapes_rec(index["poly"]))
-    poly.merge()
-    gates = sorted((p.bbox().to_dtype(dbu) for p in poly.each()), key=lambda b: b.left)
-    return activ, stripes, gates
-
-
-def mos(cell, x, y, mirror=False, dummy=False):
-    """Place a MOS with its sources on an M1 bar below, drains on an M2 bar above and
-    gates on a poly and M1 bar above that. Returns the bars in absolute um."""
-    activ, stripes, gates = geometry(cell)
-    width, height = activ.width(), activ.height()
-    place(cell, x + (width if mirror else 0), y, mirror)
-
-    def fx(u):
-        return x + (width - u if mirror else u)
-
-    sources = stripes[0::2]
-    drains = stripes[1::2]
-    left, right = fx(stripes[0].left), fx(stripes[-1].right)
-    left, right = min(left, right), max(left, right)
-    source_bar = (left, y - 1.3, right, y - 0.5)
-    box("m1", *source_bar)
-    for stripe in sources:
-        box("m1", fx(stripe.left), y - 0.6, fx(stripe.right), y)
-
-    gate_left = min(fx(gates[0].left), fx(gates[-1].right))
-    gate_right = max(fx(gates[0].left), fx(gates[-1].right))
-    gate_bar = (gate_left, y + height + 1.3, gate_right, y + height + 1.7)
-    for gate in gates:
-        box("poly", fx(gate.left), y + height, fx(gate.right), y + height + 1.7)
-    box("poly", *gate_bar)
-    count = max(1, int((gate_right - gate_left - 0.14 + 0.2) // 0.36))
-    start = (gate_left + gate_right) / 2 - (count * 0.36 - 0.2) / 2
-    for i in range(count):
-        cx = start + i * 0.36
-        box("cont", cx, y + height + 1.42, cx + 0.16, y + height + 1.58)
-    box("m1", *gate_bar)
-
-    if dummy:
-        # Every terminal of a dummy goes to vss, so LVS drops it as a shorted device.
-        for stripe in drains:
-            box("m1", fx(stripe.left), y - 0.6, fx(stripe.right), y)
-        box("m1", gate_right + 0.6, y - 1.3, gate_right + 0.9, y + height + 1.7)
-        box("m1", gate_right - 0.1, y + height + 1.3, gate_right + 0.9, y + height + 1.7)
-        return {"source": source_bar, "gate": gate_bar, "drain": None}
-
-    for stripe in drains:
-        cx = (fx(stripe.left) + fx(stripe.right)) / 2
-        box("m1", cx - 0.15, y, cx + 0.15, y + height)
-        box("m2", cx - 0.15, y + 0.2, cx + 0.15, y + height + 1.0)
-        count = int((height - 0.6 + 0.31) // 0.5)
-        for i in range(count):
-            box("v1", cx - 0.095, y + 0.3 + i * 0.5, cx + 0.095, y + 0.49 + i * 0.5)
-    drain_bar = (left, y + height + 0.2, right, y + height + 1.0)
-    box("m2", *drain_bar)
-    return {"source": source_bar, "gate": gate_bar, "drain": drain_bar}
+unit_cell = canvas.pcell("nmos", w="32u", l="1u", ng=8)
+gate_cells = {16: canvas.pcell("nmosHV", w="304u", l="0.5u", ng=32),
+              4: canvas.pcell("nmosHV", w="76u", l="0.5u", ng=8),
+              1: canvas.pcell("nmosHV", w="19u", l="0.5u", ng=2)}
+tap_cell = canvas.pcell("ptap1", w="1u", l="40u")
+npn_cell = canvas.npn()
 
 
 # FLOORPLAN
@@ -194,7 +61,6 @@ for row in range(5):
 array_top = array_bottom + 5 * UNIT_PITCH_Y
 
 # Edge taps and source lines
-tap_activ = pya.Region(tap_cell.begin_shapes_rec(index["activ"])).bbox().to_dtype(layout.dbu)
 tap_x = {-1: array_left - 4.0, 1: array_right + 3.0}
 for side, x in tap_x.items():
     place(tap_cell, x, array_bottom)
@@ -378,6 +244,4 @@ for side, name in ((-1, "outn"), (1, "outp")):
     vias("v4", x1, bar_low + 2.0, x2, bar_high)
     label("m5", name, min(x1, x2), bar_high - 2.0, max(x1, x2), bar_high)
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+canvas.write(OUTPUT)

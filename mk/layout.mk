@@ -8,7 +8,7 @@ all: layout
 
 layout: build/gds/output_core.gds
 
-build/gds/output_core.gds: layout/output_core.py
+build/gds/output_core.gds: layout/output_core.py layout/kit.py
 	mkdir -p $(@D)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd output=$@ -r $<
 
