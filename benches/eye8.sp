@@ -4,7 +4,7 @@ Pailine PAM-8 eye on PRBS7 at 16 GBd
 .include $ROOT/benches/whole.inc
 
 .control
-tran 1p 16.7n
+tran 1p 8.65n
 
 * OPERATING POINT CHECK
 * A failed analysis leaves these measures at zero, so the deck stops before any figure.
@@ -18,7 +18,7 @@ meas tran bias_vbn_v find v(xdut.vbn) at=0 > /dev/null
 meas tran bias_vtail_v find v(xdut.vtail) at=0 > /dev/null
 meas tran bias_vcg_v find v(xdut.vcg) at=0 > /dev/null
 meas tran bias_vcas_v find v(xdut.vcas) at=0 > /dev/null
-if finished < 16.699n or not (bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
+if finished < 8.649n or not (bias_vbn_v > 0.5 and bias_vtail_v > 0.3 and bias_vcg_v > 0.8 and bias_vcas_v > 2)
   echo "eye8: the analysis failed"
   quit 1
 end

@@ -44,8 +44,8 @@ def test_fixed_patterns(stimulus, tmp_path):
     assert play(stimulus, tmp_path, "+hold") == (0, [0] * 8)
 
 
-@pytest.mark.parametrize("plusarg, symbols, step, width", [("+pam4", 64, 21, 2), ("+eye", 256, 21, 2),
-                                                           ("+eye8", 256, 9, 3)])
+@pytest.mark.parametrize("plusarg, symbols, step, width", [("+pam4", 64, 21, 2), ("+eye", 127, 21, 2),
+                                                           ("+eye8", 127, 9, 3)])
 def test_prbs_patterns(stimulus, tmp_path, plusarg, symbols, step, width):
     code, codes = play(stimulus, tmp_path, plusarg)
     assert code == 0 and codes[:8] == WARMUP and len(codes) == 8 + symbols
@@ -57,3 +57,11 @@ def test_prbs_patterns(stimulus, tmp_path, plusarg, symbols, step, width):
 
 def test_no_pattern_fails(stimulus, tmp_path):
     assert play(stimulus, tmp_path, "+fullscal")[0] != 0
+
+
+@pytest.mark.parametrize("width", [2, 3])
+def test_eye_pattern_is_one_prbs7_period(width):
+    bits = prbs7_bits(width * 254)
+    symbols = [bits[width * n:width * (n + 1)] for n in range(254)]
+    assert symbols[127:] == symbols[:127]
+    assert all(symbols[n:n + 127] != symbols[:127] for n in range(1, 127))

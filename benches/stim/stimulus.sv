@@ -8,6 +8,7 @@ module stimulus (
     localparam real SYMBOL_PS = 62.5;
     localparam int WARMUP = 8;
     localparam int MAX_SYMBOLS = 512;
+    localparam int PRBS7_PERIOD = 127;  // symbols, for 2 or 3 bits a symbol alike
 
     // The harness adds the d_cosim delay (1 ps), its cell 1 buffer (1 ps) and half of
     // the 15 ps bridge edge, so each symbol leaves this much early to be centred at n T.
@@ -64,14 +65,14 @@ module stimulus (
                     for (int repeat_index = 0; repeat_index < 4; repeat_index++)
                         codes[count++] = (hold % 2) ? 6'd63 : 6'd0;
             "pam4", "eye": begin
-                symbols = (pattern == "eye") ? 256 : 64;
+                symbols = (pattern == "eye") ? PRBS7_PERIOD : 64;
                 for (int n = 0; n < symbols; n++) begin
                     level = {1'b0, next_bit(), next_bit()};
                     codes[count++] = 6'(21 * level);
                 end
             end
             "eye8":
-                for (int n = 0; n < 256; n++) begin
+                for (int n = 0; n < PRBS7_PERIOD; n++) begin
                     level = {next_bit(), next_bit(), next_bit()};
                     codes[count++] = 6'(9 * level);
                 end
