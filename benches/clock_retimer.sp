@@ -23,9 +23,9 @@ cwiren clkn 0 30f
 * Newton must start near the real operating point, or an HBT thermal node goes to NaN
 * a second time and ngspice no longer repairs it. The values follow the corner through vdd.
 .nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)} v(clkp)={1.5 * vdd - 2.77} v(clkn)={1.5 * vdd - 2.77}
-.nodeset v(xclock.vcascode)={0.867 * vdd} v(xclock.vgate)={0.498 * vdd} v(xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
+.nodeset v(xclock.vcascode)={0.821 * vdd} v(xclock.vgate)={0.498 * vdd} v(xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xclock.loadp)={vdd - 0.2} v(xclock.loadn)={vdd - 0.2}
-+ v(xclock.drainp)={1.367 * vdd - 2.553} v(xclock.drainn)={1.367 * vdd - 2.553}
++ v(xclock.drainp)={1.142 * vdd - 1.968} v(xclock.drainn)={1.142 * vdd - 1.968}
 
 * LANE DATA
 * Each bit is centred on a rising clock edge and changes at the falling edge between.

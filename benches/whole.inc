@@ -21,15 +21,15 @@ rloadn outn vdd 50
 * self-heating sends a thermal node to NaN a second time, which ngspice no longer repairs.
 * The values follow the corner through vdd (0.96 to 1.09 V on vbn, for example).
 .nodeset v(xdut.vbn)={1.02 - 0.3 * (vdd - 3.3)} v(xdut.vtail)=0.58 v(xdut.vcg)=1.40 v(xdut.vcas)={0.824 * vdd}
-.nodeset v(xdut.xcell1.xclock.vcascode)={0.867 * vdd} v(xdut.xcell1.xclock.vgate)={0.498 * vdd} v(xdut.xcell1.xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
+.nodeset v(xdut.xcell1.xclock.vcascode)={0.821 * vdd} v(xdut.xcell1.xclock.vgate)={0.498 * vdd} v(xdut.xcell1.xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xdut.xcell1.xclock.loadp)={vdd - 0.2} v(xdut.xcell1.xclock.loadn)={vdd - 0.2}
-+ v(xdut.xcell1.xclock.drainp)={1.367 * vdd - 2.553} v(xdut.xcell1.xclock.drainn)={1.367 * vdd - 2.553}
++ v(xdut.xcell1.xclock.drainp)={1.142 * vdd - 1.968} v(xdut.xcell1.xclock.drainn)={1.142 * vdd - 1.968}
 + v(xdut.xcell1.ckp)={1.5 * vdd - 2.77} v(xdut.xcell1.ckn)={1.5 * vdd - 2.77}
-.nodeset v(xdut.xcell2.xclock.vcascode)={0.867 * vdd} v(xdut.xcell2.xclock.vgate)={0.498 * vdd} v(xdut.xcell2.xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
+.nodeset v(xdut.xcell2.xclock.vcascode)={0.821 * vdd} v(xdut.xcell2.xclock.vgate)={0.498 * vdd} v(xdut.xcell2.xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xdut.xcell2.xclock.loadp)={vdd - 0.2} v(xdut.xcell2.xclock.loadn)={vdd - 0.2}
-+ v(xdut.xcell2.xclock.drainp)={1.367 * vdd - 2.553} v(xdut.xcell2.xclock.drainn)={1.367 * vdd - 2.553}
++ v(xdut.xcell2.xclock.drainp)={1.142 * vdd - 1.968} v(xdut.xcell2.xclock.drainn)={1.142 * vdd - 1.968}
 + v(xdut.xcell2.ckp)={1.5 * vdd - 2.77} v(xdut.xcell2.ckn)={1.5 * vdd - 2.77}
-.nodeset v(xdut.xcell3.xclock.vcascode)={0.867 * vdd} v(xdut.xcell3.xclock.vgate)={0.498 * vdd} v(xdut.xcell3.xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
+.nodeset v(xdut.xcell3.xclock.vcascode)={0.821 * vdd} v(xdut.xcell3.xclock.vgate)={0.498 * vdd} v(xdut.xcell3.xclock.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xdut.xcell3.xclock.loadp)={vdd - 0.2} v(xdut.xcell3.xclock.loadn)={vdd - 0.2}
-+ v(xdut.xcell3.xclock.drainp)={1.367 * vdd - 2.553} v(xdut.xcell3.xclock.drainn)={1.367 * vdd - 2.553}
++ v(xdut.xcell3.xclock.drainp)={1.142 * vdd - 1.968} v(xdut.xcell3.xclock.drainn)={1.142 * vdd - 1.968}
 + v(xdut.xcell3.ckp)={1.5 * vdd - 2.77} v(xdut.xcell3.ckn)={1.5 * vdd - 2.77}

@@ -3,7 +3,7 @@
 * BIAS DIVIDER
 * The gates sit at half the supply so that the common source stays near 0.9 V,
 * which keeps the pair's drain-source voltage under 1.32 V at 3.465 V.
-xrbias1 vdd vcascode vss rppd w=1u l=8u              ; cascode base at 0.87 VDD
+xrbias1 vdd vcascode vss rppd w=1u l=12u             ; cascode base at 0.82 VDD, pair VDS under 1.2 V
 xrbias2 vcascode vgate vss rppd w=1u l=23.3u
 xrbias3 vgate vss vss rppd w=1u l=31.6u              ; 0.2 mA in all
 xcbias1 vcascode vdd cap_cmim w=20u l=20u           ; 600 fF, follows supply steps

@@ -4,8 +4,8 @@
 * emitters can't float up and pull its VCE under 0.45 V at ff_hot.
 
 * MASTER, TRANSPARENT WHILE CLOCK LOW
-xmasterloadp vdd masterp vss rppd w=3u l=1.05u       ; 110 ohm, 0.25 V swing
-xmasterloadn vdd mastern vss rppd w=3u l=1.05u
+xmasterloadp vdd masterp vss rppd w=3u l=0.75u       ; 84 ohm, 0.21 V swing
+xmasterloadn vdd mastern vss rppd w=3u l=0.75u
 xmasterdatap mastern dp masterdata vss npn13G2 Nx=1 m=2      ; 1 mA an emitter
 xmasterdatan masterp dn masterdata vss npn13G2 Nx=1 m=2
 xmasterlatchp mastern masterp masterlatch vss npn13G2 Nx=1 m=2    ; 1 mA an emitter
@@ -18,8 +18,8 @@ cmasterp masterp vss 5f                  ; wiring, estimated
 cmastern mastern vss 5f
 
 * SLAVE, TRANSPARENT WHILE CLOCK HIGH
-xslaveloadp vdd qp vss rppd w=3u l=1.05u
-xslaveloadn vdd qn vss rppd w=3u l=1.05u
+xslaveloadp vdd qp vss rppd w=3u l=0.75u
+xslaveloadn vdd qn vss rppd w=3u l=0.75u
 xslavedatap qn masterp slavedata vss npn13G2 Nx=1 m=2
 xslavedatan qp mastern slavedata vss npn13G2 Nx=1 m=2
 xslavelatchp qn qp slavelatch vss npn13G2 Nx=1 m=2

@@ -726,3 +726,40 @@ Once model/pailine_model.sv was in the repository, `make logic_bench` stopped in
 ZERODLY warnings: the model's delays (k t_d and (2 - k) t_d) are run-time values, one of which is 0 for
 cell 1, and the bench's build turns warnings into errors. The model's own build already passed
 `--sched-zero-delay`, so the logic bench's build now passes it too, and the bench gave 0 failures.
+
+## Retimer VCE margin at ff_hot
+
+The smallest retimer VCE was 0.4571 V in the clock_retimer bench and 0.4506 V in the full-scale run,
+both at ff_hot sample 1, against a margin target of 0.50 V. In the bench (clock_retimer, ff_hot,
+sample 1, schematic) the master and slave pairs were both at the floor (0.458 and 0.457 V), and the
+worst device is the idle pair of a latch. Its emitters sit one 0.2 mA Vbe under the high output,
+about 0.73 V at 85 C, while its collector sits the latch swing (0.27 V) under VDD. VCE is therefore
+Vbe minus the swing, and the swing is the lever. We tried these loads and bleeds on the same sample.
+
+| Load (rppd 3 um wide) | Bleed | Swing | Smallest VCE | Clock to output |
+|---|---|---|---|---|
+| l = 1.05 um, 110 ohm (before) | 500 ohm | 0.269 V | 0.457 V | 5.15 ps |
+| l = 0.90 um | 500 ohm | 0.241 V | 0.485 V | 4.80 ps |
+| l = 0.80 um | 500 ohm | 0.222 V | 0.505 V | 4.54 ps |
+| l = 0.85 um | 330 ohm | 0.231 V | 0.503 V | 4.32 ps |
+| l = 0.75 um, 84 ohm (built) | 500 ohm | 0.212 V | 0.514 V | 4.40 ps |
+| l = 0.70 um | 500 ohm | 0.203 V | 0.524 V | 4.24 ps |
+
+A smaller bleed also helps, but it takes current from the held side of a latch, so we kept the 500 ohm
+bleed and shortened the loads to 84 ohm. The 0.21 V swing still switches the lane drivers' pairs to
+within 0.2% at 85 C. The clock_retimer bench then gave 0.514 to 0.605 V over tt, ss_cold and ff_hot
+with two samples each and no wrong bit (`signoff sim signoff/pailine.toml clock_retimer --corner
+tt,ss_cold,ff_hot --samples 2`, schematic), and the full-scale run at ff_hot gave 0.5095 and 0.5212 V
+in samples 1 and 2 (extracted output_core, schematic for the rest).
+
+## Clock buffer pair VDS at ff_hot
+
+The largest sg13_lv drain-source voltage of the full-scale run, 1.248 V at ff_hot sample 2, belongs to
+the clock buffer's pair, whose drains sit one cascode Vbe under the cascode base. That base came from a
+divider at 0.87 VDD. We lengthened the top resistor of the divider from 8 to 12 um, which puts the
+cascode base at 0.82 VDD (2.70 V at tt). In the clock_retimer bench at ff_hot sample 1 the pair's VDS
+went from 1.254 V to 1.219, 1.203, 1.184 and 1.165 V for 9.7, 10.5, 11.5 and 12.5 um, while the
+cascodes' VCE rose from 1.247 to 1.385 V. With 12 um the bench gave 1.081 to 1.174 V over the three
+corners with two samples each, the cascode VCE at most 1.440 V (ss_cold), and no wrong bit. The
+clock buffers' .nodeset guesses in the whole-circuit and clock_retimer decks follow the new divider
+(drains at 1.142 VDD - 1.968 V, read from that bench's operating points).
