@@ -28,11 +28,4 @@ xsourceoutn outn vbn vss vss sg13_hv_nmos w=25u l=0.5u ng=2
 * energy near the line's cutoff, where each tap rings with its own phase at the load.
 xshape loadp loadn cap_cmim w=1.85u l=1.85u
 
-* WIRING
-cshiftp shiftp vss 2f
-cshiftn shiftn vss 2f
-cloadp loadp vss 3f
-cloadn loadn vss 3f
-ccommon common vss 3f
-
 .ends lane_driver_x1

@@ -28,11 +28,4 @@ xsourceoutn outn vbn vss vss sg13_hv_nmos w=90u l=0.5u ng=9
 * energy near the line's cutoff, where each tap rings with its own phase at the load.
 xshape loadp loadn cap_cmim w=2.96u l=2.96u
 
-* WIRING
-cshiftp shiftp vss 3f
-cshiftn shiftn vss 3f
-cloadp loadp vss 4f
-cloadn loadn vss 4f
-ccommon common vss 5f
-
 .ends lane_driver_x16

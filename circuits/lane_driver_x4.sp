@@ -28,11 +28,4 @@ xsourceoutn outn vbn vss vss sg13_hv_nmos w=42.5u l=0.5u ng=4
 * energy near the line's cutoff, where each tap rings with its own phase at the load.
 xshape loadp loadn cap_cmim w=2.17u l=2.17u
 
-* WIRING
-cshiftp shiftp vss 2f
-cshiftn shiftn vss 2f
-cloadp loadp vss 3f
-cloadn loadn vss 3f
-ccommon common vss 4f
-
 .ends lane_driver_x4
