@@ -84,15 +84,16 @@ def top_box(layer, x1, y1, x2, y2):
 
 
 # FLOORPLAN
-# Columns of a half, from the axis out: switching pair, input follower, output followers.
-# The p-side chain (inn, shiftn, loadp, outp) is the left half, so that outp faces the
-# left-hand steering bases of output_core.
+# Columns of a half, from the axis out: switching pair, output followers, input follower.
+# The followers sit next to the pair to keep the load nodes short. The p-side chain (inn,
+# shiftn, loadp, outp) is the left half, so that outp faces the left-hand steering bases
+# of output_core.
 PITCH = 8.0
 STRAP = 0.925                           # half width of an emitter strap
 pair_x = [4.0 + PITCH * i for i in range(sizes["pair"])]
-input_x = pair_x[-1] + PITCH
-follower_x = [input_x + PITCH * (i + 1) for i in range(sizes["follower"])]
-outer_x = follower_x[-1] + 5.0
+follower_x = [pair_x[-1] + PITCH * (i + 1) for i in range(sizes["follower"])]
+input_x = follower_x[-1] + PITCH
+outer_x = input_x + 5.0
 
 VSS_TOP = 3.0
 heights = {name: geometry(cell)[0].height() for name, cell in sink_cells.items()}
@@ -100,7 +101,7 @@ widths = {name: geometry(cell)[0].width() for name, cell in sink_cells.items()}
 mos_top = VSS_TOP + 1.5 + max(heights.values())
 hbt_y = mos_top + 7.0
 common_bus = (hbt_y + 3.0, hbt_y + 5.0)
-load_bus = (hbt_y + 6.0, hbt_y + 7.0)
+plate_row = (hbt_y + 6.0, hbt_y + 7.0)
 resistor_y = hbt_y + 9.5
 
 # SINK ROW
@@ -138,17 +139,26 @@ for side in (-1, 1):
     side_box("m2", side, follower_x[0] - STRAP, mos_top + 0.2, follower_x[-1] + STRAP, mos_top + 1.0)
 
 # HBT ROW
+inner_gap = (pair_x[-1] + 0.975, follower_x[0] - 0.975)
 for side in (-1, 1):
-    for xc in pair_x + [input_x] + follower_x:
+    for xc in pair_x + follower_x + [input_x]:
         place(npn_cell, side * xc, hbt_y, mirror=(side < 0))
         side_box("m2", side, xc - STRAP, mos_top + 0.2, xc + STRAP, hbt_y + 0.785)
         side_vias("v1", side, xc - STRAP, hbt_y + 1.01, xc + STRAP, hbt_y + 2.2)
 
-    # Pair bases to the input follower's emitter, through the gap beside the pair
-    gap = input_x - PITCH / 2
-    side_box("m1", side, pair_x[0] - 0.975, hbt_y - 1.6, gap + 0.75, hbt_y - 1.02)
-    side_vias("v1", side, gap - 0.75, hbt_y - 2.4, gap + 0.75, hbt_y - 1.02)
-    side_box("m2", side, gap - 0.75, hbt_y - 2.4, input_x, hbt_y - 1.02)
+    # Pair bases to the input follower's emitter, on Metal3 under the output followers
+    pad = (inner_gap[0] + 0.4, inner_gap[0] + 1.9)
+    side_box("m1", side, pair_x[0] - 0.975, hbt_y - 1.6, pad[1], hbt_y - 1.02)
+    side_stack(1, 3, side, pad[0], hbt_y - 2.6, pad[1], hbt_y - 1.02)
+    side_box("m3", side, pad[0], hbt_y - 2.6, input_x + STRAP, hbt_y - 1.6)
+    side_vias("v2", side, input_x - STRAP, hbt_y - 2.6, input_x + STRAP, hbt_y - 1.6)
+
+    # Pair collectors to the output follower bases, through the same gap
+    pad = (inner_gap[1] - 1.9, inner_gap[1] - 0.4)
+    side_box("m2", side, pair_x[0] - STRAP, hbt_y + 1.01, pad[1], hbt_y + 2.2)
+    side_box("m1", side, pad[0], hbt_y - 1.6, follower_x[-1] + 0.975, hbt_y - 1.02)
+    side_vias("v1", side, pad[0], hbt_y - 2.0, pad[1], hbt_y - 1.02)
+    side_box("m2", side, pad[0], hbt_y - 2.0, pad[1], hbt_y + 2.2)
 
     # Input follower base down to its port on the bottom edge
     gap = input_x + PITCH / 2
@@ -157,23 +167,11 @@ for side in (-1, 1):
     side_box("m3", side, gap - 0.75, 0.0, gap + 0.75, hbt_y - 1.02)
     label("m3", "inn" if side < 0 else "inp", side * (gap - 0.75), 0.0, side * (gap + 0.75), 1.5)
 
-    # Output follower bases up the outer edge to the load bus
-    side_box("m1", side, follower_x[0] - 0.975, hbt_y - 1.6, outer_x, hbt_y - 1.02)
-    side_stack(1, 3, side, outer_x - 1.5, hbt_y - 2.4, outer_x, hbt_y - 1.02)
-    side_box("m3", side, outer_x - 1.5, hbt_y - 2.4, outer_x, load_bus[1])
-
-    # Output follower emitters up to the top edge on Metal4
+    # Output follower emitters up to the top edge on Metal4, collectors to the common bus
     for xc in follower_x:
         side_stack(2, 4, side, xc - STRAP, hbt_y - 0.77, xc + STRAP, hbt_y + 0.785)
-
-    # Collectors: pair to the load bus, output followers to the common bus
-    for xc in pair_x:
-        side_box("m2", side, xc - STRAP, hbt_y + 1.01, xc + STRAP, load_bus[1])
-        side_vias("v2", side, xc - STRAP, load_bus[0], xc + STRAP, load_bus[1])
-    for xc in follower_x:
         side_box("m2", side, xc - STRAP, hbt_y + 1.01, xc + STRAP, common_bus[1])
         side_vias("v2", side, xc - STRAP, common_bus[0], xc + STRAP, common_bus[1])
-    side_box("m3", side, pair_x[0] - STRAP, load_bus[0], outer_x, load_bus[1])
 box("m3", -follower_x[-1] - STRAP, common_bus[0], follower_x[-1] + STRAP, common_bus[1])
 
 # LOADS AND SHAPING MIM
@@ -183,24 +181,24 @@ shape_side = um(sizes["shape"])
 shape_reach = shape_side / 2 + 0.6
 load_width, load_length = um(sizes["load"][0]), um(sizes["load"][1])
 load_x = max(shape_reach + 1.5 + load_width / 2, pair_x[0] + 1.0)
-shape_y = load_bus[0] + 0.6
+shape_y = plate_row[0] + 0.6
 place(shape_cell, -shape_side / 2, shape_y)
 for side in (-1, 1):
     place(load_cell, side * load_x - load_width / 2, resistor_y)
     low = load_x - load_width / 2
     side_box("m1", side, low + 0.02, resistor_y - 1.4, low + load_width - 0.02, resistor_y - 0.13)
     side_vias("v1", side, low + 0.02, resistor_y - 1.4, low + load_width - 0.02, resistor_y - 0.13)
-    side_box("m2", side, low + 0.02, load_bus[0], low + load_width - 0.02, resistor_y - 0.13)
-    side_vias("v2", side, low + 0.02, load_bus[0], low + load_width - 0.02, load_bus[1])
+    side_box("m2", side, low + 0.02, hbt_y + 1.01, low + load_width - 0.02, resistor_y - 0.13)
+    side_box("m2", side, low + 0.02, plate_row[0], load_x + 3.0, plate_row[1])
 
-# Bottom plate to loadn, on Metal5 over the right load bus
-pad = (load_x + 1.0, load_bus[0], load_x + 3.0, load_bus[1])
-stack(3, 5, *pad)
-box("m5", shape_side / 2, load_bus[0], pad[2], load_bus[1])
+# Bottom plate to loadn, on Metal5 beside the right load
+pad = (load_x + 1.0, plate_row[0], load_x + 3.0, plate_row[1])
+stack(2, 5, *pad)
+box("m5", shape_side / 2, plate_row[0], pad[2], plate_row[1])
 
-# Top plate to loadp, through TopVia1 over the left load bus
-pad = (-load_x - 3.0, load_bus[0], -load_x - 1.0, load_bus[1])
-stack(3, 5, *pad)
+# Top plate to loadp, through TopVia1 beside the left load
+pad = (-load_x - 3.0, plate_row[0], -load_x - 1.0, plate_row[1])
+stack(2, 5, *pad)
 centre_x, centre_y = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
 top_box(TOP_VIA, centre_x - 0.21, centre_y - 0.21, centre_x + 0.21, centre_y + 0.21)
 plate_low = shape_y + shape_side / 2 - 0.82
@@ -219,7 +217,7 @@ box("m1", -reach, plate_bottom, reach, common_y - 0.13)
 vias("v1", -reach, plate_bottom, reach, common_y - 0.13)
 place(common_cell, -common_width / 2, common_y)
 box("m2", -1.5, common_bus[0], 1.5, plate_bottom + 0.3)
-vias("v2", -1.5, common_bus[0], 1.5, load_bus[0] - 0.3)
+vias("v2", -1.5, common_bus[0], 1.5, common_bus[1])
 
 # SUPPLY
 vdd_y = common_y + common_length + 1.5
@@ -227,8 +225,8 @@ vdd_top = vdd_y + 3.0
 vdd_reach = input_x + STRAP
 box("m1", -common_width / 2 + 0.02, common_y + common_length + 0.13, common_width / 2 - 0.02, vdd_top)
 stack(1, 3, -common_width / 2 + 0.02, vdd_y, common_width / 2 - 0.02, vdd_top)
-stack(3, 4, -vdd_reach, vdd_y, vdd_reach, vdd_top)
-label("m4", "vdd", -2.0, vdd_y, 2.0, vdd_top)
+box("m3", -vdd_reach, vdd_y, vdd_reach, vdd_top)
+label("m3", "vdd", -2.0, vdd_y, 2.0, vdd_top)
 for side in (-1, 1):
     side_box("m2", side, input_x - STRAP, hbt_y + 1.01, input_x + STRAP, vdd_top)
     side_vias("v2", side, input_x - STRAP, vdd_y, input_x + STRAP, vdd_top)

@@ -19,7 +19,10 @@ build/gds/lane_driver_x%.gds: layout/lane_driver.py layout/kit.py
 	mkdir -p $(@D)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd size=$* -rd output=$@ -r $<
 
-layout-picture: doc/output_core.png
+layout-picture: doc/output_core.png doc/lane_driver_x16.png doc/lane_driver_x4.png doc/lane_driver_x1.png
 
 doc/output_core.png: build/gds/output_core.gds layout/picture.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
+
+doc/lane_driver_x%.png: build/gds/lane_driver_x%.gds layout/picture.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
