@@ -216,8 +216,8 @@ reach = load_x + load_width / 2 - 0.02
 box("m1", -reach, plate_bottom, reach, common_y - 0.13)
 vias("v1", -reach, plate_bottom, reach, common_y - 0.13)
 place(common_cell, -common_width / 2, common_y)
-box("m2", -1.5, common_bus[0], 1.5, plate_bottom + 0.3)
-vias("v2", -1.5, common_bus[0], 1.5, common_bus[1])
+box("m2", -2.0, common_bus[0], 2.0, plate_bottom + 0.3)
+vias("v2", -2.0, common_bus[0], 2.0, common_bus[1])
 
 # SUPPLY
 vdd_y = common_y + common_length + 1.5
