@@ -726,3 +726,161 @@ Once model/pailine_model.sv was in the repository, `make logic_bench` stopped in
 ZERODLY warnings: the model's delays (k t_d and (2 - k) t_d) are run-time values, one of which is 0 for
 cell 1, and the bench's build turns warnings into errors. The model's own build already passed
 `--sched-zero-delay`, so the logic bench's build now passes it too, and the bench gave 0 failures.
+
+## Lane driver layout
+
+The three lane drivers are drawn by one script, layout/lane_driver.py, which `make layout` runs once for
+each size (`-rd size=16`, 4 or 1) into build/gds/lane_driver_x16.gds, _x4.gds and _x1.gds. Every device
+comes from the PDK: the nmosHV, rppd, cmim and ptap1 PCells of SG13_dev and the fixed npn13G2 cell of
+sg13g2_pr.gds. The sizes sit in a table at the top of the script, one line a driver and device beside the
+schematic's instance names, and tests/test_lane_driver_layout.py fails when that table and
+circuits/lane_driver_x*.sp disagree. A change of size is therefore one line in the schematic and one in
+the script.
+
+| Cell | Size | HBT columns |
+|---|---|---|
+| lane_driver_x16 | 82.0 by 41.0 um | 10 |
+| lane_driver_x4 | 50.0 by 43.6 um | 6 |
+| lane_driver_x1 | 50.0 by 44.3 um | 6 |
+
+![lane_driver_x16 as drawn](lane_driver_x16.png)
+
+![lane_driver_x4 as drawn](lane_driver_x4.png)
+
+![lane_driver_x1 as drawn](lane_driver_x1.png)
+
+The pictures are made from the GDS by layout/picture.py (`make layout-picture`). From the bottom up:
+
+- A vss bar on Metal1 and Metal2 with a substrate tap strip along its whole length.
+- One row of sg13_hv sinks, each placed under the emitters it carries: the tail sink on the axis, the
+  output follower sinks and the input follower sinks mirrored on either side. Their gates share one
+  Metal1 line (vbn).
+- One row of npn13G2 cells at 8 um pitch. From the axis out, each half holds the switching pair, the
+  output followers and the input follower. The left half carries the chain inn, shiftn, pairn, loadp,
+  outputp, outp and the right half its mirror image, so the pair, both kinds of follower, the sinks
+  and the load resistors are mirrored about the axis. The pair bases reach the input follower's emitter
+  on a Metal3 strap under the output followers, and the pair collectors reach the output follower bases
+  through the gap between the pair and the followers.
+- A Metal3 bus that joins the output followers' collectors to the common node.
+- The two load resistors on either side of the axis, with the shaping MIM centred between them. Its
+  top plate (TopMetal1, reached through TopVia1) is loadp and its bottom plate (Metal5) is loadn, which
+  is the one asymmetry of the block.
+- The common resistor on the axis, a plate that joins it to the upper ends of the loads, and the vdd bar
+  across the top.
+
+The extraction confirms the mirroring: loadp and loadn carry 9.72 and 9.70 fF in lane_driver_x16 (the
+MIM's two plates account for the difference), and outp and outn, shiftp and shiftn come out equal within
+0.05 fF in every size.
+
+| Port | Layer | Edge |
+|---|---|---|
+| outp, outn | Metal4 | top, over the left and right output followers |
+| inn, inp | Metal3 | bottom, left and right |
+| vdd | Metal3 | top, on the axis |
+| vss | Metal2 | bottom, on the axis |
+| vbn | Metal1 | left end of the sinks' gate line |
+
+The outputs leave on the top edge, which faces output_core's steering row when a driver sits below it.
+outp is on the left like output_core's p-side base bars, so in the cell outp can reach d16p (the
+outermost bar on the left) and outn d16n without crossing. The inputs face the retimers below.
+
+### Wire widths
+
+The wires are sized for at most 1 mA per um, as in output_core. The largest currents are those of
+lane_driver_x16:
+
+| Net | Current | Wire |
+|---|---|---|
+| vdd | 6.0 mA | Metal3 bar 3 um, fed on the axis straight into the common resistor's contact stack |
+| vss | 6.0 mA | Metal1 and Metal2 bar, 3 um each, label on the axis |
+| common, followers to the resistor | 3.6 mA | Metal3 bus 2 um, Metal2 strap on the axis 4 um |
+| each output follower emitter | 0.9 mA | Metal2 strap 1.85 um down to its sink, Metal4 1.85 um up to the port |
+| tail | 1.6 mA | Metal2 drain bar 0.8 um widened under the pair, 0.4 mA an emitter |
+
+### Checks
+
+`signoff run signoff/lane_drivers.toml` on commit 3391f5a passed every check (SIGNOFF PASS): DRC in the
+PDK's KLayout deck (one thread) with no errors, netgen LVS matching circuits/lane_driver_x*.sp, and
+Magic's C-only extraction. output_core is listed in the same configuration with its layout, so the rows
+below see the extracted core as their load.
+
+The schematics no longer carry the estimated wire loads (cshiftp to ccommon). The extraction holds these
+instead (fF, each net's total to every other net):
+
+| Net | x16 estimate | x16 drawn | x4 estimate | x4 drawn | x1 estimate | x1 drawn |
+|---|---|---|---|---|---|---|
+| loadp, loadn | 4 | 9.7 | 3 | 6.3 | 3 | 6.2 to 6.4 |
+| shiftp, shiftn | 3 | 8.7 | 2 | 6.8 | 2 | 6.4 |
+| common | 5 | 19.6 | 4 | 11.9 | 3 | 11.9 |
+| outp, outn | | 20.6 | | 9.7 | | 8.1 |
+| all nets | | 150.5 | | 89.6 | | 80.8 |
+
+### Swing and edges at the steering bases
+
+The lane_drive bench (benches/lane_drive.sp) powers up the bias block, the three drivers and
+output_core from 0 V, drives every lane at retimer levels (VDD and VDD - 0.25 V, 15 ps linear edges
+through 110 ohm), loads the core's outputs with 25 ohm to VDD, and keeps the cell netlist's estimates of
+the wires between blocks (15 fF on each driver input, 20 fF on each weight-16 base and 10 fF on the
+others). The lanes rise at 900 ns and fall 1 ns later. The bench reads each driver's differential level
+20 ps before each edge, prints the swing between them and the slower of the 20 to 80% rise and fall, and
+also prints the rise, the fall and the overshoot on their own.
+
+| Row | Limit |
+|---|---|
+| swing_x16, swing_x4, swing_x1 | at least 0.55 Vppd |
+| edge_x16, edge_x4, edge_x1 | 11 to 24 ps |
+
+A swing of 0.55 Vppd leaves the off side of a steering pair about 2e-5 of its stage current, and it
+stays 15% under the lowest schematic sample (0.645 Vppd, x4 at ff_hot). The upper edge limit leaves
+the ss_cold edges about 15% of margin on the drawn drivers and 33% on the schematic. The lower limit
+sits 11% under the fastest schematic edge (12.3 ps, x4 at ff_hot) and catches a lost MIM in the
+x4 and x1 drivers at ff_hot, where the schematic without its MIM gives 9.7 and 10.6 ps (x16, 11.8 ps).
+
+Figures are the range over mismatch samples 1 to 3. The extracted ones come from the signoff run above.
+The schematic ones come from `signoff sim signoff/lane_drivers.toml lane_drive --schematic --samples 3`
+at each corner on the same schematics (output_core then also from its schematic).
+
+| Corner | Driver | Swing, schematic | Swing, drawn | Edge, schematic | Edge, drawn |
+|---|---|---|---|---|---|
+| tt | x16 | 0.681 to 0.716 Vppd | 0.686 to 0.718 Vppd | 15.7 to 15.8 ps | 18.0 to 18.4 ps |
+| tt | x4 | 0.666 to 0.714 Vppd | 0.682 to 0.731 Vppd | 13.8 to 14.2 ps | 16.7 to 17.0 ps |
+| tt | x1 | 0.694 to 0.725 Vppd | 0.692 to 0.724 Vppd | 14.5 to 14.9 ps | 18.3 to 18.6 ps |
+| ss_cold | x16 | 0.704 to 0.739 Vppd | 0.711 to 0.742 Vppd | 18.0 to 18.0 ps | 20.3 to 20.8 ps |
+| ss_cold | x4 | 0.689 to 0.738 Vppd | 0.705 to 0.754 Vppd | 15.7 to 16.2 ps | 19.0 to 19.4 ps |
+| ss_cold | x1 | 0.718 to 0.750 Vppd | 0.718 to 0.749 Vppd | 16.3 to 16.8 ps | 20.5 to 20.9 ps |
+| ff_hot | x16 | 0.661 to 0.692 Vppd | 0.663 to 0.694 Vppd | 13.9 to 14.0 ps | 16.2 to 16.6 ps |
+| ff_hot | x4 | 0.645 to 0.690 Vppd | 0.661 to 0.707 Vppd | 12.3 to 12.7 ps | 15.1 to 15.3 ps |
+| ff_hot | x1 | 0.671 to 0.701 Vppd | 0.669 to 0.699 Vppd | 13.0 to 13.3 ps | 16.5 to 16.8 ps |
+
+The swing follows the sample in all three drivers at once (sample 1 is the highest everywhere), so its
+spread comes mostly from the bias block's vbn rather than from the drivers. Overshoot at the bases stays
+under 1% of the step in every run. The drawn drivers' edges are slower than the schematic's, which the
+next section takes apart.
+
+## Drawn lane drivers slower than their schematic
+
+The first floorplan put the input follower next to the pair and the output followers outermost, with
+the load nodes running on a Metal3 bus across the half and up the outer edge to the output followers'
+bases. Its extraction put 13.3, 8.2 and 8.2 fF on each load node of the x16, x4 and x1 drivers
+(against estimates of 4, 3 and 3 fF), and the 20 to 80% edges at tt (lane_drive, no mismatch) came out
+18.2, 17.1 and 18.6 ps against 15.7, 13.9 and 14.6 ps on the schematic. We moved the output followers
+next to the pair, which took the load bus away and brought the load nodes to 9.7, 6.3 and 6.2 fF, but
+the edges only fell to 18.1, 16.6 and 18.0 ps.
+
+The runs below, all at tt without mismatch, separate the causes (edges of x16, x4 and x1):
+
+| Drivers | output_core | Edges |
+|---|---|---|
+| schematic, MIM removed | schematic | 13.3, 10.7, 11.8 ps |
+| schematic | schematic | 15.7, 13.9, 14.6 ps |
+| schematic with the former wire estimates | schematic | 16.3, 15.0, 15.8 ps |
+| schematic | drawn | 16.4, 14.2, 14.8 ps |
+| drawn | drawn | 18.1, 16.6, 18.0 ps |
+
+So the MIM adds 2.4 to 3.2 ps to the 20 to 80% edge, and the drivers' own wiring adds 1.7 to 3.3 ps on
+top of the extracted core's 0.2 to 0.7 ps, which is as much as the MIM itself in the x1 driver. The
+whole circuit's edge shaping was tuned with the former estimates, so the drawn drivers now shape about
+1.5 to 2.2 ps more than intended. The MIM spans both load nodes and counts twice in the differential
+mode, so it could shrink by about half of each node's extra wiring (2.85, 1.65 and 1.6 fF) to give back
+the tuned edges, which is about 2.63, 1.91 and 1.55 um a side in place of 2.96, 2.17 and 1.85 um. We
+left the sizes as they are, because the shaping is retuned in the margin work.
