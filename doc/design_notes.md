@@ -799,7 +799,7 @@ lane_driver_x16:
 
 ### Checks
 
-`signoff run signoff/lane_drivers.toml` on commit 3391f5a passed every check (SIGNOFF PASS): DRC in the
+`signoff run signoff/lane_drivers.toml` on commit a826ed8 passed every check (SIGNOFF PASS): DRC in the
 PDK's KLayout deck (one thread) with no errors, netgen LVS matching circuits/lane_driver_x*.sp, and
 Magic's C-only extraction. output_core is listed in the same configuration with its layout, so the rows
 below see the extracted core as their load.
@@ -822,39 +822,42 @@ output_core from 0 V, drives every lane at retimer levels (VDD and VDD - 0.25 V,
 through 110 ohm), loads the core's outputs with 25 ohm to VDD, and keeps the cell netlist's estimates of
 the wires between blocks (15 fF on each driver input, 20 fF on each weight-16 base and 10 fF on the
 others). The lanes rise at 900 ns and fall 1 ns later. The bench reads each driver's differential level
-20 ps before each edge, prints the swing between them and the slower of the 20 to 80% rise and fall, and
-also prints the rise, the fall and the overshoot on their own.
+20 ps before each edge and prints the swing between them, the 20 to 80% rise and fall (both under one
+name, so that the row judges each) and the overshoot.
 
 | Row | Limit |
 |---|---|
 | swing_x16, swing_x4, swing_x1 | at least 0.55 Vppd |
 | edge_x16, edge_x4, edge_x1 | 11 to 24 ps |
 
-A swing of 0.55 Vppd leaves the off side of a steering pair about 2e-5 of its stage current, and it
-stays 15% under the lowest schematic sample (0.645 Vppd, x4 at ff_hot). The upper edge limit leaves
+A swing of 0.55 Vppd puts 0.275 V across each steering pair, which leaves its off side about 1e-4 of
+the stage current at 85 C (ideal transistors), and it stays 15% under the lowest schematic sample
+(0.645 Vppd, x4 at ff_hot). The upper edge limit leaves
 the ss_cold edges about 15% of margin on the drawn drivers and 33% on the schematic. The lower limit
-sits 11% under the fastest schematic edge (12.3 ps, x4 at ff_hot) and catches a lost MIM in the
-x4 and x1 drivers at ff_hot, where the schematic without its MIM gives 9.7 and 10.6 ps (x16, 11.8 ps).
+sits 9% under the fastest schematic edge (12.1 ps, the fall of x4 at ff_hot) and catches a lost MIM in
+the x4 and x1 drivers at ff_hot, where the schematic without its MIM gives 9.7 and 10.6 ps. The x16
+driver without its MIM gives 11.8 ps there, which the row does not catch.
 
-Figures are the range over mismatch samples 1 to 3. The extracted ones come from the signoff run above.
-The schematic ones come from `signoff sim signoff/lane_drivers.toml lane_drive --schematic --samples 3`
-at each corner on the same schematics (output_core then also from its schematic).
+Figures are the range over mismatch samples 1 to 3 and, for the edges, over the rise and the fall. The
+drawn ones come from the signoff run above. The schematic ones come from `signoff sim
+signoff/lane_drivers.toml lane_drive --schematic --samples 3` at each corner on the same commit, where
+output_core is simulated from its schematic too.
 
-| Corner | Driver | Swing, schematic | Swing, drawn | Edge, schematic | Edge, drawn |
+| Corner | Driver | Swing, schematic | Swing, drawn | Edges, schematic | Edges, drawn |
 |---|---|---|---|---|---|
-| tt | x16 | 0.681 to 0.716 Vppd | 0.686 to 0.718 Vppd | 15.7 to 15.8 ps | 18.0 to 18.4 ps |
-| tt | x4 | 0.666 to 0.714 Vppd | 0.682 to 0.731 Vppd | 13.8 to 14.2 ps | 16.7 to 17.0 ps |
-| tt | x1 | 0.694 to 0.725 Vppd | 0.692 to 0.724 Vppd | 14.5 to 14.9 ps | 18.3 to 18.6 ps |
-| ss_cold | x16 | 0.704 to 0.739 Vppd | 0.711 to 0.742 Vppd | 18.0 to 18.0 ps | 20.3 to 20.8 ps |
-| ss_cold | x4 | 0.689 to 0.738 Vppd | 0.705 to 0.754 Vppd | 15.7 to 16.2 ps | 19.0 to 19.4 ps |
-| ss_cold | x1 | 0.718 to 0.750 Vppd | 0.718 to 0.749 Vppd | 16.3 to 16.8 ps | 20.5 to 20.9 ps |
-| ff_hot | x16 | 0.661 to 0.692 Vppd | 0.663 to 0.694 Vppd | 13.9 to 14.0 ps | 16.2 to 16.6 ps |
-| ff_hot | x4 | 0.645 to 0.690 Vppd | 0.661 to 0.707 Vppd | 12.3 to 12.7 ps | 15.1 to 15.3 ps |
-| ff_hot | x1 | 0.671 to 0.701 Vppd | 0.669 to 0.699 Vppd | 13.0 to 13.3 ps | 16.5 to 16.8 ps |
+| tt | x16 | 0.681 to 0.716 Vppd | 0.686 to 0.718 Vppd | 15.4 to 15.8 ps | 17.8 to 18.4 ps |
+| tt | x4 | 0.666 to 0.714 Vppd | 0.682 to 0.731 Vppd | 13.5 to 14.2 ps | 16.4 to 17.0 ps |
+| tt | x1 | 0.694 to 0.725 Vppd | 0.692 to 0.724 Vppd | 14.3 to 14.9 ps | 18.0 to 18.6 ps |
+| ss_cold | x16 | 0.704 to 0.739 Vppd | 0.711 to 0.742 Vppd | 17.4 to 18.0 ps | 20.0 to 20.8 ps |
+| ss_cold | x4 | 0.689 to 0.738 Vppd | 0.705 to 0.754 Vppd | 15.4 to 16.2 ps | 18.6 to 19.4 ps |
+| ss_cold | x1 | 0.718 to 0.750 Vppd | 0.718 to 0.749 Vppd | 16.1 to 16.8 ps | 20.3 to 20.9 ps |
+| ff_hot | x16 | 0.661 to 0.692 Vppd | 0.663 to 0.694 Vppd | 13.7 to 14.0 ps | 16.1 to 16.6 ps |
+| ff_hot | x4 | 0.645 to 0.690 Vppd | 0.661 to 0.707 Vppd | 12.1 to 12.7 ps | 14.7 to 15.3 ps |
+| ff_hot | x1 | 0.671 to 0.701 Vppd | 0.669 to 0.699 Vppd | 12.9 to 13.3 ps | 16.4 to 16.8 ps |
 
 The swing follows the sample in all three drivers at once (sample 1 is the highest everywhere), so its
 spread comes mostly from the bias block's vbn rather than from the drivers. Overshoot at the bases stays
-under 1% of the step in every run. The drawn drivers' edges are slower than the schematic's, which the
+under 1% of the step in every run (largest 0.85%, x16 at ff_hot). The drawn drivers' edges are slower than the schematic's, which the
 next section takes apart.
 
 ## Drawn lane drivers slower than their schematic
@@ -867,7 +870,7 @@ bases. Its extraction put 13.3, 8.2 and 8.2 fF on each load node of the x16, x4 
 next to the pair, which took the load bus away and brought the load nodes to 9.7, 6.3 and 6.2 fF, but
 the edges only fell to 18.1, 16.6 and 18.0 ps.
 
-The runs below, all at tt without mismatch, separate the causes (edges of x16, x4 and x1):
+The runs below, all at tt without mismatch, separate the causes (slower edge of x16, x4 and x1):
 
 | Drivers | output_core | Edges |
 |---|---|---|
@@ -875,12 +878,15 @@ The runs below, all at tt without mismatch, separate the causes (edges of x16, x
 | schematic | schematic | 15.7, 13.9, 14.6 ps |
 | schematic with the former wire estimates | schematic | 16.3, 15.0, 15.8 ps |
 | schematic | drawn | 16.4, 14.2, 14.8 ps |
+| schematic with the former wire estimates | drawn | 16.9, 15.3, 16.0 ps |
 | drawn | drawn | 18.1, 16.6, 18.0 ps |
+| drawn, MIM of 2.63, 1.91 and 1.55 um a side | drawn | 17.5, 15.6, 16.9 ps |
 
 So the MIM adds 2.4 to 3.2 ps to the 20 to 80% edge, and the drivers' own wiring adds 1.7 to 3.3 ps on
-top of the extracted core's 0.2 to 0.7 ps, which is as much as the MIM itself in the x1 driver. The
-whole circuit's edge shaping was tuned with the former estimates, so the drawn drivers now shape about
-1.5 to 2.2 ps more than intended. The MIM spans both load nodes and counts twice in the differential
-mode, so it could shrink by about half of each node's extra wiring (2.85, 1.65 and 1.6 fF) to give back
-the tuned edges, which is about 2.63, 1.91 and 1.55 um a side in place of 2.96, 2.17 and 1.85 um. We
-left the sizes as they are, because the shaping is retuned in the margin work.
+top of the extracted core's 0.2 to 0.7 ps, which in the x1 driver is as much as its MIM. The whole
+circuit's edge shaping was tuned with the former estimates, so the drawn drivers are 1.2, 1.3 and 2.0 ps
+slower at tt than intended (fifth row against sixth), and 1.2, 1.4 and 2.2 ps at ss_cold (19.3, 17.4 and
+18.1 ps against 20.4, 18.8 and 20.3 ps). A MIM smaller by half of each load node's extra wiring (the
+last row, 2.85, 1.65 and 1.6 fF less) gives back about half of the difference in x16 and x1 and three
+quarters in x4. The x1 driver would need a MIM close to the kit's 1.14 um minimum to give back the rest.
+We left the sizes as they are, because the shaping is retuned in the margin work.
