@@ -768,9 +768,9 @@ The pictures are made from the GDS by layout/picture.py (`make layout-picture`).
 - The common resistor on the axis, a plate that joins it to the upper ends of the loads, and the vdd bar
   across the top.
 
-The extraction confirms the mirroring: loadp and loadn carry 9.72 and 9.70 fF in lane_driver_x16 (the
-MIM's two plates account for the difference), and outp and outn, shiftp and shiftn come out equal within
-0.05 fF in every size.
+The extraction confirms the mirroring. loadp and loadn differ by at most 0.14 fF (x1, from the MIM's
+two plates), and outp and outn, shiftp and shiftn, inp and inn come out equal within 0.05 fF in every
+size.
 
 | Port | Layer | Edge |
 |---|---|---|
@@ -781,8 +781,8 @@ MIM's two plates account for the difference), and outp and outn, shiftp and shif
 | vbn | Metal1 | left end of the sinks' gate line |
 
 The outputs leave on the top edge, which faces output_core's steering row when a driver sits below it.
-outp is on the left like output_core's p-side base bars, so in the cell outp can reach d16p (the
-outermost bar on the left) and outn d16n without crossing. The inputs face the retimers below.
+outp is on the left like output_core's p-side base bars (d16p is the outermost bar on the left), so the
+two outputs need not cross on their way up. The inputs face the retimers below.
 
 ### Wire widths
 
