@@ -25,7 +25,8 @@ def read_rows(configs):
             raise InputError(f"{config}: {error}")
         for spec in data.get("spec", []):
             rows[spec["name"]] = {"min": spec.get("min"), "max": spec.get("max"),
-                                  "unit": spec.get("unit", ""), "about": spec.get("about", spec["name"])}
+                                  "unit": spec.get("unit", ""), "about": spec.get("about", spec["name"]),
+                                  "figure": spec.get("figure", ""), "stretch": spec.get("stretch", False)}
     if not rows:
         raise InputError("no [[spec]] rows in " + ", ".join(map(str, configs)))
     return rows
