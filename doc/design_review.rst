@@ -4,7 +4,8 @@ Design review
 The plan went through a review before design work, taken from the specification and the plan alone. It
 recomputed headroom, stress, start-up and run time by hand and ran no simulation. A second reading of the
 plan added three cases (D1 to D3). A review of the first whole circuit, made on its landed decks, added eight
-more (W1 to W8). Each case is kept below with the fix that the design carries and the row, test or run
+more (W1 to W8). The review of the step beyond the specification added three (B1 to B3), and
+the review of the landed design three repairs (S1 to S3). Each case is kept below with the fix that the design carries and the row, test or run
 that covers it. Rows are judged by ``signoff run signoff/pailine.toml``, and signoff/pending lists any that
 are still open.
 
@@ -96,7 +97,7 @@ are still open.
        the top level (benches/static_cells.py), so a crossing there reaches the linearity, outport and
        model benches too. They still drive the lane drivers directly, without retimers.
      - Project row step_error (staircase.step_error_lsb at most 0.5 LSB, tt), and the planted fault
-       tests/faults/dead_lane.patch, which it must catch. The planted fault
+       tests/faults/stuck_lane.patch, which it must catch. The planted fault
        tests/faults/crossed_lanes.patch (row sfdr) covers the static decks' top-level wiring.
    * - W1
      - The whole circuit had no operating point at ff_hot, nor in any mismatch sample, because Newton
@@ -139,10 +140,59 @@ are still open.
    * - W7
      - The dead-lane case (D3) was not shown by a run.
      - Serious
-     - A planted fault in which cell 3's weight-1 lane is left unconnected at the top level.
+     - A planted fault in which cell 3's weight-1 lane is stuck at 0 (case S1 replaces the first form).
      - The fault's [[fault]] entry in signoff/pailine.toml (row step_error).
    * - W8
      - ``make eye`` ran its two benches one after the other, about 40 minutes.
      - Minor
      - The two eye benches run side by side.
      - The README states the time of ``make eye``.
+   * - B1
+     - With the clock and data path drawn, each parallel HBT copy becomes a device of its own (306
+       instances today, about 414 then). 46% more instances made whole-circuit runs 2.8 times longer
+       last time, and the static decks at 0 C and 85 C still run a held-code staircase, so CI would
+       go far over its 30-minute aim.
+     - Serious
+     - CI keeps its 30-minute aim. The static sweep must converge at every corner first, the
+       whole-circuit run time is measured after the first drawn block, and the project's own C-only
+       extraction may merge parallel copies back into one device with m.
+     - doc/runtimes.md from the final CI run, and the CI wall time; ci_time on signoff/pending while
+       it is over.
+   * - B2
+     - RLM is 0.954 at tt sample 1 against 0.95 and the smallest retimer VCE in the full-scale run is
+       0.4506 V against 0.45 V, while drawing output_core alone moved code 21 by 14 mV. Any further
+       drawn block can fail a row that is met today.
+     - Serious
+     - Margin targets of 0.97 for RLM and 0.50 V for the retimer VCE are reached before any block other
+       than output_core goes into the whole circuit, and the blocks come in one kind at a time, the
+       retimer first.
+     - Project rows rlm_margin, retimer_vce_margin and retimer_vce_run_margin at every corner with
+       2 samples.
+   * - B3
+     - The cascode carrying one unit sits near 1.50 V collector-emitter at 3.465 V in steady state, and
+       vcas is its only lever, so a start-up target of 1.50 V cannot be met together with the
+       conducting cascode's 0.5 V at 3.135 V.
+     - Moderate
+     - The start-up target is 1.55 V. The specification's 1.6 V limit is unchanged.
+     - Project row startup_vce_margin at ss_cold and ff_hot.
+   * - S1
+     - The dead-lane fault pasted cell 3's weight-1 inputs onto the weight-4 nets, so that stage
+       followed the weight-4 lane. It was a misrouted lane, not the dead lane it was described as.
+     - Minor
+     - The planted fault now ties cell 3's weight-1 inputs off at a fixed CML low (n input on vdd, p
+       input on a divider 0.3 V under it), so nothing floats and that stage never steers.
+     - tests/faults/stuck_lane.patch, caught by row step_error.
+   * - S2
+     - The eye benches played 256 symbols of PRBS7, whose PAM-4 and PAM-8 symbol sequences both repeat
+       every 127 symbols, so ``make eye`` drew every trace twice.
+     - Minor
+     - The eye benches play one period of 127 symbols after the warm-up.
+     - tests/test_stimulus.py checks that the pattern is one period and no shorter; the README gives
+       the eye heights and the time of ``make eye``.
+   * - S3
+     - CI took 53 minutes against its 30-minute aim, and 113 minutes on a clean clone while other runs
+       shared the cores, 7 minutes short of the time after which a landing fails.
+     - Serious
+     - The static decks' sweep at 0 C and 85 C, the planted faults aimed at short benches, and the
+       whole-circuit run time measured after the first drawn block (case B1).
+     - doc/runtimes.md from the final CI run; ci_time on signoff/pending while it is over.
