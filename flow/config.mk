@@ -21,6 +21,11 @@ export CORE_AREA = 20.16 20.16 320.16 318.78
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export PLACE_DENSITY = 0.45
 
+# PORT BUFFERS
+# The reset port loses its input buffer after global placement, which would be one more stage ahead
+# of its fan-out tree. The other inputs keep theirs for hold at the fast corner.
+export POST_GLOBAL_PLACE_TCL = $(FLOW_DIR)/reset_port.tcl
+
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the clock nets too.
 export CTS_CLUSTER_SIZE = 8

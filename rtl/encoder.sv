@@ -17,14 +17,22 @@ module encoder (
     // and keep on their processes stops Yosys from merging them back into one.
 
     // RESET REGISTERS
-    // One copy a slot and stage. Only the data registers are reset. The select registers steer
-    // nothing but data that the same reset has cleared, so they need no reset of their own.
-    logic [3:0][SLOTS-1:0] reset_q;
+    // One copy a slot for each of stages 2 to 4, and a late copy a slot one edge behind. The select
+    // registers steer nothing but data that the same reset has cleared, so they need no reset.
+    // The word register has no reset either. The delayed word register is cleared on the two edges
+    // after the reset is registered instead, which loses the same words, and the reset port drives
+    // 48 registers rather than 64, which its buffer tree must reach within 0.8 ns.
+    logic [3:1][SLOTS-1:0] reset_q;
+    logic [SLOTS-1:0]      reset_late_q;
 
-    for (genvar stage = 0; stage < 4; stage++) begin : g_reset_stage
+    for (genvar stage = 1; stage < 4; stage++) begin : g_reset_stage
         for (genvar slot = 0; slot < SLOTS; slot++) begin : g_reset
             (* keep *) always_ff @(posedge clk) reset_q[stage][slot] <= reset;
         end
+    end
+
+    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_reset_late
+        (* keep *) always_ff @(posedge clk) reset_late_q[slot] <= reset_q[1][slot];
     end
 
     // STAGE 1: INPUT REGISTERS
@@ -40,24 +48,19 @@ module encoder (
         (* keep *) always_ff @(posedge clk) lone_q[quad] <= lone_cell;
     end
 
-    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_word
-        always_ff @(posedge clk) begin
-            if (reset_q[0][slot]) word_q[6*slot +: 6] <= '0;
-            else                  word_q[6*slot +: 6] <= word[6*slot +: 6];
-        end
-    end
+    always_ff @(posedge clk) word_q <= word;
 
     // STAGE 2: MODE AND LONE-CELL DECODE
     // middle[3*position + weight] is set where a cell takes the middle cell's bit.
-    logic [PAIRS-1:0]      raw_q, pam4_q, pam8_q;
+    logic [SLOTS-1:0]      raw_q, pam4_q, pam8_q;
     logic [QUADS-1:0][8:0] middle_q;
     logic [95:0]           delayed_q;
 
-    for (genvar pair = 0; pair < PAIRS; pair++) begin : g_flags
+    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_flags
         (* keep *) always_ff @(posedge clk) begin
-            raw_q[pair]  <= (mode_q[pair] == 2'd0) || (mode_q[pair] == 2'd3);
-            pam4_q[pair] <= (mode_q[pair] == 2'd1);
-            pam8_q[pair] <= (mode_q[pair] == 2'd2);
+            raw_q[slot]  <= (mode_q[slot / 2] == 2'd0) || (mode_q[slot / 2] == 2'd3);
+            pam4_q[slot] <= (mode_q[slot / 2] == 2'd1);
+            pam8_q[slot] <= (mode_q[slot / 2] == 2'd2);
         end
     end
 
@@ -75,8 +78,8 @@ module encoder (
 
     for (genvar slot = 0; slot < SLOTS; slot++) begin : g_delay
         always_ff @(posedge clk) begin
-            if (reset_q[1][slot]) delayed_q[6*slot +: 6] <= '0;
-            else                  delayed_q[6*slot +: 6] <= word_q[6*slot +: 6];
+            if (reset_q[1][slot] || reset_late_q[slot]) delayed_q[6*slot +: 6] <= '0;
+            else                                        delayed_q[6*slot +: 6] <= word_q[6*slot +: 6];
         end
     end
 
@@ -84,18 +87,16 @@ module encoder (
     // A PAM-4 symbol s is the code {s, s, s} and a PAM-8 symbol the code {s, s}, so code bits 1:0
     // are the word's own in every mode and only bits 5:2 are selected.
     logic [95:0]           codes_q;
-    logic [PAIRS-1:0][8:0] steer_q;
+    logic [SLOTS-1:0][8:0] steer_q;
 
     for (genvar slot = 0; slot < SLOTS; slot++) begin : g_code
-        localparam int PAIR = slot / 2;
-
         logic [5:0] bits;
         logic [5:0] code;
 
         assign bits = delayed_q[6*slot +: 6];
-        assign code = {({4{raw_q[PAIR]}}  & bits[5:2])
-                     | ({4{pam4_q[PAIR]}} & {bits[1:0], bits[1:0]})
-                     | ({4{pam8_q[PAIR]}} & {bits[2:0], bits[2]}),
+        assign code = {({4{raw_q[slot]}}  & bits[5:2])
+                     | ({4{pam4_q[slot]}} & {bits[1:0], bits[1:0]})
+                     | ({4{pam8_q[slot]}} & {bits[2:0], bits[2]}),
                        bits[1:0]};
 
         always_ff @(posedge clk) begin
@@ -104,16 +105,14 @@ module encoder (
         end
     end
 
-    for (genvar pair = 0; pair < PAIRS; pair++) begin : g_steer
-        (* keep *) always_ff @(posedge clk) steer_q[pair] <= middle_q[pair / 2];
+    for (genvar slot = 0; slot < SLOTS; slot++) begin : g_steer
+        (* keep *) always_ff @(posedge clk) steer_q[slot] <= middle_q[slot / 4];
     end
 
     // STAGE 4: LANE MAP, CELL ORDER AND OUTPUT REGISTERS
     // The map places a lone unit in the middle cell. A chosen lone cell takes the middle cell's bit,
     // and the other two take the outer bit, which the map gives both outer cells.
     for (genvar slot = 0; slot < SLOTS; slot++) begin : g_slot
-        localparam int PAIR = slot / 2;
-
         logic [8:0] centred;
         logic [8:0] slot_lanes;
 
@@ -121,8 +120,8 @@ module encoder (
 
         for (genvar weight = 0; weight < 3; weight++) begin : g_weight
             for (genvar position = 0; position < 3; position++) begin : g_position
-                assign slot_lanes[3*position + weight] = (steer_q[PAIR][3*position + weight] & centred[3 + weight])
-                                                       | (!steer_q[PAIR][3*position + weight] & centred[weight]);
+                assign slot_lanes[3*position + weight] = (steer_q[slot][3*position + weight] & centred[3 + weight])
+                                                       | (!steer_q[slot][3*position + weight] & centred[weight]);
             end
         end
 

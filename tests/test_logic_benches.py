@@ -18,10 +18,11 @@ LEVEL_CHECKS = 2 + 16 * 23412 + 7
 
 OUTPUT_RESET = ("            if (reset_q[3][slot]) lanes[9*slot +: 9] <= '0;\n"
                 "            else                  lanes[9*slot +: 9] <= slot_lanes;\n")
-WORD_RESET = ("            if (reset_q[0][slot]) word_q[6*slot +: 6] <= '0;\n"
-              "            else                  word_q[6*slot +: 6] <= word[6*slot +: 6];\n")
-WORD_KEPT = "            word_q[6*slot +: 6] <= word[6*slot +: 6];\n"
-PAM4_CODE = "({4{pam4_q[PAIR]}} & {bits[1:0], bits[1:0]})"
+DELAYED_RESET = ("            if (reset_q[1][slot] || reset_late_q[slot]) delayed_q[6*slot +: 6] <= '0;\n"
+                 "            else                                        delayed_q[6*slot +: 6] <= word_q[6*slot +: 6];\n")
+DELAYED_KEPT = "            delayed_q[6*slot +: 6] <= word_q[6*slot +: 6];\n"
+LATE_CLEAR = "if (reset_q[1][slot] || reset_late_q[slot])"
+PAM4_CODE = "({4{pam4_q[slot]}} & {bits[1:0], bits[1:0]})"
 
 
 def figures(text):
@@ -110,8 +111,16 @@ def test_one_cycle_latency_fails(tmp_path):
     assert values["level_failures"] > LEVEL_CHECKS // 2
 
 
-def test_word_register_kept_through_reset_fails(tmp_path):
-    encoder = changed_encoder(tmp_path, WORD_RESET, WORD_KEPT)
+def test_delayed_word_kept_through_reset_fails(tmp_path):
+    encoder = changed_encoder(tmp_path, DELAYED_RESET, DELAYED_KEPT)
+    status, values, log = logic_bench(tmp_path, encoder=encoder)
+    assert status == 0, log
+    assert 0 < values["lane_failures"] < LANE_CHECKS // 100
+    assert values["level_failures"] > 0
+
+
+def test_late_clear_dropped_fails(tmp_path):
+    encoder = changed_encoder(tmp_path, LATE_CLEAR, "if (reset_q[1][slot])")
     status, values, log = logic_bench(tmp_path, encoder=encoder)
     assert status == 0, log
     assert 0 < values["lane_failures"] < LANE_CHECKS // 100
@@ -119,7 +128,7 @@ def test_word_register_kept_through_reset_fails(tmp_path):
 
 
 def test_pam4_weight_4_dropped_fails(tmp_path):
-    encoder = changed_encoder(tmp_path, PAM4_CODE, "({4{pam4_q[PAIR]}} & {bits[1:0], 2'b00})")
+    encoder = changed_encoder(tmp_path, PAM4_CODE, "({4{pam4_q[slot]}} & {bits[1:0], 2'b00})")
     status, values, log = logic_bench(tmp_path, encoder=encoder)
     assert status == 0, log
     assert values["lane_failures"] > 0
@@ -195,11 +204,12 @@ def test_output_register_without_reset_fails(tmp_path):
     assert values == {"unknown_outputs": 144}
 
 
-def test_word_register_without_reset_fails(tmp_path):
-    encoder = changed_encoder(tmp_path, WORD_RESET, WORD_KEPT)
+def test_delayed_word_without_reset_fails(tmp_path):
+    # Both unknown words reach the lanes, since the word register has no reset of its own.
+    encoder = changed_encoder(tmp_path, DELAYED_RESET, DELAYED_KEPT)
     status, values, log = reset_test(tmp_path, encoder)
     assert status == 0, log
-    assert values == {"unknown_outputs": 144}
+    assert values == {"unknown_outputs": 288}
 
 
 def test_missing_encoder_fails(tmp_path):
