@@ -927,3 +927,62 @@ slower at tt than intended (fifth row against sixth), and 1.2, 1.4 and 2.2 ps at
 last row, 2.85, 1.65 and 1.6 fF less) gives back about half of the difference in x16 and x1 and three
 quarters in x4. The x1 driver would need a MIM close to the kit's 1.14 um minimum to give back the rest.
 We left the sizes as they are, because the shaping is retuned in the margin work.
+
+## Encoder setup margin at the slow corner
+
+The routed encoder of the section "Encoder pipeline for the slow corner" kept 35 ps of setup slack at
+the slow corner, against the project's margin target of 0.10 ns. We made three more flow runs
+(`signoff sim signoff/pailine.toml flow --corner tt --samples 0`, run folders flow4 to flow6), with the
+period, the derate, the corners and the port budgets unchanged, and listed every endpoint of each
+routed layout at the slow corner afterwards. None reached 0.10 ns. The best, flow6, keeps 90 ps and is
+the design now committed.
+
+| Run | Change from the run before | Setup, slow | Setup, fast | Hold, slow | Hold, fast | Route violations | Die |
+|---|---|---|---|---|---|---|---|
+| flow4 | SETUP_SLACK_MARGIN 0.2 in place of 0.1 | +0.0099 ns | +0.4571 ns | +0.1575 ns | +0.0609 ns | 0 | 340 um |
+| flow5 | margin back to 0.1, mode flags and lone-cell selects one a slot, no input port buffers | +0.0490 ns | +0.4733 ns | +0.0342 ns | +0.0115 ns | 0 | 340 um |
+| flow6 | reset port drives 48 copies, word register without reset, only the reset port unbuffered | +0.0902 ns | +0.5444 ns | +0.0661 ns | +0.0228 ns | 0 | 340 um |
+
+The runs took 390, 451 and 472 s of wall time.
+
+In flow4 the repair after CTS stopped at 5 ps of slack and the repair after global routing at -38 ps,
+both by their own estimates, with "unable to repair" either way. A larger margin only changed which
+paths were upsized. The worst path ran from the reset port through its input buffer and three more
+buffers (one of them a buf_1 from the repair's rebuffering) into a reset copy, about 0.12 to 0.145 ns a
+stage after the 0.2 ns input budget. 51 of the 64 copies missed 0.10 ns, and so did 16 code registers,
+whose mode flag registers drove 8 loads each and took 0.385 ns from clock to Q.
+
+For flow5 we copied the mode flags once a slot (4 loads each) and the lone-cell selects once a slot
+(2 loads each), which brought every code and lane register to 0.136 ns or more. The input ports were
+left without port buffers, but the resizer put its own buffer at the reset pin and the tree stayed four
+stages deep, at 0.049 ns. Hold at the fast corner fell to 12 ps on the lone_cell ports, and the hold
+repair inserted nothing on paths from ports.
+
+Trials on flow5's global placement, with the resizer's repair_design and repair_timing alone and an
+ideal clock, showed where the reset tree's depth comes from. With 64 copies it was four stages and
++0.03 ns, and with 48 copies three stages and +0.12 ns. An input buffer in front cost about 0.08 ns,
+and moving the pin from the corner to the middle of the left edge gained 0.02 ns at most. These are
+placement estimates, not flow runs.
+
+flow6 clears the delayed word register on two edges instead of clearing the word register, so the reset
+port drives 48 copies (the encoder document, section Reset). The word register's input then has no gate, and flow5's
+word paths kept only 31 ps of hold with a 40 ps gate, so only the reset port loses its input buffer
+(flow/reset_port.tcl, after global placement). The reset port's paths rose to +0.194 ns. The worst
+path is now the delayed word's own clear: Yosys ORs the two copies in a NOR2 shared by the slot's six
+bits and then gates each bit with an AND2, two gates after the copy, and 14 delayed word registers end
+below 0.10 ns. Two code registers fell below it too (+0.096 and +0.099 ns), where flow5 had 0.138 ns,
+so the stage 3 paths moved by 40 ps between runs on the same logic.
+
+The target is missed because every two-gate stage sits close to it at the slow corner. A register
+takes about 0.30 ns from clock to Q (0.38 ns at 8 loads) and 0.20 ns of setup, and the 5% derate on
+the clock branches that differ costs 0.02 to 0.05 ns, which leaves about 0.45 ns for two gates and
+their wires. The next step, not yet run, has two parts:
+- a single clear register for the delayed word, loaded with the reset port OR the code stage's copy
+  of the same slot, so that the delayed word has one gate again (0.155 ns in flow5) while the reset
+  port still drives 48 registers, with an OR2 ahead of 16 of them where flow6 leaves 0.194 ns;
+- one gate fewer or lighter loads in stage 3, for example flags with 2 loads each, since the code
+  registers move between 0.096 and 0.14 ns from one placement to the next.
+
+The resizer reports "Removed 86 buffers" for flow/reset_port.tcl in flow6. In a repeat of the global
+placement step outside the flow it reported 75 while the buffer count fell from 271 to 270, so only the
+reset port's input buffer goes.

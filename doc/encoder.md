@@ -35,31 +35,36 @@ or reset register is copied until it drives a handful of loads.
 
 | Stage | Registers | Copies | Logic ahead of the registers |
 |---|---|---|---|
-| 1 | mode, lone_cell, word | mode one a slot pair, lone_cell one a group of four slots | reset gate on the word |
-| 2 | mode flags (raw, PAM-4, PAM-8), lone-cell selects, word | flags one a slot pair, selects one a group of four slots | mode and lone_cell decode |
-| 3 | codes, lone-cell selects | selects one a slot pair | code bits 5:2 chosen by the mode flags |
+| 1 | mode, lone_cell, word | mode one a slot pair, lone_cell one a group of four slots | none |
+| 2 | mode flags (raw, PAM-4, PAM-8), lone-cell selects, word | flags one a slot, selects one a group of four slots | mode and lone_cell decode, reset gate on the word |
+| 3 | codes, lone-cell selects | selects one a slot | code bits 5:2 chosen by the mode flags |
 | 4 | lanes (outputs) | | lane map and lone-cell choice |
 
 A PAM-4 symbol s is the code {s, s, s} and a PAM-8 symbol the code {s, s}, so code bits 1:0 are the
 word's own bits in every mode and only bits 5:2 need a select. The copies are equal registers, and
 each copy's process carries the keep attribute so that Yosys does not merge them. The synthesised
-netlist holds all 668 registers, the reset copies included.
+netlist holds all 764 registers, the reset copies included.
 
 Inputs taken at edge n reach the lanes at edge n + 3, so a word driven in cycle n shows on the lanes in
 cycle n + 4 (four word clocks of latency).
 
 ## Reset
 
-The reset input is registered first, in one copy a slot and stage (64 copies), and each copy clears
-the data registers of its slot and stage one edge later.
-A reset driven in cycle n therefore holds the lanes at 0 in cycles n + 2 to n + 5, and the words driven
-in cycles n - 2 to n + 1 never reach the lanes. The first word after the reset shows in cycle n + 6.
+The reset input is registered first, in one copy a slot for each of stages 2 to 4 (48 copies), and
+each copy clears the delayed word, code or lane registers of its slot one edge later. A late copy a
+slot, registered from the stage 2 copy, clears the delayed word register again on the next edge. The
+word register has no reset, because the word that it holds after the clearing edge is cleared in the
+delayed word register one edge later. The lanes therefore see the same as if every stage had been
+cleared on one edge, and the reset port drives 48 registers instead of 64.
+
+A reset driven in cycle n holds the lanes at 0 in cycles n + 2 to n + 5, and the words driven in cycles
+n - 2 to n + 1 never reach the lanes. The first word after the reset shows in cycle n + 6.
 
 | Register | Reset value |
 |---|---|
-| word, delayed word and codes | all codes 0 |
+| delayed word and codes | all codes 0 |
 | lanes output | all 0 |
-| mode, lone_cell, mode flags and lone-cell selects | none |
+| word, mode, lone_cell, mode flags and lone-cell selects | none |
 
 The select registers have no reset because they steer only data that the same reset has cleared. A
 code of 0 switches no lane in any mode and for any lone-cell choice.
@@ -95,6 +100,22 @@ or z at the end of the cycle in which the reset takes effect and of each later c
 `unknown_outputs = N`. One cycle of reset is used on purpose, since a longer reset would pass cleared
 values through a register that had no reset of its own.
 
+## Layout
+
+The block is placed and routed by the kit's OpenROAD flow (flow/run.sh with flow/config.mk) on a die
+of 340 um a side. The routed layout is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners alone, each with the 5% derate of flow/constraint.sdc. The reset port has no input
+buffer (flow/reset_port.tcl), so that its fan-out tree starts at the pin. Run folder flow6 gave:
+
+| Figure | slow | fast |
+|---|---|---|
+| worst setup slack | +0.0902 ns | +0.5444 ns |
+| worst hold slack | +0.0661 ns | +0.0228 ns |
+| DRC markers and antenna pins | 0 | |
+
+The setup slack is short of the project's 0.10 ns margin target at the slow corner. The paths that
+hold it back are listed in the design notes, section "Encoder setup margin at the slow corner".
+
 ## Tests and planted fault
 
 tests/test_logic_benches.py runs both make targets on changed copies of the encoder and the model:
@@ -104,14 +125,16 @@ tests/test_logic_benches.py runs both make targets on changed copies of the enco
 | product encoder and model | no failure, 374,608 lane checks and 374,601 level checks |
 | tests/faults/uncentred_map.patch | lane failures in over a quarter of the lane checks |
 | output register bypassed (three cycles of latency) | lane and level failures in over half the checks |
-| word register kept through reset | a few lane and level failures, after the resets only |
+| delayed word register kept through reset | a few lane and level failures, after the resets only |
+| delayed word register without its late clear | a few lane and level failures, after the resets only |
 | PAM-4 symbols without their weight-4 count (17 s in place of 21 s) | lane and level failures |
 | model level inverted | exactly one failure, the rise with the code |
 | cell 2's weight-16 and weight-1 lanes swapped before the model | level failures only |
 | model level delayed by 60 ps more | level failures in over half the checks |
 | model missing, garbled, or its parameter file missing | non-zero exit and no figure |
 | reset test, product encoder | unknown_outputs = 0 |
-| reset test, output register or word register without reset | unknown_outputs = 144 |
+| reset test, output register without reset | unknown_outputs = 144 |
+| reset test, delayed word register without reset | unknown_outputs = 288 (both unknown words) |
 | reset test, encoder missing | non-zero exit and no figure |
 
 The planted fault compares the lone_cell field with cell numbers counted from 1 in the lone-cell
@@ -121,6 +144,9 @@ a count of 2. Its [[fault]] entry must fail the logic_bench row.
 
 In the CI run of commit a00fc0d, with the project's model (model/pailine_model.sv), logic_bench printed
 0 failures in 749,209 checks, the planted fault gave 381,677 failures (caught by the logic_bench row),
-and tests/test_logic_benches.py passed with every case above. reset_test printed unknown_outputs = 0.
+and tests/test_logic_benches.py passed with every case it then held. reset_test printed unknown_outputs = 0.
 Before the model was in the repository, the bench and its tests were first run against a temporary
 ideal stand-in of pailine_cells that is not part of the project, with the same counts.
+
+With the reset and copies of run folder flow6, logic_bench printed 0 failures in 749,209 checks,
+reset_test printed unknown_outputs = 0, and tests/test_logic_benches.py passed with every case above.
