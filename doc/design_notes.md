@@ -726,3 +726,60 @@ Once model/pailine_model.sv was in the repository, `make logic_bench` stopped in
 ZERODLY warnings: the model's delays (k t_d and (2 - k) t_d) are run-time values, one of which is 0 for
 cell 1, and the bench's build turns warnings into errors. The model's own build already passed
 `--sched-zero-delay`, so the logic bench's build now passes it too, and the bench gave 0 failures.
+
+## Static sweep at 0 C, shortest failing run
+
+We looked for the smallest run that shows the DC sweep falling back to gmin stepping at 0 C. Every
+run below is ngspice by hand on the netlist of signoff's run folder for ss_cold mismatch sample 1
+(`signoff sim signoff/pailine.toml linearity --corner ss_cold --samples 2`, extracted output_core,
+schematic for the other blocks), with the deck cut down as named. A fallback is one "Starting dynamic
+gmin stepping" notice after the first operating point.
+
+| Run | Points | Fallbacks | Time |
+|---|---|---|---|
+| whole circuit, codes 0 to 8 in quarter codes, 0 C | 33 | 17 | 210 s |
+| the same, every npn13G2 at 27 C (`dtemp=27` on each instance) | 33 | 0 | 11 s |
+| the same, swept from code 8 down to 0 | 33 | 17 | 234 s |
+| the same, `reltol=1e-3` | 33 | 17 | 250 s |
+| whole circuit, code held at 1 (steps of 1e-6), 0 C | 11 | 2 | 56 s |
+| cell 1 alone (bias, its lane drivers, its core, the line), code held at 1, 0 C | 31 | 2 | 17 s |
+| the same at 27 C, or at 85 C with the ss models | 31 | 0 | 6 s |
+| the same with the ff models at 85 C (ff_hot) | 5 | 0 | 14 s |
+| cell 1 alone, codes 0 to 8 in quarter codes, ss_cold | 33 | 9 | 45 s |
+| cell 1 alone, codes 0 to 8 in quarter codes, ff_hot | 33 | 3 | 48 s |
+| lane drivers and bias of cell 1 without the core, code held, 0 C | 31 | 0 | 1 s |
+
+So at 0 C the sweep fails even where nothing changes. With the code held, the first two points after
+the operating point fall back (with 1, 2, 4, 8 and 30 points after it, 1, 2, 2, 2 and 2 fell back),
+and every later point converges in the normal way. In the code sweep every fallback is a new operating point
+from scratch, so one failed step can start another, and about half the steps fall back. At ff_hot the
+held points converge and the fallbacks come only at code steps, so the two corners may fail for
+different reasons.
+
+The held run of cell 1 at 0 C (17 s) is the shortest run we have that shows the fault. None of these
+changes to it removed the two fallbacks:
+
+- `reltol=1e-2 vntol=1e-3 abstol=1e-6`, so the failure is not a tolerance that is barely missed
+- `gmin=1e-15`, `rshunt=1e9`, `itl2=200` or `bypass=0`
+- `method=trap` in place of gear (`maxord=1` left one of the two fallbacks)
+- HBT self-heating off (`selft=0` on every npn13G2 instance), so the thermal node and the NaN
+  repair in the temperature limiter are not the cause
+- the transit time's temperature expression replaced by a constant
+- the npn13G2 card mapped by hand to 0 C (saturation currents, resistances, junction potentials,
+  capacitances, emission coefficients, avalanche, epi parameters) with `tnom = 0`, so the device sat
+  at its nominal temperature. The transfer matched the kit's card to ten digits, and the two fallbacks
+  stayed.
+
+On the whole circuit, setting the temperature coefficients of the card to zero (tnf, tavc, the
+resistance exponents, xvo, then xis, xii, xin and the activation energies), or turning avalanche off,
+did not stop the fallbacks either (4 to 11 in the first minute of each run), and neither did `dtemp=27`
+on the core's HBTs alone or on the lane drivers' HBTs alone (12 and 16 fallbacks before we stopped
+them). Together with the mapped card, this points at the npn13G2's own behaviour at
+0 C (its smaller currents and steeper exponentials) rather than at ngspice's temperature mapping.
+Why Newton fails from a converged point is still open. The next step is to cut cell 1 down further
+(one stage of the core with ideal bases), which with the schematic core did not discriminate, because
+the schematic's merged HBTs (m=8) fall back at 27 C too.
+
+The decks keep the staircase at 0 C and 85 C. The staircase itself was run again on ss_cold samples
+1 and 2 (same command as above) and repeated the figures of "Linearity at 0 C and 85 C" exactly, in
+374 s and 397 s with two runs at a time.
