@@ -16,9 +16,6 @@ STATIC_CELLS = ROOT / "build" / "static" / "cells.inc"
 MODEL_SOURCES = [ROOT / "model" / "pailine_model.sv", ROOT / "model" / "pailine_bench.sv", ROOT / "rtl" / "lane_map.sv"]
 WIRING_SOURCES = [ROOT / "circuits" / "pailine.sp", ROOT / "circuits" / "dac_cell.sp", ROOT / "benches" / "static_cells.py"]
 
-sys.path.insert(0, str(ROOT / "benches"))
-import code_ramps  # noqa: E402
-
 LOAD_OHM = 50.0
 SECTION_DELAY_S = 7.5e-12      # the whole-circuit benches delay each cell's inputs by this
 RETURN_STEP_V = 0.02
@@ -30,8 +27,8 @@ CELLS = (1, 2, 3)
 SIGNALS = ["vdd", "outp", "outn", "vbn", "vtail", "vcg", "vcas"]
 SIGNALS += [f"tap{cell}{side}" for cell in CELLS for side in "pn"]
 CURRENTS = [f"vsense{cell}{side}" for cell in CELLS for side in "pn"]
-STAIRCASE_NS = 2304
-RETURN_READ_NS = 2340
+HOLD_POINTS = 2                # sweep points a step of the code is held, maxord + 1
+CODE_POINTS = (63 * 6 + 1) * HOLD_POINTS   # six steps a code, as benches/static.inc schedules them
 
 # Codes that switch each lane alone, by lane_map index 3 (k-1) + i: weight 16, 4, 1 for i = 0, 1, 2.
 # Codes 2, 8 and 32 switch cells 1 and 3 together, and each cell's own ammeter separates them.
@@ -44,11 +41,6 @@ class BenchError(Exception):
 
 # DECK
 
-def swept(temperature):
-    """The quarter-code DC sweep converges at 27 C only. Elsewhere the held-code staircase runs."""
-    return abs(temperature - 27) < 1
-
-
 def inline(path, seen=()):
     """The text of a project file with its $ROOT includes read in."""
     if path in seen:
@@ -60,38 +52,21 @@ def inline(path, seen=()):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, temperature):
+def deck(header, netlist):
     saved = " ".join([f"v({name})" for name in SIGNALS] + [f"i({name})" for name in CURRENTS] + ["v(code)"])
-
-    # The load return rises by RETURN_STEP_V once the codes are read: a DC sweep at code 0 at
-    # 27 C, a step after code 63 in the staircase elsewhere. A DC point at 0 C from scratch lands
-    # on a wrong bias (vcas 0.11 V low at ss_cold).
-    if swept(temperature):
-        code_source = "vcode code 0 dc 0"
-        return_source = "vret ret vdd dc 0"
-        analysis = f"""dc vcode 0 63 0.25
-let finished = length(v(code)) ge 253
-wrdata codes.txt {saved}
-if finished
-  dc vret 0 {RETURN_STEP_V} {RETURN_STEP_V}
-  let finished = length(v(ret)) ge 2
-  wrdata return.txt {saved} v(ret)
-end"""
-    else:
-        pairs = code_ramps.tokens()
-        code_source = "vcode code 0 pwl(\n+ " + "\n+ ".join(
-            " ".join(pairs[index:index + 12]) for index in range(0, len(pairs), 12)) + ")"
-        return_source = (f"vret ret vdd pwl(0 0 {STAIRCASE_NS}n 0 {STAIRCASE_NS + 6}n {RETURN_STEP_V})")
-        analysis = f"""tran 0.1n {RETURN_READ_NS}n 0 1n
-let finished = time[length(time) - 1] ge {RETURN_READ_NS - 0.1}n
-wrdata staircase.txt {saved} v(ret)"""
+    last = CODE_POINTS + HOLD_POINTS - 1
     return f"""model: lane currents, output conductance and line of the static circuit
 .include "{header}"
 .include "{netlist}"
 {inline(STATIC)}
 * CODE AND LOAD RETURN
-{code_source}
-{return_source}
+* The codes follow the schedule of benches/static.inc. After code 63 the load return rises by
+* RETURN_STEP_V in the same sweep, because a new DC analysis at 0 C from scratch can land on a
+* wrong bias (vcas 0.11 V low at ss_cold).
+vsweep sweep 0 dc 0
+bcode code 0 v = min(code_at(held(v(sweep))), 63)
+bret ret vdd v = {RETURN_STEP_V} * u(v(sweep) - {CODE_POINTS - 0.5})
+.options maxord=1
 
 * LOADS
 rloadp outp ret {LOAD_OHM:g}
@@ -102,7 +77,9 @@ rloadn outn ret {LOAD_OHM:g}
 set wr_singlescale
 set wr_vecnames
 let finished = 0
-{analysis}
+dc vsweep 0 {last} 1
+let finished = length(v(code)) ge {last + 1}
+wrdata codes.txt {saved} v(ret)
 if not finished
   echo "model: the analysis did not reach its end"
   quit 1
@@ -145,26 +122,27 @@ def column(table, name):
 
 
 def whole_codes(table):
-    """Rows of a DC sweep at whole codes 0 to 63, each signal as a vector of 64."""
-    code = column(table, "code")
-    rows = [int(np.argmin(np.abs(code - value))) for value in range(64)]
-    if any(abs(code[row] - value) > 1e-6 for value, row in enumerate(rows)):
-        raise BenchError("the sweep did not reach every whole code")
+    """Each whole code 0 to 63 at the last point of its hold, with the load return at rest."""
+    code, rise = column(table, "code"), column(table, "ret") - column(table, "vdd")
+    rows = []
+    for value in range(64):
+        held = np.flatnonzero((np.abs(code - value) < 1e-6) & (np.abs(rise) < 1e-6))
+        if len(held) == 0:
+            raise BenchError("the sweep did not reach every whole code")
+        rows.append(held[-1])
     return {name: column(table, name)[rows] for name in SIGNALS + CURRENTS}
 
 
-def held_codes(table):
-    """Each code of the staircase just before the next ramp, and the return step at code 63."""
-    time = column(table, "time")
-    if time[-1] < RETURN_READ_NS * 1e-9 * (1 - 1e-6):
-        raise BenchError("the staircase stopped early")
-    reads = (np.arange(64) + 1) * code_ramps.HOLD_NS * 1e-9 - code_ramps.RAMP_NS * 1e-9
-    if np.any(np.abs(np.interp(reads, time, column(table, "code")) - np.arange(64)) > 1e-6):
-        raise BenchError("the staircase does not hold each code at its read point")
-    codes = {name: np.interp(reads, time, column(table, name)) for name in SIGNALS + CURRENTS}
-    points = np.array([reads[63], RETURN_READ_NS * 1e-9])
-    stepped = {name: np.interp(points, time, column(table, name)) for name in SIGNALS + CURRENTS}
-    return codes, stepped
+def return_step(table):
+    """Code 63 before and after the load return rises, each signal as a vector of two."""
+    code, rise = column(table, "code"), column(table, "ret") - column(table, "vdd")
+    rows = []
+    for level in (0.0, RETURN_STEP_V):
+        held = np.flatnonzero((np.abs(code - 63) < 1e-6) & (np.abs(rise - level) < 1e-6))
+        if len(held) == 0:
+            raise BenchError(f"the sweep holds no point at code 63 with the return {level * 1e3:g} mV up")
+        rows.append(held[-1])
+    return {name: column(table, name)[rows] for name in SIGNALS + CURRENTS}
 
 
 def check_bias(codes):
@@ -329,7 +307,7 @@ def stale(target, sources):
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
     if missing := [name for name in names if not os.environ.get(name)]:
         raise BenchError(f"{', '.join(missing)} not set")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -338,29 +316,23 @@ def environment():
     for target, sources in ((MODEL, MODEL_SOURCES), (STATIC_CELLS, WIRING_SOURCES)):
         if stale(target, sources):
             raise BenchError(f"{target.relative_to(ROOT)} is missing or older than its sources; run make all")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"])
+    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def run():
-    folder, temperature = environment()
+    folder = environment()
     corner, seed = os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", "")
 
     # TRANSISTORS
     path = folder / "model_deck.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperature))
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1380)
     # Named run.log as a deck's log is, so that tools/runtimes.py finds its time
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "model: analysis finished" not in done.stdout:
         raise BenchError(f"ngspice failed (exit {done.returncode}); see {folder / 'run.log'}")
-    if swept(temperature):
-        codes = whole_codes(read_table(folder / "codes.txt"))
-        returned = read_table(folder / "return.txt")
-        stepped = {name: column(returned, name) for name in SIGNALS + CURRENTS}
-        if len(stepped["vdd"]) != 2:
-            raise BenchError("return.txt does not hold the two points of the return step")
-    else:
-        codes, stepped = held_codes(read_table(folder / "staircase.txt"))
+    table = read_table(folder / "codes.txt")
+    codes, stepped = whole_codes(table), return_step(table)
     check_bias(codes)
     transistors = codes["outp"] - codes["outn"]
 

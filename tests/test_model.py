@@ -258,12 +258,40 @@ def test_garbled_table_fails(tmp_path):
         model_bench.read_table(tmp_path / "absent.txt")
 
 
+def sweep_table(points=None):
+    """A table as the deck writes it: six steps a code held two points each, then the return step at code 63."""
+    sweep = np.arange(model_bench.CODE_POINTS + model_bench.HOLD_POINTS) if points is None else points
+    step = np.floor(sweep / model_bench.HOLD_POINTS)
+    whole = np.floor(step / 6)
+    code = np.minimum(whole + 0.125 * (step - 6 * whole + 1) * (step - 6 * whole > 0), 63)
+    rise = model_bench.RETURN_STEP_V * (sweep >= model_bench.CODE_POINTS)
+    table = {"v-sweep": sweep, "v(code)": code, "v(vdd)": np.full(len(sweep), 3.3), "v(ret)": 3.3 + rise}
+    for index, name in enumerate(model_bench.SIGNALS[1:] + model_bench.CURRENTS):
+        kind = "i" if name in model_bench.CURRENTS else "v"
+        table[f"{kind}({name})"] = index + code + 1e-3 * (sweep % 2) + rise
+    return table
+
+
+def test_sweep_reads_the_last_point_of_each_hold():
+    table = sweep_table()
+    codes = model_bench.whole_codes(table)
+    assert codes["outp"] == pytest.approx(np.arange(64) + 1e-3)
+    assert codes["vdd"] == pytest.approx(np.full(64, 3.3))
+    stepped = model_bench.return_step(table)
+    assert stepped["outp"] == pytest.approx([63 + 1e-3, 63 + 1e-3 + model_bench.RETURN_STEP_V])
+
+
 def test_sweep_without_every_code_fails():
-    code = np.arange(0, 62.01, 0.25)
-    table = {"v(code)": code} | {f"v({name})": code for name in model_bench.SIGNALS}
-    table |= {f"i({name})": code for name in model_bench.CURRENTS}
+    table = sweep_table(np.arange(model_bench.CODE_POINTS - 2))
     with pytest.raises(model_bench.BenchError):
         model_bench.whole_codes(table)
+
+
+def test_sweep_without_the_return_step_fails():
+    table = sweep_table(np.arange(model_bench.CODE_POINTS))
+    model_bench.whole_codes(table)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.return_step(table)
 
 
 def test_model_output_without_end_fails():

@@ -727,59 +727,92 @@ ZERODLY warnings: the model's delays (k t_d and (2 - k) t_d) are run-time values
 cell 1, and the bench's build turns warnings into errors. The model's own build already passed
 `--sched-zero-delay`, so the logic bench's build now passes it too, and the bench gave 0 failures.
 
-## Static sweep at 0 C, shortest failing run
 
-We looked for the smallest run that shows the DC sweep falling back to gmin stepping at 0 C. Every
-run below is ngspice by hand on the netlist of signoff's run folder for ss_cold mismatch sample 1
+## Static sweep at 0 C and 85 C, cause
+
+We looked for the smallest run that shows the DC sweep falling back to gmin stepping. Every run
+below is ngspice by hand on the netlist of signoff's run folder for mismatch sample 1
 (`signoff sim signoff/pailine.toml linearity --corner ss_cold --samples 2`, extracted output_core,
-schematic for the other blocks), with the deck cut down as named. A fallback is one "Starting dynamic
-gmin stepping" notice after the first operating point.
+schematic for the other blocks), cut down as named. A fallback is one "Starting dynamic gmin
+stepping" notice after the first operating point.
 
 | Run | Points | Fallbacks | Time |
 |---|---|---|---|
-| whole circuit, codes 0 to 8 in quarter codes, 0 C | 33 | 17 | 210 s |
+| whole circuit, codes 0 to 8 in quarter codes, ss_cold | 33 | 17 | 210 s |
 | the same, every npn13G2 at 27 C (`dtemp=27` on each instance) | 33 | 0 | 11 s |
-| the same, swept from code 8 down to 0 | 33 | 17 | 234 s |
-| the same, `reltol=1e-3` | 33 | 17 | 250 s |
-| whole circuit, code held at 1 (steps of 1e-6), 0 C | 11 | 2 | 56 s |
-| cell 1 alone (bias, its lane drivers, its core, the line), code held at 1, 0 C | 31 | 2 | 17 s |
-| the same at 27 C, or at 85 C with the ss models | 31 | 0 | 6 s |
-| the same with the ff models at 85 C (ff_hot) | 5 | 0 | 14 s |
+| the same, swept from code 8 down to 0, or with `reltol=1e-3` | 33 | 17 | 234 s, 250 s |
+| the same, `maxord=1` | 33 | 9 | 143 s |
+| whole circuit, code held at 1 (steps of 1e-6), ss_cold | 11 | 2 | 56 s |
+| cell 1 alone (bias, its lane drivers, its core, the line), code held at 1, ss_cold | 31 | 2 | 17 s |
+| the same at 27 C | 31 | 0 | 6 s |
+| the same with `maxord=1` | 5 | 1 | 9 s |
 | cell 1 alone, codes 0 to 8 in quarter codes, ss_cold | 33 | 9 | 45 s |
 | cell 1 alone, codes 0 to 8 in quarter codes, ff_hot | 33 | 3 | 48 s |
-| lane drivers and bias of cell 1 without the core, code held, 0 C | 31 | 0 | 1 s |
+| the same, each quarter code held two points, `maxord=1` | 66 | 3 | 45 s |
+| the same, `selft=0` on every npn13G2 | 66 | 0 | 8 s |
+| the same with self-heating, in eighth codes | 130 | 0 | 18 s |
 
-So at 0 C the sweep fails even where nothing changes. With the code held, the first two points after
-the operating point fall back (with 1, 2, 4, 8 and 30 points after it, 1, 2, 2, 2 and 2 fell back),
-and every later point converges in the normal way. In the code sweep every fallback is a new operating point
-from scratch, so one failed step can start another, and about half the steps fall back. At ff_hot the
-held points converge and the fallbacks come only at code steps, so the two corners may fail for
-different reasons.
+The held run of cell 1 is the shortest that shows the fault at 0 C. With the code held, the first two
+points after the operating point fall back and every later point converges. With `maxord=1` only the
+first does. ngspice keeps maxord + 2 state vectors and rotates them at every DC point, so a point starts
+with the state vector of maxord + 1 points before. Right after the operating point that vector is still
+empty, which accounts for exactly two failures (one with maxord=1). In a code sweep it holds the
+solution of an earlier code. VBIC copies its own states forward before the first iteration, so the
+stale states are probably those of the MOS and resistor models, which ngspice runs through OSDI. With
+plain resistors in place of rppd the two failures stayed, so we take them to be the MOS models' limiting
+states. Why 0 C makes Newton fail from them, where 27 C does not, we did not find. None of these
+changed the two held-point failures: `reltol=1e-2 vntol=1e-3 abstol=1e-6`, `gmin=1e-15`,
+`rshunt=1e9`, `itl2=200`, `bypass=0`, `method=trap`, self-heating off, or an npn13G2 card mapped by
+hand to 0 C with `tnom = 0` (its transfer matched the kit's card to ten digits). So the failure is
+not a tolerance that is barely missed, and it is not ngspice's temperature mapping.
 
-The held run of cell 1 at 0 C (17 s) is the shortest run we have that shows the fault. None of these
-changes to it removed the two fallbacks:
+At ff_hot the held points converge, and the fallbacks come at code steps where a lane of cell 1 turns
+on (codes 2, 6 and 8 in the run above). They stop with self-heating off, and they did not stop with
+`itl2=300` or with the card mapped to 85 C. We read them as the HBT thermal node diverging in Newton
+after a large step (the temperature limiter's NaN, "Tool notes for Pailine", ngspice section), which
+smaller steps of the code avoid.
 
-- `reltol=1e-2 vntol=1e-3 abstol=1e-6`, so the failure is not a tolerance that is barely missed
-- `gmin=1e-15`, `rshunt=1e9`, `itl2=200` or `bypass=0`
-- `method=trap` in place of gear (`maxord=1` left one of the two fallbacks)
-- HBT self-heating off (`selft=0` on every npn13G2 instance), so the thermal node and the NaN
-  repair in the temperature limiter are not the cause
-- the transit time's temperature expression replaced by a constant
-- the npn13G2 card mapped by hand to 0 C (saturation currents, resistances, junction potentials,
-  capacitances, emission coefficients, avalanche, epi parameters) with `tnom = 0`, so the device sat
-  at its nominal temperature. The transfer matched the kit's card to ten digits, and the two fallbacks
-  stayed.
+The cure is in the next section. Holding each step of the code for maxord + 1 points gives every
+point states of the step before, and steps of an eighth of a code where the lane drivers switch keep
+the self-heated HBTs near their solution.
 
-On the whole circuit, setting the temperature coefficients of the card to zero (tnf, tavc, the
-resistance exponents, xvo, then xis, xii, xin and the activation energies), or turning avalanche off,
-did not stop the fallbacks either (4 to 11 in the first minute of each run), and neither did `dtemp=27`
-on the core's HBTs alone or on the lane drivers' HBTs alone (12 and 16 fallbacks before we stopped
-them). Together with the mapped card, this points at the npn13G2's own behaviour at
-0 C (its smaller currents and steeper exponentials) rather than at ngspice's temperature mapping.
-Why Newton fails from a converged point is still open. The next step is to cut cell 1 down further
-(one stage of the core with ideal bases), which with the schematic core did not discriminate, because
-the schematic's merged HBTs (m=8) fall back at 27 C too.
+## Static decks on one DC sweep at every corner
 
-The decks keep the staircase at 0 C and 85 C. The staircase itself was run again on ss_cold samples
-1 and 2 (same command as above) and repeated the figures of "Linearity at 0 C and 85 C" exactly, in
-374 s and 397 s with two runs at a time.
+The linearity and model benches now take the static transfer from one DC sweep at every corner, and
+the held-code staircase is gone. The swept source steps the code through benches/static.inc's
+schedule: from each whole code to the next through 0.25, 0.375, 0.5, 0.625 and 0.75 of the way, every
+step held for two sweep points, with `maxord=1` in the deck. That is 758 points for the 64 codes, read
+at the second point of each whole code. The model bench runs the same sweep and then raises the load
+return by 20 mV at code 63 in two more points, so its output conductance is a DC reading at every
+corner and no second DC analysis starts from scratch.
+
+We tried the hold with quarter codes first. At ss_cold it left only the failure after the operating
+point, but at ff_hot samples 1 and 2 still fell back 20 and 14 times before we stopped them. In half
+or whole codes the hold did not help at ss_cold either (8 fallbacks in codes 0 to 16 in half codes,
+22 in whole codes before we stopped it). With
+KLU (`.options klu`) the sweep ran about 30% faster, but the operating point of ff_hot samples 2 and 3
+failed on a singular matrix in the bias, so the decks keep Sparse.
+
+The figures agree with the staircase on the same samples (extracted output_core, schematic for the
+other blocks). The staircase figures of ss_cold are from a rerun of the old deck
+(`signoff sim signoff/pailine.toml linearity --corner ss_cold --samples 2 -j 2`), those of ff_hot from
+"Linearity at 0 C and 85 C". The DC figures are from
+`signoff sim signoff/pailine.toml linearity --corner ss_cold,ff_hot --samples 3 -j 2` on the new deck.
+
+| Figure | ss_cold 1 | ss_cold 2 | ff_hot 1 | ff_hot 2 |
+|---|---|---|---|---|
+| dnl_lsb, staircase / DC | 0.0526 / 0.0531 | 0.0372 / 0.0307 | 0.0373 / 0.0377 | 0.0313 / 0.0318 |
+| inl_lsb | 0.0338 / 0.0332 | 0.0313 / 0.0308 | 0.0250 / 0.0244 | 0.0238 / 0.0235 |
+| swing_dc_vppd | 1.85353 / 1.85344 | 1.79551 / 1.79545 | 1.8857 / 1.88567 | 1.8251 / 1.82506 |
+| vce_max_v | 1.44479 / 1.44425 | 1.43772 / 1.43722 | 1.4024 / 1.40185 | 1.3959 / 1.39532 |
+| vce_steering_v | 1.25768 / 1.25581 | 1.23732 / 1.23732 | not kept / 1.05359 | not kept / 1.03273 |
+| lv_vds_max_v | 0.36916 / 0.36864 | 0.35949 / 0.35881 | 0.3455 / 0.34507 | 0.3338 / 0.33328 |
+| lv_vdg_max_v | 0.26148 / 0.26150 | 0.26456 / 0.26455 | not kept / 0.23635 | not kept / 0.24286 |
+
+DNL and INL agree within 0.0007 LSB except ss_cold sample 2, where the staircase read 0.0066 LSB more,
+as it did at ff_hot before ("Linearity sweep time and lost points"). The swing agrees within 0.1 mV,
+and the VCE and sg13_lv figures sit up to 0.7 mV lower in DC (1.9 mV for the steering pairs of ss_cold
+sample 1), because the staircase judged the last 2.5 ns before each ramp while the HBTs' self-heating
+was still settling. ff_hot sample 3 gave DNL 0.0091 LSB and a swing of 1.78492 Vppd against 0.0105 LSB
+and 1.7850 Vppd in the staircase. At tt the sweep repeats the old quarter-code sweep exactly
+(samples 1 and 2: DNL 0.045849 and 0.030072 LSB, swing 1.88263 and 1.81928 Vppd).

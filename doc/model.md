@@ -39,7 +39,7 @@ order, one line each.
 | Key | Values | Source in the model bench |
 |---|---|---|
 | lane_current_a | 9, in lane_map order | half the change of the cell's differential current (Norton, at the supply) from code 0 to the code that switches that lane alone (1, 2, 4, 8, 16, 32) |
-| output_conductance_s | 3, per side | change of the cell's current over the change of its taps when the load return rises by 20 mV, halved (DC at code 0 at 27 C, a step after code 63 in the staircase elsewhere) |
+| output_conductance_s | 3, per side | change of the cell's current over the change of its taps when the load return rises by 20 mV at code 63, halved |
 | section_delay_s | 1 | 7.5 ps, the delay that the whole-circuit benches give each cell's inputs |
 | termination_ohm | 2, p and n | drop from the supply to tap 1 over the current into the near end, less section 0, at code 0 (p) and 63 (n) |
 | section_ohm | 4 | drop over current of sections 1 to 3 at the same codes; section 0 is taken as their mean |
@@ -53,10 +53,9 @@ exact straight line in the code.
 The command bench `model` runs benches/model_bench.py once a corner and sample. In one ngspice run of
 the static circuit (benches/static.inc with the sample's header and netlist, so the extracted
 output_core and the sample's mismatch), it reads every side's current through a zero-volt source between
-each core and its tap, the taps and the load at all 64 codes. At 27 C the codes are a DC sweep in
-quarter codes followed by a DC sweep of the load return at code 0. Elsewhere they are the held-code
-staircase of the linearity bench, as in that bench, with the return step after code 63. The choice is
-made in `swept()`.
+each core and its tap, the taps and the load at all 64 codes. The codes are one DC sweep at every corner,
+on the schedule of the linearity bench (six steps a code, each held two points), and the same sweep then
+raises the load return by 20 mV at code 63.
 
 The bench writes the parameter file, runs the model and prints:
 
@@ -73,22 +72,23 @@ garbled, or when the model binary or the static wiring is older than its sources
 
 ## Results
 
-The model bench's figures in the CI run of commit a00fc0d (`signoff run signoff/pailine.toml` on a clean
-clone), on the extracted output_core with the other blocks from their schematics. Each run's model
-figures use that run's own parameters. The ngspice time is the transistor run alone.
+The model bench's figures from `signoff sim signoff/pailine.toml model --corner C --samples 3 -j 2`
+(tt with 2 samples), on the extracted output_core with the other blocks from their schematics, after
+the static decks moved to one DC sweep. Each run's model figures use that run's own parameters. The ngspice time is the transistor run alone, with the machine's load near 8 on 8 cores.
 
-| Corner and sample | error_lsb | sfdr_dbc | inl_best_order_lsb | ngspice time |
-|---|---|---|---|---|
-| tt, nominal | 0.00020 | 51.36 | 0.0033 | 33 s |
-| tt, samples 1 to 3 | 0.00062 to 0.00103 | 51.35 to 51.40 | 0.015 to 0.027 | 29 to 38 s |
-| ss_cold, nominal | 0.041 | 51.39 | 0.013 | 238 s |
-| ss_cold, samples 1 to 3 | 0.034 to 0.056 | 51.38 to 51.43 | 0.019 to 0.039 | 263 to 519 s |
-| ff_hot, nominal | 0.037 | 51.39 | 0.012 | 245 s |
-| ff_hot, samples 1 to 3 | 0.029 to 0.052 | 51.40 to 51.41 | 0.016 to 0.030 | 230 to 327 s |
+| Corner and sample | error_lsb | sfdr_dbc | inl_best_order_lsb | output conductance a side | ngspice time |
+|---|---|---|---|---|---|
+| tt, nominal | 0.00020 | 51.36 | 0.0033 | -0.88 uS | 102 s |
+| tt, samples 1 and 2 | 0.00062 to 0.00101 | 51.38 to 51.40 | 0.022 to 0.027 | -0.86 to -0.92 uS | 102 to 104 s |
+| ss_cold, nominal | 0.00018 | 51.36 | 0.0047 | -1.26 uS | 150 s |
+| ss_cold, samples 1 to 3 | 0.00087 to 0.00138 | 51.35 to 51.40 | 0.019 to 0.031 | -1.11 to -1.32 uS | 127 to 381 s |
+| ff_hot, nominal | 0.00022 | 51.36 | 0.0038 | -0.58 uS | 111 s |
+| ff_hot, samples 1 to 3 | 0.00099 to 0.00136 | 51.37 to 51.39 | 0.008 to 0.024 | -0.51 to -0.61 uS | 102 to 146 s |
 
-The agreement at ss_cold and ff_hot is worse than at tt because of the output conductance read in the
-transient (design notes, "Output conductance at 0 C and 85 C"). It stays inside the specification's
-0.2 LSB in every sample.
+The agreement is now as close at ss_cold and ff_hot as at tt. In the CI run of commit a00fc0d, where
+the conductance at 0 C and 85 C came from a step in the transient staircase (-35 to -37 uS a side), the
+model missed the transistors by 0.029 to 0.056 LSB there (design notes, "Output conductance at 0 C and
+85 C").
 
 An ideal 6-bit quantiser of the same tone gives 51.36 dBc, so the SFDR is set by quantisation at every
 corner. In the same CI run the planted fault tests/faults/crossed_lanes.patch (cell 2's weight-16 and
