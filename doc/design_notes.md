@@ -816,3 +816,21 @@ sample 1), because the staircase judged the last 2.5 ns before each ramp while t
 was still settling. ff_hot sample 3 gave DNL 0.0091 LSB and a swing of 1.78492 Vppd against 0.0105 LSB
 and 1.7850 Vppd in the staircase. At tt the sweep repeats the old quarter-code sweep exactly
 (samples 1 and 2: DNL 0.045849 and 0.030072 LSB, swing 1.88263 and 1.81928 Vppd).
+
+Run times of the new linearity deck (ngspice's elapsed time, two runs at a time, with other work
+loading the machine to between 4 and 10 on 8 cores):
+
+| Corner | Samples | Fallbacks | Time a sample |
+|---|---|---|---|
+| ss_cold | 1, 2, 3 | 1, 2, 2 | 86, 98, 330 s |
+| ff_hot | 1, 2, 3 | 0, 0, 0 | 60, 90, 70 s |
+| tt | 1, 2 | 0, 0 | 86, 95 s |
+
+The staircase took 213 to 669 s a sample at ss_cold and ff_hot, and the old quarter-code sweep 32 to
+45 s at tt, so tt is now about twice as slow, for one analysis at every corner. Sample 3 of ss_cold is
+the outlier. Run again alone with `rusage all`, it took 343 s for 7,033 Newton iterations, and Sparse's
+matrix carried 62,443 fill-ins against 11,128 in ff_hot sample 1, so the factor and solve times grew
+tenfold. Sparse orders the matrix again at every operating point from scratch, which includes every
+fallback, and here one of them left a poor order. The model bench takes about 20 s more than the
+linearity deck on the same sample (doc/model.md). The 0 C fallback after the first operating point,
+and the second one in samples 2 and 3 of ss_cold, are left open.
