@@ -61,7 +61,7 @@ def deck(header, netlist):
 {inline(STATIC)}
 * CODE AND LOAD RETURN
 * The codes follow the schedule of benches/static.inc. After code 63 the load return rises by
-* RETURN_STEP_V in the same sweep, because a new DC analysis at 0 C from scratch can land on a
+* {RETURN_STEP_V * 1e3:g} mV in the same sweep, because a new DC analysis at 0 C from scratch can land on a
 * wrong bias (vcas 0.11 V low at ss_cold).
 vsweep sweep 0 dc 0
 bcode code 0 v = min(code_at(held(v(sweep))), 63)

@@ -826,11 +826,11 @@ loading the machine to between 4 and 10 on 8 cores):
 | ff_hot | 1, 2, 3 | 0, 0, 0 | 60, 90, 70 s |
 | tt | 1, 2 | 0, 0 | 86, 95 s |
 
-The staircase took 213 to 669 s a sample at ss_cold and ff_hot, and the old quarter-code sweep 32 to
+The staircase took 213 to 578 s a sample at ss_cold and ff_hot, and the old quarter-code sweep 32 to
 45 s at tt, so tt is now about twice as slow, for one analysis at every corner. Sample 3 of ss_cold is
 the outlier. Run again alone with `rusage all`, it took 343 s for 7,033 Newton iterations, and Sparse's
 matrix carried 62,443 fill-ins against 11,128 in ff_hot sample 1, so the factor and solve times grew
 tenfold. Sparse orders the matrix again at every operating point from scratch, which includes every
 fallback, and here one of them left a poor order. The model bench takes about 20 s more than the
-linearity deck on the same sample (doc/model.md). The 0 C fallback after the first operating point,
+linearity deck on the same sample (Timed model, Results). The 0 C fallback after the first operating point,
 and the second one in samples 2 and 3 of ss_cold, are left open.
