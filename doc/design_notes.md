@@ -789,9 +789,11 @@ corner and no second DC analysis starts from scratch.
 We tried the hold with quarter codes first. At ss_cold it left only the failure after the operating
 point, but at ff_hot samples 1 and 2 still fell back 20 and 14 times before we stopped them. In half
 or whole codes the hold did not help at ss_cold either (8 fallbacks in codes 0 to 16 in half codes,
-22 in whole codes before we stopped it). With
-KLU (`.options klu`) the sweep ran about 30% faster, but the operating point of ff_hot samples 2 and 3
-failed on a singular matrix in the bias, so the decks keep Sparse.
+22 in whole codes before we stopped it). Four steps a code (0.375, 0.5 and 0.625 of the way and the
+next code) saved no time at ss_cold sample 1 (99 s against 86 s) and fell back three times in the first 100 s
+at ff_hot sample 1. With KLU (`.options klu`) the sweep ran about 30% faster, but the operating point
+of ff_hot samples 2 and 3 failed on a singular matrix in the bias, and with `rshunt=1e12` as well
+sample 3 still failed, so the decks keep Sparse.
 
 The figures agree with the staircase on the same samples (extracted output_core, schematic for the
 other blocks). The staircase figures of ss_cold are from a rerun of the old deck
