@@ -784,7 +784,10 @@ schedule: from each whole code to the next through 0.25, 0.375, 0.5, 0.625 and 0
 step held for two sweep points, with `maxord=1` in the deck. That is 758 points for the 64 codes, read
 at the second point of each whole code. The model bench runs the same sweep and then raises the load
 return by 20 mV at code 63 in two more points, so its output conductance is a DC reading at every
-corner and no second DC analysis starts from scratch.
+corner and no second DC analysis starts from scratch. It reads -1.11 to -1.32 uS a side at ss_cold
+and -0.51 to -0.61 uS at ff_hot (nominal models and samples 1 to 3), close to the -0.86 to -0.92 uS
+at tt, where the transient step had read -35 to -37 uS. The model then misses the transistors by
+0.0009 to 0.0014 LSB in the samples of both corners, as at tt (Timed model, Results).
 
 We tried the hold with quarter codes first. At ss_cold it left only the failure after the operating
 point, but at ff_hot samples 1 and 2 still fell back 20 and 14 times before we stopped them. In half
