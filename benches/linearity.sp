@@ -15,9 +15,15 @@ rloadn outn vdd 50
 
 .control
 * ANALYSIS
+* Every name of the check below is set first, so that a sweep that stops early quits there.
+let finished = 0
+let largest = 0
+let bias_vbn_v = 0
+let bias_vtail_v = 0
+let bias_vcg_v = 0
+let bias_vcas_v = 0
 dc vsweep 0 757 1
 let transfer = v(outp) - v(outn)
-let finished = 0
 if length(transfer) ge 758
   let finished = abs(v(code)[757] - 63) lt 1e-6
 end
