@@ -839,3 +839,11 @@ tenfold. Sparse orders the matrix again at every operating point from scratch, w
 fallback, and here one of them left a poor order. The model bench takes about 20 s more than the
 linearity deck on the same sample (Timed model, Results). The 0 C fallback after the first operating point,
 and the second one in samples 2 and 3 of ss_cold, are left open.
+
+## Linearity figures printed after a failed sweep
+
+When the operating point failed (an ff_hot sample with KLU, above), the linearity deck still printed
+dnl_lsb = 0 and swing_dc_vppd = 63 with stress figures of -100 V. The check before the figures named
+vectors that the failed sweep never made, ngspice skipped the `if` on the error, and the deck ran on.
+The old deck had the same hole in its 27 C branch. The deck now sets every name of the check to a
+failing value before the sweep, and the same failed run then stopped with exit code 1 and no figure.
