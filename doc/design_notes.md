@@ -1107,3 +1107,50 @@ dnl_lsb = 0 and swing_dc_vppd = 63 with stress figures of -100 V. The check befo
 vectors that the failed sweep never made, ngspice skipped the `if` on the error, and the deck ran on.
 The old deck had the same hole in its 27 C branch. The deck now sets every name of the check to a
 failing value before the sweep, and the same failed run then stopped with exit code 1 and no figure.
+
+## Overshoot, ripple and the middle PAM-4 levels with the drawn core
+
+With the extracted output_core the full-scale edges overshot by 19.1% at tt (11% on the schematic), a
+32 GHz ripple of 30 mV rode on the held levels (15 mV on the schematic), and PAM-4 RLM fell to 0.954 at
+tt sample 1. We looked at each with the shortest run that shows it.
+
+- cells_pam4 (lane drivers, cores, bias and line, no clocks or retimers, tt sample 1) gave RLM 0.9796
+  with the schematic core and 0.9532 with the extracted one (841 s), so the shift of code 21 lies in
+  the analog path alone. Sorting the eye-centre samples by the symbol before them shows intersymbol
+  interference of about 25 mV after a full-scale step, of opposite sign in the two views. On the
+  schematic the eye centre falls on the overshoot (+1.1% of the step), with the extracted core in the
+  dip after it (-1.3%). Code 21 follows code 63 in 4 of its 9 symbols and code 0 in only one, so
+  the interference pulls it inside.
+- In the full-scale run (tt, nominal) the far-end overshoot is formed in the line, while the near-end
+  tap barely overshoots. Each steering pair moves its whole current within about 50 mV of the base
+  crossing, so the current edge is a few picoseconds long whatever the base edge, and it excites the
+  ladder near its cutoff. The common emitter of each stage also dips 156 mV at the crossing, and the
+  recharge of its capacitance, which extraction raises by about 125 fF on the 16-unit stage, adds a
+  current spike after the edge.
+
+The residual at the eye centre of the first symbol after a full-scale step, read from the full-scale
+run, follows RLM closely and takes a sixth of the time of a pam4 run, so we used it as the quick figure.
+Every run below is fullscale at tt without mismatch, extracted output_core and schematic for the other
+blocks, with the lane drivers' estimated wire loads still in place unless said.
+
+| Change | Overshoot | Ripple | Eye-centre residual |
+|---|---|---|---|
+| as landed, retimer loads at 84 ohm | 19.1% | 31.6 mV | -2.0% |
+| lane-driver output sinks halved (higher crossing) | 17.6% | 29.6 mV | |
+| shaping MIMs 1.5 times the area | 17.5% | 26.1 mV | -0.4% |
+| lane-driver swing 0.27 V, MIMs scaled to keep the time constant | 15.7% | 26.3 mV | -1.8% |
+| the same with a MIM on each lane driver's common node | 14.4% | 33.9 mV | |
+| swing 0.27 V, MIMs 1.7 times the area | 13.9% | 22.8 mV | |
+| swing about 0.22 V, MIMs 1.6 times the area | 11.1% | 21.7 mV | -1.7% |
+| 20 ohm rppd in series with each tap's padding MIM | 13.7% | 24.4 mV | |
+| 40 ohm | 10.0% | 22.0 mV | |
+| 40 ohm and swing 0.27 V | 6.2% | 18.1 mV | |
+| 65 ohm and swing 0.27 V | 3.5% | 17.7 mV | -1.3% |
+
+Damping the padding works on overshoot and ripple, but it takes the peaking that holds up the line's
+bandwidth. outport at tt gave a cutoff of 24.4, 21.5, 18.7 and 16.1 GHz for 15, 25, 40 and 65 ohm,
+against the specification's 24 GHz, so no damping was kept. A smaller lane-driver swing slows the
+current edge and lowers the emitter dip, but it leaves the eye-centre residual where it was. With the
+real load sizes for 0.22 V (wire loads removed from the lane drivers, as drawn) the pam4 bench gave RLM
+0.943 at tt sample 1 and the staircase a step error of 0.533 LSB, over its 0.5 LSB row, so that was
+not kept either. A MIM on the lane drivers' common node made the ripple worse.
