@@ -14,8 +14,6 @@ xmasterclockn masterdata clkn mastertail vss npn13G2 Nx=1    ; VCE near 0.9 V, n
 xmasterclockp masterlatch clkp mastertail vss npn13G2 Nx=1
 xmastertail mastertail vbn vss vss sg13_hv_nmos w=100u l=0.5u ng=10    ; 2 mA
 xmasterbleed masterdata masterlatch vss rppd w=1u l=1.66u                ; 500 ohm bleed
-cmasterp masterp vss 5f                  ; wiring, estimated
-cmastern mastern vss 5f
 
 * SLAVE, TRANSPARENT WHILE CLOCK HIGH
 xslaveloadp vdd qp vss rppd w=3u l=1.05u
@@ -28,7 +26,5 @@ xslaveclockp slavedata clkp slavetail vss npn13G2 Nx=1
 xslaveclockn slavelatch clkn slavetail vss npn13G2 Nx=1
 xslavetail slavetail vbn vss vss sg13_hv_nmos w=100u l=0.5u ng=10
 xslavebleed slavedata slavelatch vss rppd w=1u l=1.66u
-cslavep qp vss 5f
-cslaven qn vss 5f
 
 .ends retimer

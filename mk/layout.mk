@@ -6,13 +6,20 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: layout
 
-layout: build/gds/output_core.gds
+layout: build/gds/output_core.gds build/gds/retimer.gds
 
 build/gds/output_core.gds: layout/output_core.py layout/kit.py
 	mkdir -p $(@D)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd output=$@ -r $<
 
-layout-picture: doc/output_core.png
+build/gds/retimer.gds: layout/retimer.py layout/kit.py
+	mkdir -p $(@D)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd output=$@ -r $<
+
+layout-picture: doc/output_core.png doc/retimer.png
 
 doc/output_core.png: build/gds/output_core.gds layout/picture.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
+
+doc/retimer.png: build/gds/retimer.gds layout/picture.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
