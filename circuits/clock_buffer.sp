@@ -25,8 +25,6 @@ xcascoden loadp vcascode drainn vss npn13G2 Nx=1 m=2
 * LOADS
 xloadp vdd loadp vss rppd w=6u l=1.8u                ; 85 ohm, 0.42 V swing
 xloadn vdd loadn vss rppd w=6u l=1.8u
-cloadp loadp vss 5f                                  ; wiring, estimated
-cloadn loadn vss 5f
 
 * OUTPUT FOLLOWERS
 xfollowerp vdd loadp clkp vss npn13G2 Nx=1 m=2       ; 1.5 mA an emitter
