@@ -16,6 +16,11 @@ xdut vdd 0 clkinp clkinn ckp ckn vbn clock_buffer
 cspinep ckp 0 30f
 cspinen ckn 0 30f
 
+* The retimers' schematics carry no clock wiring, so their drawn clock lines (17.9 and
+* 17.5 fF in the retimer's extraction) are added here, three retimers a net.
+cretimerwirep ckp 0 54f
+cretimerwiren ckn 0 53f
+
 * INITIAL GUESS
 * The nodesets of the clock_retimer bench, which keep the HBT thermal nodes away
 * from NaN. The values follow the corner through vdd.
