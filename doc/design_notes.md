@@ -726,3 +726,189 @@ Once model/pailine_model.sv was in the repository, `make logic_bench` stopped in
 ZERODLY warnings: the model's delays (k t_d and (2 - k) t_d) are run-time values, one of which is 0 for
 cell 1, and the bench's build turns warnings into errors. The model's own build already passed
 `--sched-zero-delay`, so the logic bench's build now passes it too, and the bench gave 0 failures.
+
+## Retimer layout
+
+The retimer is drawn by layout/retimer.py, which `make layout` runs in KLayout to write
+build/gds/retimer.gds. Its 20 HBTs are the fixed npn13G2 cell of sg13g2_pr.gds, and the tails, loads,
+bleeds and substrate ties are SG13_dev PCells. The cell is 71.6 by 78.3 um.
+
+![retimer as drawn](retimer.png)
+
+The master sits below the slave, and both latches are drawn from one routine, so they are identical
+apart from their nets. Each latch is mirrored about the block's vertical axis. From the bottom of a
+latch up:
+
+- A ptap1 strip under the vss rail.
+- The tail (w=100u ng=10) as two halves of ng=5 under the clock pair, joined on Metal2 so that LVS
+  merges them into the schematic's one device.
+- The clock pair, one npn13G2 each side of the axis at the same distance. The left device feeds the
+  data pair's emitters and the right one the latch pair's.
+- Two Metal3 emitter bars with the 500 ohm bleed on the axis between them.
+- The main row of eight npn13G2 cells. The two copies of each latch-pair device sit next to the axis and
+  the two copies of each data-pair device outside them. The four collectors of each side share one
+  Metal2 bar. The cross-coupling crosses the axis on Metal3 (left collectors to the right latch bases)
+  and on Metal4 (right collectors to the left latch bases).
+- The two loads, mirrored, and the vdd rail.
+
+The left half holds dp, mastern and qp, and the right half dn, masterp and qn, so no signal crosses
+the axis between the latches. The master's outputs climb on Metal4 to the slave's data bases in the
+same columns that bring dp and dn up from the bottom edge and take qp and qn out at the top edge.
+The clock lines enter from the left edge, which faces the clock spine. The master's data-side clock
+device takes clkn and the slave's takes clkp, so each clock net drives one upper and one lower line,
+both of the same length.
+
+| Port | Layer | Where |
+|---|---|---|
+| dp, dn | Metal4 | bottom edge, left and right of the axis |
+| qp, qn | Metal4 | top edge, left and right of the axis |
+| clkp, clkn | Metal4 | two vertical lines on the left edge |
+| vbn | Metal4 | vertical line on the right edge, joined to both tails' gates |
+| vdd, vss | Metal4 | vertical lines on the right edge, joined to both latches' rails |
+
+### Checks
+
+| Check | Result |
+|---|---|
+| KLayout DRC of the PDK (one thread) | no errors |
+| netgen LVS against circuits/retimer.sp | match |
+| extracted wiring capacitance, all nets | 215 fF |
+| planted fault (the outer copy of xmasterdatan with its emitter off the data bar) | caught by LVS |
+
+The schematic no longer carries the estimated loads on masterp, mastern, qp and qn. The drawn ones
+are larger, mostly from the Metal4 columns that join the latches and the crossing of the cross-coupled
+lines.
+
+| Net | Estimate (fF) | Extracted (fF) |
+|---|---|---|
+| masterp, mastern | 5 | 15.5, 15.6 |
+| qp, qn | 5 | 11.3, 11.5 |
+| clkp, clkn | none | 17.9, 17.5 |
+| masterdata, masterlatch | none | 12.6, 10.8 |
+
+Note that each retimer adds about 18 fF of its own clock wiring to each clock net, beside the 30 fF that
+dac_cell.sp allows for the clock spine.
+
+### Data phase window
+
+signoff/retimer.toml judges the retimer alone at tt, ss_cold and ff_hot with two mismatch samples a
+corner. Its retimer_window bench clocks twelve extracted retimers at 16 GHz through four schematic clock
+buffers, three retimers to a buffer with the 30 fF spine of dac_cell, from a 1 Vppd clock through 50 ohm.
+Each retimer takes the same 40 bits of PRBS7 from a 50 ohm source with 15 ps edges, delayed by one
+twelfth of a symbol (5.21 ps) more than the last, so the twelve phases span one symbol from 31.25 ps
+early to 26.04 ps late against the nominal phase of dac_cell, where each bit is centred on a rising
+clock edge. Each output drives a lane_driver_x16 schematic and its 15 fF wire. The deck counts the wrong
+bits of each phase over 32 retimed bits (an output counts as right only 0.1 V or more on the correct
+side, read three quarters of a symbol after the buffered clock edge) and prints the longest run of clean
+phases times the step. The row asks for at least half a symbol (31.25 ps).
+
+Every failing phase lies on the early side, where the data leaves before the sampling instant, because
+the clock buffer delays the sampling instant by 9 to 12 ps. The late side is never reached within the
+sweep, so the window is bounded there by the sweep's last phase and reads 52.08 ps when the first clean
+phase is 20.83 ps early.
+
+| Corner | Sample | Window (ps) | Earliest clean phase (ps) | Errors at nominal phase | Clock buffer delay (ps) | Smallest VCE, nominal retimer (V) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 52.08 | -20.83 | 0 | 9.8 | 0.512 |
+| tt | 2 | 52.08 | -20.83 | 0 | 10.4 | 0.526 |
+| ss_cold | 1 | 52.08 | -20.83 | 0 | 11.2 | 0.538 |
+| ss_cold | 2 | 46.88 | -15.63 | 0 | 11.9 | 0.549 |
+| ff_hot | 1 | 52.08 | -20.83 | 0 | 8.7 | 0.460 |
+| ff_hot | 2 | 52.08 | -20.83 | 0 | 9.2 | 0.472 |
+
+These come from `signoff run signoff/retimer.toml -j 2` on commit 1c2587b (extracted retimer, C only,
+clock buffer and lane driver from their schematics), which passed every check, the planted fault
+included. Each run of the bench took about 3.5 minutes. At tt without mismatch, with the clock buffer's
+schematic still carrying its estimated 5 fF loads, the bench gave the same 52.08 ps on the schematic and
+on the extracted retimer, but the phase 26 ps early lost 10 bits on the schematic and 19 on the extracted
+layout, and the clock buffer's delay rose from 7.9 to 10.2 ps with the retimers' drawn clock wiring. The
+smallest VCE of 0.460 V at ff_hot sample 1 is over the 0.45 V of the whole-circuit row, but not by
+much.
+
+## Clock buffer layout
+
+The clock buffer is drawn by layout/clock_buffer.py into build/gds/clock_buffer.gds. It holds eight
+npn13G2 cells from sg13g2_pr.gds and SG13_dev PCells for every other device. The cell is 86.4 by
+102.5 um.
+
+![clock_buffer as drawn](clock_buffer.png)
+
+The clkinp path (gatep, drainp, loadn, clkn) lies left of the axis and the clkinn path right of it.
+From the bottom up:
+
+- The two 20 by 20 um bias MIMs, cbias2 (vgate over vss) left of the axis and cbias1 (vcascode over vdd)
+  right of it. The clock inputs come in on TopMetal1 at the bottom edge, outside them.
+- The vss rail and the tail (w=250u ng=25), centred on the axis.
+- The sg13_lv pair as four units of w=15u ng=3 in one row, in the order xpairp, xpairn, xpairn, xpairp,
+  so the two devices share their centroid on the axis. The inner units' gate and drain lines leave the
+  pair on Metal4 from the axis, over the outer units.
+- The gate resistors and the 13 by 13 um coupling MIMs, mirrored, on both sides of the pair.
+- The cascode pairs (two cells each side), the loads and a vdd rail, all mirrored. The base bar of the
+  four cascodes is one Metal1 line, vcascode.
+- The followers (two cells each side), a second vdd rail, a vss rail and the two sinks (w=150u ng=15),
+  mirrored. clkn and clkp leave on Metal4 at the top edge, which faces the retimers.
+- The bias divider as three straight rppd strips on the right, beside the Metal4 lines of vss, vdd,
+  vbn, vgate and vcascode.
+
+| Port | Layer | Where |
+|---|---|---|
+| clkinp, clkinn | Metal4 | bottom edge, below the coupling MIMs' TopMetal1 feeds |
+| clkn, clkp | Metal4 | top edge, left and right of the axis |
+| vbn, vdd, vss | Metal4 | vertical lines on the right edge |
+
+| Check | Result |
+|---|---|
+| KLayout DRC of the PDK (one thread) | no errors |
+| netgen LVS against circuits/clock_buffer.sp | match |
+| extracted wiring capacitance, all nets | 323 fF |
+| planted fault (the outer left unit of xpairp with its drain off the drain line) | caught by LVS |
+
+The extraction shows the mirroring. gatep and gaten carry 12.8 and 12.5 fF, drainp and drainn 13.4 and
+13.3 fF, loadp and loadn 6.7 and 6.6 fF (estimated 5 fF, now removed from the schematic), and clkp and
+clkn 21.9 fF each.
+
+### Clock swing and duty cycle
+
+signoff/clock_buffer.toml judges the buffer alone at tt, ss_cold and ff_hot with three mismatch samples
+a corner. Its clock_drive bench drives the extracted buffer from a 1 Vppd, 16 GHz clock through 50 ohm
+and loads it with the 30 fF spine, three retimer schematics retiming PRBS7 into lane driver inputs, and
+the retimers' drawn clock wiring (54 and 53 fF, three times the retimer's extraction), which the
+schematics lack. Over 16 periods after eight of warm-up it reads the smallest peak-to-peak swing of the
+differential clock in one period and the share of the period it spends above zero.
+
+| Corner | Smallest swing (Vppd), worst sample | Duty-cycle error (%), worst sample | Clock buffer delay (ps) |
+|---|---|---|---|
+| tt | 0.691 (sample 3) | 0.72 (sample 3) | 11.2 to 11.8 |
+| ss_cold | 0.712 (sample 3) | 0.80 (sample 3) | 12.7 to 13.5 |
+| ff_hot | 0.636 (sample 3) | 0.70 (sample 3) | 10.0 to 10.5 |
+
+The rows ask for at least 0.6 Vppd and at most 2% from 50%. These come from `signoff run
+signoff/clock_buffer.toml -j 2` on commit e2bf1c7 (extracted clock buffer, C only), which passed every
+check, the planted fault included. Without the retimers' clock wiring (commit 1c2587b) the smallest
+swing was 0.743, 0.790 and 0.678 Vppd at tt, ss_cold and ff_hot, so the wiring takes about 6% of the
+swing. The swing is least at ff_hot, where the load resistors are lowest.
+
+## Retimer tail halves that LVS would not merge
+
+The first retimer layout joined each tail half's drain only to the clock device above it, so LVS found
+four sg13_hv_nmos against the schematic's two and two tail nets in each latch. A Metal2 strap now joins
+the two drain bars under the clock pair, and the halves merge.
+
+## Bleed resistor against the latch pair
+
+DRC failed Sal.d (0.20 um from SalBlock to unrelated Activ) and npnG2.d2 (0.90 um from unrelated
+SalBlock to an HBT's TRANS) where the bleed on the axis came within 0.2 um of the inner main-row cells,
+and then pSD.b (0.31 um pSD notch) between the bleed's and the cells' pSD. The main row now sits
+30.4 um above the latch's base, 1.9 um higher than first drawn, which clears all three.
+
+## Slave rails at the master's height
+
+The first full retimer layout drew the slave's vdd rail and the top of its q columns from an absolute
+height, so they landed on the master's rail. LVS found masterp and mastern merged into qn and qp, and
+the slave loads' vdd ends open. Every height in a latch is now taken from the latch's own base.
+
+## Clock buffer load taps against the cascode collectors
+
+DRC failed M1.b (0.18 um Metal1 space) with 0.095 um between the 6 um wide Metal1 tap of each load and
+the collector pads of the cascode cells at 10 and 18 um from the axis. The taps are now 4 um wide and
+centred on the loads.
