@@ -818,7 +818,7 @@ phase is 20.83 ps early.
 
 These come from `signoff run signoff/retimer.toml -j 2` on commit 1c2587b (extracted retimer, C only,
 clock buffer and lane driver from their schematics), which passed every check, the planted fault
-included. Each run of the bench took about 3.5 minutes. At tt without mismatch, with the clock buffer's
+included. Each run of the bench took 3 to 5 minutes, two at a time. At tt without mismatch, with the clock buffer's
 schematic still carrying its estimated 5 fF loads, the bench gave the same 52.08 ps on the schematic and
 on the extracted retimer, but the phase 26 ps early lost 10 bits on the schematic and 19 on the extracted
 layout, and the clock buffer's delay rose from 7.9 to 10.2 ps with the retimers' drawn clock wiring. The
@@ -885,8 +885,8 @@ differential clock in one period and the share of the period it spends above zer
 The rows ask for at least 0.6 Vppd and at most 2% from 50%. These come from `signoff run
 signoff/clock_buffer.toml -j 2` on commit e2bf1c7 (extracted clock buffer, C only), which passed every
 check, the planted fault included. Without the retimers' clock wiring (commit 1c2587b) the smallest
-swing was 0.743, 0.790 and 0.678 Vppd at tt, ss_cold and ff_hot, so the wiring takes about 6% of the
-swing. The swing is least at ff_hot, where the load resistors are lowest.
+swing was 0.743, 0.790 and 0.678 Vppd at tt, ss_cold and ff_hot, so the wiring takes 6 to 10% of the
+swing.
 
 ## Retimer tail halves that LVS would not merge
 
