@@ -34,7 +34,7 @@ CROSS_TAP_X = 10.0                              # collector taps of the cross-co
 
 TAIL_Y = 3.5
 CLOCK_Y = 20.5
-MAIN_Y = 30.4
+MAIN_Y = CLOCK_Y + BLEED_L + 8.24                # bleed's pSD 0.6 um under the main row's
 RAIL_LEFT, RAIL_RIGHT = -31.0, 37.2
 CLOCK_EDGE_X = {"upper": -34.4, "lower": -32.9}  # left edge of the vertical clock lines
 VBN_X, VDD_X, VSS_X = 31.0, 32.6, 35.2          # left edge of the vertical lines on the right
