@@ -16,7 +16,7 @@ SINK_W, SINK_L, SINK_NG = 150.0, 0.5, 15        # xsinkp sg13_hv_nmos w=150u l=0
 LOAD_W, LOAD_L = 6.0, 1.8                       # xloadp rppd w=6u l=1.8u
 GATE_W, GATE_L = 2.0, 1.8                       # xrgatep rppd w=2u l=1.8u
 BIAS_W = 1.0                                    # xrbias1 to xrbias3 rppd w=1u
-BIAS_L = (8.0, 23.3, 31.6)                      # xrbias1, xrbias2, xrbias3 l
+BIAS_L = (8.0, 23.3, 31.6)                      # xrbias1, xrbias2, xrbias3 lengths
 COUPLE_SIDE = 13.0                              # xcouplep cap_cmim w=13u l=13u
 BIAS_CAP_SIDE = 20.0                            # xcbias1 cap_cmim w=20u l=20u
 
@@ -113,9 +113,8 @@ box("m1", tail["gate"][0], tail["gate"][1], VBN_X + 1.0, tail["gate"][3])
 stack(1, 4, VBN_X, tail["gate"][1] - 0.2, VBN_X + 1.0, tail["gate"][3] + 0.2)
 
 # INTERDIGITATED PAIR
-# Units gaten, gatep | gatep, gaten from the axis outwards would not be common-centroid,
-# so the order is gatep, gaten | gaten, gatep: the outer units belong to xpairp and
-# the inner ones to xpairn, in an ABBA row centred on the axis.
+# Two units a device in one row, xpairp outside and xpairn inside, so that both
+# devices have their centroid on the axis.
 units = {}
 pair_activ, _, _ = canvas.geometry(pair_cell)
 for net, left in PAIR_UNITS:

@@ -126,7 +126,7 @@ def latch(y0):
             box("m1", base[0], ym - 1.6, base[1], ym - 1.02)
         box("m2", side * (LATCH_X[0] - 0.925), ym + 1.3, side * (DATA_X[1] + 0.925), ym + 2.2)
 
-        # base taps between the copies
+        # Base taps between the copies
         for x in (CROSS_X, PORT_X):
             box("m1", side * x - 0.4, ym - 1.6, side * x + 0.4, ym + 0.4)
 
