@@ -912,3 +912,19 @@ the slave loads' vdd ends open. Every height in a latch is now taken from the la
 DRC failed M1.b (0.18 um Metal1 space) with 0.095 um between the 6 um wide Metal1 tap of each load and
 the collector pads of the cascode cells at 10 and 18 um from the axis. The taps are now 4 um wide and
 centred on the loads.
+
+## Smallest retimer VCE without the estimated loads
+
+Removing the estimated 5 fF loads from the retimer and clock buffer schematics moved the whole-circuit
+row on the smallest retimer VCE during the full-scale run below its limit at ff_hot sample 1. With
+`signoff sim signoff/pailine.toml fullscale --corner ff_hot --samples 2` on commit 8c2ec02 (every block
+from its schematic except output_core), sample 1 gave 0.4473 V against 0.4506 V in the CI run of commit
+a00fc0d, and sample 2 gave 0.4610 V. The limit is 0.45 V. The lighter collector nodes switch faster
+and dip lower.
+
+We then ran the same bench from a copy of signoff/pailine.toml under build/ that gives both blocks their
+layout keys, so the extracted retimer and clock buffer sit in all three cells. Sample 2 gave 0.4588 V
+and took 586 s against 377 s on the schematics. Sample 1 did not finish within the bench's 12 minutes on
+a machine shared with other runs. The extracted collector nodes carry 11 to 16 fF, more than the
+estimates, so the drawn retimer is closer to the CI figure than the bare schematic, but the margin stays
+under 2%. The retimer's loads and bleeds are the sizes to change for it.
