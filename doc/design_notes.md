@@ -925,6 +925,6 @@ and dip lower.
 We then ran the same bench from a copy of signoff/pailine.toml under build/ that gives both blocks their
 layout keys, so the extracted retimer and clock buffer sit in all three cells. Sample 2 gave 0.4588 V
 and took 586 s against 377 s on the schematics. Sample 1 did not finish within the bench's 12 minutes on
-a machine shared with other runs. The extracted collector nodes carry 11 to 16 fF, more than the
-estimates, so the drawn retimer is closer to the CI figure than the bare schematic, but the margin stays
-under 2%. The retimer's loads and bleeds are the sizes to change for it.
+a machine shared with other runs. Sample 2 is 2 mV lower with the drawn blocks than on the schematics,
+so the drawn wiring does not restore the margin either. The retimer's loads and bleeds are the sizes to
+change for it.
