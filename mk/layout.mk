@@ -4,13 +4,13 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout layout-picture
 
-LANE_DRIVERS := build/gds/lane_driver_x16.gds build/gds/lane_driver_x4.gds build/gds/lane_driver_x1.gds
+BLOCKS := output_core retimer clock_buffer lane_driver_x16 lane_driver_x4 lane_driver_x1
 
 all: layout
 
-layout: build/gds/output_core.gds $(LANE_DRIVERS)
+layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/output_core.gds: layout/output_core.py layout/kit.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(@D)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd output=$@ -r $<
 
@@ -19,10 +19,7 @@ build/gds/lane_driver_x%.gds: layout/lane_driver.py layout/kit.py
 	mkdir -p $(@D)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd size=$* -rd output=$@ -r $<
 
-layout-picture: doc/output_core.png doc/lane_driver_x16.png doc/lane_driver_x4.png doc/lane_driver_x1.png
+layout-picture: $(BLOCKS:%=doc/%.png)
 
-doc/output_core.png: build/gds/output_core.gds layout/picture.py
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
-
-doc/lane_driver_x%.png: build/gds/lane_driver_x%.gds layout/picture.py
+doc/%.png: build/gds/%.gds layout/picture.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
