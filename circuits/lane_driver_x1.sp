@@ -24,8 +24,8 @@ xsourceoutp outp vbn vss vss sg13_hv_nmos w=25u l=0.5u ng=2       ; 0.5 mA
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=25u l=0.5u ng=2
 
 * EDGE SHAPING
-* Stretches the load time constant by 6 ps, so the steering currents carry little
-* energy near the line's cutoff, where each tap rings with its own phase at the load.
-xshape loadp loadn cap_cmim w=1.85u l=1.85u
+* Stretches the load time constant by 12 ps, 3 ps more than the 16 driver, so that at a
+* major carry this stage turns off no earlier than the 16 stage turns on.
+xshape loadp loadn cap_cmim w=2.62u l=2.62u
 
 .ends lane_driver_x1

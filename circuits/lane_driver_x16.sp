@@ -24,8 +24,9 @@ xsourceoutp outp vbn vss vss sg13_hv_nmos w=90u l=0.5u ng=9       ; 1.8 mA, slew
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=90u l=0.5u ng=9
 
 * EDGE SHAPING
-* Stretches the load time constant by 6 ps, so the steering currents carry little
-* energy near the line's cutoff, where each tap rings with its own phase at the load.
-xshape loadp loadn cap_cmim w=2.96u l=2.96u
+* Stretches the load time constant by 9 ps, so the ringing of the line after an edge
+* has died down at the eye centre. The 4 and 1 drivers get 12 ps, so that at a major
+* carry their stages turn off no earlier than the 16 stage turns on.
+xshape loadp loadn cap_cmim w=3.63u l=3.63u
 
 .ends lane_driver_x16

@@ -24,8 +24,8 @@ xsourceoutp outp vbn vss vss sg13_hv_nmos w=42.5u l=0.5u ng=4     ; 0.85 mA
 xsourceoutn outn vbn vss vss sg13_hv_nmos w=42.5u l=0.5u ng=4
 
 * EDGE SHAPING
-* Stretches the load time constant by 6 ps, so the steering currents carry little
-* energy near the line's cutoff, where each tap rings with its own phase at the load.
-xshape loadp loadn cap_cmim w=2.17u l=2.17u
+* Stretches the load time constant by 12 ps, 3 ps more than the 16 driver, so that at a
+* major carry this stage turns off no earlier than the 16 stage turns on.
+xshape loadp loadn cap_cmim w=3.07u l=3.07u
 
 .ends lane_driver_x4

@@ -21,7 +21,7 @@ SIZES = {
         "follower": 2,                  # xoutputp, xoutputn
         "load": ("2u", "1.42u"),        # xloadp, xloadn
         "common": ("6u", "1.95u"),      # xcommon
-        "shape": "2.96u",               # xshape
+        "shape": "3.63u",               # xshape
     },
     "x4": {
         "input_sink": ("12.5u", 1),
@@ -31,7 +31,7 @@ SIZES = {
         "follower": 1,
         "load": ("1u", "1.42u"),
         "common": ("3u", "2.04u"),
-        "shape": "2.17u",
+        "shape": "3.07u",
     },
     "x1": {
         "input_sink": ("10u", 1),
@@ -41,7 +41,7 @@ SIZES = {
         "follower": 1,
         "load": ("1u", "1.99u"),
         "common": ("2u", "2.14u"),
-        "shape": "1.85u",
+        "shape": "2.62u",
     },
 }
 LENGTH = "0.5u"                         # every sink

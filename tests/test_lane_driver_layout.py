@@ -55,7 +55,7 @@ def test_known_sizes_of_the_x16_driver():
 
 
 def test_a_changed_size_is_seen():
-    text = (ROOT / "circuits" / "lane_driver_x4.sp").read_text().replace("w=2.17u l=2.17u", "w=2.5u l=2.5u")
+    text = (ROOT / "circuits" / "lane_driver_x4.sp").read_text().replace("w=3.07u l=3.07u", "w=2.5u l=2.5u")
     assert schematic_sizes(text) != drawn_sizes()["x4"]
 
 
