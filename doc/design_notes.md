@@ -742,15 +742,21 @@ Vbe minus the swing, and the swing is the lever. We tried these loads and bleeds
 | l = 0.90 um | 500 ohm | 0.241 V | 0.485 V | 4.80 ps |
 | l = 0.80 um | 500 ohm | 0.222 V | 0.505 V | 4.54 ps |
 | l = 0.85 um | 330 ohm | 0.231 V | 0.503 V | 4.32 ps |
-| l = 0.75 um, 84 ohm (built) | 500 ohm | 0.212 V | 0.514 V | 4.40 ps |
-| l = 0.70 um | 500 ohm | 0.203 V | 0.524 V | 4.24 ps |
+| l = 0.75 um, 84 ohm | 500 ohm | 0.212 V | 0.514 V | 4.40 ps |
+| l = 0.70 um, 80 ohm (built) | 500 ohm | 0.203 V | 0.524 V | 4.24 ps |
 
 A smaller bleed also helps, but it takes current from the held side of a latch, so we kept the 500 ohm
-bleed and shortened the loads to 84 ohm. The 0.21 V swing still switches the lane drivers' pairs to
-within 0.2% at 85 C. The clock_retimer bench then gave 0.514 to 0.605 V over tt, ss_cold and ff_hot
+bleed and shortened the loads, first to 84 ohm. The 0.21 V swing still switches the lane drivers' pairs
+to within 0.2% at 85 C. The clock_retimer bench then gave 0.514 to 0.605 V over tt, ss_cold and ff_hot
 with two samples each and no wrong bit (`signoff sim signoff/pailine.toml clock_retimer --corner
 tt,ss_cold,ff_hot --samples 2`, schematic), and the full-scale run at ff_hot gave 0.5095 and 0.5212 V
 in samples 1 and 2 (extracted output_core, schematic for the rest).
+
+Taking the retimer's estimated wire loads out of its schematic, once it was drawn, cost about 3 mV at
+ff_hot, and its drawn wiring (15.5 fF on the master's outputs, 11.4 fF on q) about 2 mV more, which
+left too little over 0.50 V. We shortened the loads to 80 ohm (l = 0.70 um, 0.20 V swing), and the
+clock_retimer bench then gave 0.522 to 0.613 V over the three corners with two samples each, with no
+wrong bit (schematic retimer without wire loads).
 
 ## Clock buffer pair VDS at ff_hot
 
@@ -896,6 +902,16 @@ The swing follows the sample in all three drivers at once (sample 1 is the highe
 spread comes mostly from the bias block's vbn rather than from the drivers. Overshoot at the bases stays
 under 1% of the step in every run (largest 0.85%, x16 at ff_hot). The drawn drivers' edges are slower than the schematic's, which the
 next section takes apart.
+
+### Edge rows after the longer shaping
+
+The margin work lengthened the shaping MIMs (section "Overshoot, ripple and the middle PAM-4 levels with
+the drawn core"), so the drawn drivers' edges went to 17.7 to 23.5 ps (x16), 20.0 to 28.2 ps (x4) and
+21.3 to 29.0 ps (x1) over the three corners with 3 samples (`signoff run signoff/lane_drivers.toml`,
+extracted drivers and core), and the first window of 11 to 24 ps no longer fitted the design. The edge
+rows now take 14 to 28 ps for x16 and 16 to 34 ps for x4 and x1. Each lower limit still sits over the
+edge that a driver without its MIM gives at ff_hot (11.8, 9.7 and 10.6 ps), so a lost MIM now fails in
+all three drivers.
 
 ## Drawn lane drivers slower than their schematic
 
