@@ -168,7 +168,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 The project needs these tools on PATH: `signoff` (the sign-off command; only SIGNOFF PASS is signed off),
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator 5, Yosys, OpenROAD, KLayout, make and
 Python 3, with the IHP SG13G2 kit under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME. `make setup` (which both commands run first) puts numpy, matplotlib and pytest from PyPI
-into .venv. `make all` also draws output_core (build/gds/output_core.gds). One bench runs alone with
+into .venv. `make all` also draws the six drawn blocks into build/gds/, and `make layout-picture` their pictures into doc/. One bench runs alone with
 `signoff sim signoff/pailine.toml BENCH --corner tt`, and `make crossed` runs each block's shortest bench
 at the crossed corners and writes doc/crossed_corners.md (outside CI).
 
@@ -177,13 +177,13 @@ at the crossed corners and writes doc/crossed_corners.md (outside CI).
 | Folder | Contents |
 |---|---|
 | circuits/ | one ngspice subcircuit a block; dac_cell and pailine are the levels above; line_inductor.lib models the line's spirals |
-| layout/ | the KLayout script that draws output_core, and the one that draws its picture |
+| layout/ | the KLayout scripts that draw output_core, the retimer, the clock buffer and the three lane drivers (one script for the three sizes), their shared drawing primitives (kit.py), and the script that draws a block's picture |
 | rtl/ | the code-to-lane map and the registered encoder |
 | model/ | the timed real-number model (Verilator) and its bench top |
 | flow/ | the encoder's OpenROAD flow script, its settings, constraints and the reading of its reports |
 | benches/ | ngspice decks, the model's command bench, the static decks' wiring generator, the encoder's benches (benches/logic), the d_cosim stimulus harness, stress probes, the scripts that reduce transient data, and the crossed-corner configuration |
-| signoff/ | the sign-off configurations (pailine, and output_core alone), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (pailine, and output_core, retimer, clock_buffer and lane_drivers alone), the locked limits and the pending list |
 | tests/ | tests of the scripts, the map and the layout; tests/cases holds inputs written here, tests/faults the planted faults |
-| tools/ | the run-time record that CI prints, the crossed-corner table and the datasheet's plots |
+| tools/ | the run-time record that CI prints, the crossed-corner and results tables and the datasheet's plots |
 | mk/ | make rules for the logic, the stress probes, the static wiring, the model, the flow and the layout |
 | doc/ | datasheet, model and encoder notes, design review, design notes, crossed corners, run times and the plots |

@@ -1372,3 +1372,23 @@ and took 586 s against 377 s on the schematics. Sample 1 did not finish within t
 a machine shared with other runs. Sample 2 is 2 mV lower with the drawn blocks than on the schematics,
 so the drawn wiring does not restore the margin either. The retimer's loads and bleeds are the sizes to
 change for it.
+
+The eye-centre residual pointed at the shaping MIMs, so we ran the pam4 and staircase benches on them
+(tt, extracted output_core, lane drivers without their estimated wire loads as they are now drawn,
+schematic for the other blocks).
+
+| Shaping MIMs (area against the 6 ps form) | RLM, samples 1 and 2 | Step error |
+|---|---|---|
+| 1.5 times in every driver | 0.9720 and 0.9753 | 0.552 LSB |
+| 1.3 times in x16, 1.8 times in x4 and x1 | 0.9673 and (not finished) | 0.378 LSB |
+| 1.5 times in x16, 2.0 times in x4 and x1 (built) | 0.9793 and 0.9765 | 0.410 LSB |
+
+With the same MIM in every driver the step error went over its 0.5 LSB row at the major carries (30 to
+31 and 31 to 32 at the 0.75-symbol reading point), where the weight-4 and weight-1 stages turn off a
+little before the weight-16 stage turns on. The x4 and x1 drivers are lighter than x16 and so a few
+picoseconds faster. Slowing them 3 ps more than x16 lines the two up and took the step error to
+0.410 LSB, under the landed design's 0.400 LSB with wire loads. The built form stretches the load time
+constant by 9 ps in x16 and 12 ps in x4 and x1. At ff_hot it gave RLM 0.9815 in sample 2 (sample 1 and
+both ss_cold samples ran out of the bench's 25 minutes on a machine loaded with other runs), and
+fullscale at ff_hot without mismatch gave 21.3% overshoot, 32.6 mV ripple and a smallest retimer VCE of
+0.525 V. The overshoot and ripple targets stay open in signoff/pending with these attempts.
