@@ -125,16 +125,47 @@ current off by 7%, then by 3%"), and R_T is the termination's design value at th
 model. ss_cold keeps the least margin, because its unit current is lowest while its larger R_T gives back
 only part of it.
 
-### Drawn output core
+### Drawn blocks
 
-![output_core as drawn](doc/output_core.png)
+Six blocks are drawn, each by a short KLayout script under layout/ from the kit's PCells and its fixed
+npn13G2 cell, and each has a configuration of its own that runs DRC (the kit's KLayout deck), netgen
+LVS, Magic's C-only extraction and one row on the block alone at tt, ss_cold and ff_hot with mismatch
+samples. The figures below are from the same CI run.
 
-output_core is 175.5 by 101.1 um. Its 21 tail units sit in a 5 by 5 common-centroid array with the
-1-unit in the centre, the 4-unit stage on its diagonal neighbours, the 16-unit stage around them and
-dummies at the corners. The steering pairs and cascodes (44 npn13G2 cells from the kit) are mirrored about
-the array's axis. `signoff run signoff/output_core.toml` in the same CI run passed DRC (kit KLayout deck),
-netgen LVS and the stage ratio row at tt, ss_cold and ff_hot with 10 samples each (worst 1.15%,
-limit 4%), and caught the planted open tail unit. layout/picture.py draws the picture from the GDS.
+| Block | Size | Own row, worst (limit) | Planted layout fault, caught by LVS |
+|---|---|---|---|
+| output_core | 175.5 x 101.1 um, 17,743 um2 | stage current ratio error 1.15% (at most 4%) | one tail unit's drain left open |
+| retimer | 71.6 x 77.6 um, RETIMER_AREA um2 | RETIMER_ROW | outer copy of one master data device with its emitter off the data bar |
+| clock_buffer | 86.4 x 102.5 um, 8,856 um2 | clock swing at the retimers 0.633 Vppd (at least 0.6), duty-cycle error 0.81% (at most 2%) | one pair unit's drain left off its line |
+| lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.662 Vppd (at least 0.55), 20 to 80% edges 17.7 to 23.5 ps (14 to 28 ps) | |
+| lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.661 Vppd (at least 0.55), edges 20.0 to 28.2 ps (16 to 34 ps) | |
+| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.669 Vppd (at least 0.55), edges 21.3 to 29.0 ps (16 to 34 ps) | |
+
+In output_core the 21 tail units sit in a 5 by 5 common-centroid array with the 1-unit in the centre,
+the 4-unit stage on its diagonal neighbours and the 16-unit stage around them, and the steering pairs and
+cascodes are mirrored about the array's axis. The retimer's master and slave are each mirrored about the
+block's axis, with data in at the bottom, q out at the top and the clock from the spine side. The clock
+buffer's sg13_lv pair is four units in a p, n, n, p row centred on the axis, with its cascodes,
+followers, coupling MIMs and gate resistors mirrored. The lane drivers' pair, followers and loads are
+mirrored with the shaping MIM between the loads, and their outputs leave at the top edge, towards the
+steering bases.
+
+Only output_core is simulated from its extraction in the whole circuit so far. The retimer, the clock
+buffer and the lane drivers are signed off alone, and pailine still simulates them from their
+schematics, which no longer carry their own estimated wire loads, because LVS refuses ideal
+capacitors. Their drawn nets are heavier than those estimates (15.5 fF on the retimer's master outputs
+against 5 fF, 9.7 fF on the x16 driver's load nodes against 4 fF). A whole-circuit run with all of them
+extracted did not finish within the benches' time-outs on a loaded machine (pam4 at tt was stopped at
+its 25-minute time-out after more than 13 CPU minutes, where it took 10.6 minutes with output_core alone
+in the previous CI run), so they go into pailine one kind at a time in the next step, with the bench
+time-outs raised for it. signoff/pending keeps this as drawn_path.
+
+![output_core](doc/output_core.png)
+![retimer](doc/retimer.png) ![clock_buffer](doc/clock_buffer.png)
+![lane_driver_x16](doc/lane_driver_x16.png)
+
+layout/picture.py draws each picture from the block's GDS (`make layout-picture`); doc/ also holds
+those of the x4 and x1 drivers.
 
 ### Eyes
 
