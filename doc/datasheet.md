@@ -185,13 +185,27 @@ merit is 0.141 GBd at 1.818 Vppd.
 
 ## Layout
 
+Six blocks are drawn by short KLayout scripts from the kit's PCells and its fixed npn13G2 cell, and each
+passes DRC in the kit's KLayout deck, netgen LVS, Magic's C-only extraction and a row of its own in its
+own configuration (the figures are from the CI run above).
+
+| Block | Size | Area | Simulated in the whole circuit from |
+|---|---|---|---|
+| output_core | 175.5 x 101.1 um | 17,743 um2 | its extraction, in all three cells |
+| retimer | 71.6 x 77.6 um | RETIMER_AREA um2 | its schematic, without its estimated wire loads |
+| clock_buffer | 86.4 x 102.5 um | 8,856 um2 | its schematic, without its estimated wire loads |
+| lane_driver_x16 | 82.0 x 41.0 um | 3,362 um2 | its schematic, without its estimated wire loads |
+| lane_driver_x4 | 50.0 x 43.6 um | 2,180 um2 | its schematic, without its estimated wire loads |
+| lane_driver_x1 | 50.0 x 44.3 um | 2,213 um2 | its schematic, without its estimated wire loads |
+
+Nine retimers, three clock buffers and three drivers of each size make TOTAL_AREA um2 of drawn blocks
+in the three cells, before the line, the bias block and the wiring between blocks.
+
 ![output_core as drawn](output_core.png)
 
-Only output_core is drawn, from the kit's nmos and nmosHV PCells and 44 fixed npn13G2 cells, 175.5 by
-101.1 um. Its 21 tail units sit in a 5 by 5 common-centroid array, and the steering pairs and cascodes
-are mirrored about the array's axis. In the same CI run `signoff run signoff/output_core.toml` passed
-DRC, netgen LVS, C-only extraction and the stage ratio row (worst 1.15% against 4% at three corners
-with 10 samples), and caught the planted open tail unit.
+output_core's 21 tail units sit in a 5 by 5 common-centroid array, and the steering pairs and cascodes are
+mirrored about the array's axis. The retimer, the clock buffer and the lane drivers are mirrored about
+their own axes, and the clock buffer's sg13_lv pair is interdigitated about it (README, "Drawn blocks").
 
 ## Changes from the seven-cell form
 
