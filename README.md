@@ -171,9 +171,13 @@ those of the x4 and x1 drivers.
 
 ![PAM-4 and PAM-8 eyes at tt](doc/eye.png)
 
-The eyes above are from `make eye` at tt on 2026-12-21 (extracted output_core, no mismatch, 255 PRBS7
-symbols each after warm-up), drawn by benches/post/eye.py, which made doc/eye.png. The inner eye height
-is 548 mV for PAM-4 and 203 mV for PAM-8, and the latency from cell 1's lanes to the load is 82.5 ps.
+The eyes above are from `make eye` at tt on 2026-12-21 (commit 9d03ecd, extracted output_core, the
+other blocks from their schematics, no mismatch), drawn by benches/post/eye.py, which made doc/eye.png.
+Each bench plays one period of PRBS7 after the warm-up, 127 symbols, because the PAM-4 and PAM-8 symbol
+sequences both repeat every 127 symbols. The inner eye height is 576 mV for PAM-4 and 232 mV for PAM-8,
+and the latency from cell 1's lanes to the load is 82 ps. The run took 48 minutes of wall time while a
+CI run shared the 8 cores (ngspice reported 2895 s for the PAM-4 bench and 2677 s for the PAM-8 bench),
+so the halved pattern did not show as a halved time there.
 
 ## Ports
 
@@ -193,7 +197,7 @@ stage's current into outn, so v(outp) - v(outn) rises with the code.
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
-- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, side by side on one core each, and draws both eyes into build/eye/eye.png. It took 51 minutes on an 8-core machine on 2026-12-21 (ngspice reported 3042 s for the PAM-4 bench and 2772 s for the PAM-8 bench while other runs shared the cores).
+- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, side by side on one core each, and draws both eyes into build/eye/eye.png. It took 48 minutes on an 8-core machine on 2026-12-21 while a CI run shared the cores (ngspice reported 2895 s for the PAM-4 bench and 2677 s for the PAM-8 bench).
 - `make check` passes the tests: the measurement scripts' tests, then `signoff run` on each configuration in signoff/.
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only SIGNOFF PASS is signed off),
