@@ -78,3 +78,22 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert table.main([str(tmp_path / "values.csv"), str(tmp_path / "limits.toml")]) == 1
+
+
+def test_drawn_cells_name_the_view(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(LIMITS + """
+[library]
+cells = ["retimer", "bias"]
+schematic = "circuits/{cell}.sp"
+
+[[cell]]
+name = "output_core"
+layout = "build/gds/output_core.gds"
+""")
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nswing,tt,1.8,V,schematic\nsfdr,tt,51,dBc,schematic\n")
+    text = table.render(read_rows([config]), table.read_places(values), table.drawn_cells([config]))
+    assert "| extracted output_core, schematic for the rest | met |" in text
+    assert "| model | met |" in text
+    assert table.drawn_cells([config]) == {"output_core"}

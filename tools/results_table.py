@@ -3,6 +3,8 @@
 import argparse
 import csv
 import sys
+import tomllib
+from pathlib import Path
 
 import corner_table
 from corner_table import InputError
@@ -35,6 +37,25 @@ def read_places(path):
     return places
 
 
+def drawn_cells(configs):
+    """Cells that a configuration simulates from their layout."""
+    drawn = set()
+    for config in configs:
+        try:
+            data = tomllib.loads(Path(config).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise InputError(f"{config}: {error}")
+        library = data.get("library", {})
+        if library.get("layout"):
+            drawn.update(library.get("cells", []))
+        for cell in data.get("cell", []):
+            if cell.get("layout"):
+                drawn.add(cell["name"])
+            elif "layout" in cell:
+                drawn.discard(cell["name"])
+    return drawn
+
+
 def margin(limits, value):
     """Distance of a value from its nearest limit, as a share of that limit, or None for a zero limit."""
     shares = []
@@ -48,13 +69,19 @@ def margin(limits, value):
     return min(shares) if shares else None
 
 
-def view(limits, netlists):
+def view(limits, netlists, drawn):
+    """The model, the logic, or the transistors with the drawn cells named.
+
+    In a configuration of kind models signoff records every transistor run as "schematic", even
+    where a cell has its layout key, so the drawn cells are taken from the configuration instead."""
     bench = limits["figure"].split(".")[0]
     if bench in VIEWS:
         return VIEWS[bench]
     names = {NETLISTS.get(netlist, netlist) for netlist in netlists}
     if not names or "" in names:
         raise InputError(f"{limits['figure']}: no netlist recorded")
+    if drawn:
+        return "extracted " + ", ".join(sorted(drawn)) + ", schematic for the rest"
     return " and ".join(sorted(names))
 
 
@@ -67,7 +94,7 @@ def status(limits, share, value):
     return text + (" (stretch)" if limits["stretch"] else "")
 
 
-def render(rows, places):
+def render(rows, places, drawn=frozenset()):
     lines = ["| Row | Limit | Worst | Unit | Where | Margin | View | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for name, limits in rows.items():
@@ -82,7 +109,7 @@ def render(rows, places):
             margin_text = ""
         lines.append(f"| {limits['about']} | {corner_table.limit_text(limits)} | {worst_value:.5g} | "
                      f"{limits['unit']} | {where} | {margin_text} | "
-                     f"{view(limits, [netlist for _, _, netlist in found])} | "
+                     f"{view(limits, [netlist for _, _, netlist in found], drawn)} | "
                      f"{status(limits, share, worst_value)} |")
     return "\n".join(lines) + "\n"
 
@@ -93,7 +120,8 @@ def main(argv=None):
     parser.add_argument("configs", nargs="+", help="configurations and limits files that hold the rows")
     args = parser.parse_args(argv)
     try:
-        sys.stdout.write(render(corner_table.read_rows(args.configs), read_places(args.values)))
+        sys.stdout.write(render(corner_table.read_rows(args.configs), read_places(args.values),
+                                drawn_cells(args.configs)))
     except InputError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
