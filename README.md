@@ -32,78 +32,85 @@ One side of the differential line is drawn. The other side is the same, with its
 ## Results
 
 In every transistor run below, output_core is simulated in all three cells from its drawn layout (Magic's
-C-only extraction through signoff), and every other block from its schematic. Model rows come from the
-timed real-number model with the parameters of the same corner and sample, and the logic and flow rows
-from the encoder. The table is signoff's specification table from `signoff run signoff/pailine.toml` in
-the CI run of 2026-12-21 on a clean clone (commit a00fc0d), which ended SIGNOFF PASS, as did
-output_core alone. signoff's table says "on the schematic" for every row, although output_core is
-extracted in those runs (its banner leaves output_core out of the blocks simulated as schematics, and
-signoff/pending keeps this as a tool item). Worst is taken over the corners and mismatch samples that the
-row names. The same run caught all three planted faults of this configuration: the dead lane (cell 3's
-weight-1 lane left unconnected at the top level) by step_error at 2.19 LSB, the crossed lanes (cell 2's
-weight-16 and weight-4 lanes crossed at the top level) by sfdr at 13.24 dBc in all 9 runs, and the
-uncentred encoder map by logic_bench with 381,677 failed checks. Each block's shortest bench also ran at
-the crossed corners outside CI (`make crossed`), and every figure there met its rows
-(doc/crossed_corners.md). doc/datasheet.md gives the same results by corner.
+C-only extraction through signoff), and every other block from its schematic. The retimer, the clock
+buffer and the lane drivers are drawn too, and pass their own configurations, but the whole circuit does
+not take their extraction yet ("Drawn blocks" below). Model rows come from the timed real-number model
+with the parameters of the same corner and sample, and the logic and flow rows from the encoder. The
+table is made by tools/results_table.py from the values of `signoff run signoff/pailine.toml` in the CI
+run of 2026-12-21 on a clean clone (commit 9d03ecd), with every row of the specification, the project's
+rows and the margin targets. Worst is taken over the corners and mismatch samples that the row names, and
+the margin is the worst figure's distance from its limit as a share of the limit (none for a zero limit).
+signoff's own table says "on the schematic" for every row, although output_core is extracted in those
+runs, and signoff/pending keeps this as a tool item. FAULTS_SENTENCE
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Row | Limit | Worst | Unit | Where | Margin | View | Status |
 |---|---|---|---|---|---|---|---|
-| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 | 1.7938 | V | ss_cold sample 2 | 1.7938 | 1.8816 | met on the schematic |
-| DNL over all 64 codes before any cell-order calibration | at most 0.5 | 0.060506 | LSB | ss_cold sample 6 | 0.010037 | 0.060506 | met on the schematic |
-| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 | 0.035896 | LSB | ss_cold sample 4 | 0.008792 | 0.035896 | met on the schematic |
-| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -18.366 | dB | ss_cold sample 1 | -22.581 | -18.366 | met on the schematic |
-| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 | 0.95393 |  | tt sample 1 | 0.95393 | 0.98712 | met on the schematic |
-| supply power at full-scale swing, terminations included | at most 750 | 470.14 | mW | tt | 470.14 | 470.14 | met on the schematic |
-| whole circuit stepped through all 64 codes at 16 GS/s; a code is wrong when its settled level lies more than 1 LSB from the line through codes 0 and 63 | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| PAM-4 symbols decided wrongly at the eye centre, whole circuit | at most 0 | 0 | symbols | tt sample 1 | 0 | 0 | met on the schematic |
-| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4448 | V | ss_cold sample 1 | 1.3947 | 1.4448 | met on the schematic |
-| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4766 | V | ss_cold sample 1 | 1.4051 | 1.4766 | met on the schematic |
-| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.459 | GHz | ss_cold sample 1 | 31.459 | 36.49 | met on the schematic |
-| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 | 0.05613 | LSB | ss_cold sample 3 | 0.00062172 | 0.05613 | met on the schematic |
-| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 | 51.354 | dBc | tt sample 3 | 51.354 | 51.427 | met on the schematic |
-| failed checks of the self-checking lane-map bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | 0 | 0 | met |
-| worst setup slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0352 | ns | tt | 0.0352 | 0.0352 | met |
-| worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0551 | ns | tt | 0.0551 | 0.0551 | met |
-| detailed-route DRC and antenna violations of the routed lane-map block | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| INL after choosing the best cell order for each code, model | at most 0.5 | 0.013115 | LSB | ss_cold | 0.0033399 | 0.013115 | met on the schematic (stretch) |
-| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.14053 | GBd | tt | 0.14053 | 0.14053 | measured on the schematic (stretch) |
-| largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 | 1.2838 | V | ss_cold sample 4 | 1.1503 | 1.2838 | met on the schematic |
-| largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.2577 | V | ss_cold sample 1 | 1.0095 | 1.2577 | met on the schematic |
-| largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4448 | V | ss_cold sample 1 | 1.3947 | 1.4448 | met on the schematic |
-| largest sg13_lv drain-source voltage over the 64 codes | at most 1.32 | 0.37309 | V | ss_cold sample 5 | 0.31844 | 0.37309 | met on the schematic |
-| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.27938 | V | ss_cold sample 3 | 0.23199 | 0.27938 | met on the schematic |
-| largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.2118 | V | ss_cold | 1.1898 | 1.2118 | met on the schematic |
-| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.67883 | V | ff_hot | 0.66154 | 0.67883 | met on the schematic |
-| largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5401 | V | ss_cold | 1.3374 | 1.5401 | met on the schematic |
-| bits retimed wrongly by three retimers on one clock buffer at 16 Gb/s | at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 | 0.45711 | V | ff_hot sample 1 | 0.45711 | 0.54589 | met on the schematic |
-| mean differential at the clock pair's gates over the last warm-up symbol, as a share of the clock amplitude | at most 5 | 0.052327 | % | ss_cold sample 2 | 0.0050767 | 0.052327 | met on the schematic |
-| difference between the two full-scale hold pairs | at most 1 | 0.076253 | % | ss_cold sample 2 | 0.02222 | 0.076253 | met on the schematic |
-| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 | 0.45058 | V | ff_hot sample 1 | 0.45058 | 0.53459 | met on the schematic |
-| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 | 1.2477 | V | ff_hot sample 2 | 1.1585 | 1.2477 | met on the schematic |
-| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 | 0.74283 | V | ff_hot sample 2 | 0.53924 | 0.74283 | met on the schematic |
-| largest error of one code step on the whole-circuit staircase, so that a dead lane shows | at most 0.5 | 0.40013 | LSB | tt | 0.40013 | 0.40013 | met on the schematic |
+| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 | 1.7875 | V | ss_cold sample 2 | 11.7% | extracted output_core, schematic for the rest | met |
+| DNL over all 64 codes before any cell-order calibration | at most 0.5 | 0.060917 | LSB | ss_cold sample 6 | 87.8% | extracted output_core, schematic for the rest | met |
+| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 | 0.033187 | LSB | ss_cold sample 1 | 95.3% | extracted output_core, schematic for the rest | met |
+| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -18.379 | dB | ss_cold sample 1 | 83.8% | extracted output_core, schematic for the rest | met |
+| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 | 0.97492 |  | tt sample 2 | 2.6% | extracted output_core, schematic for the rest | met |
+| supply power at full-scale swing, terminations included | at most 750 | 469.5 | mW | tt | 37.4% | extracted output_core, schematic for the rest | met |
+| whole circuit stepped through all 64 codes at 16 GS/s; a code is wrong when its settled level lies more than 1 LSB from the line through codes 0 and 63 | at most 0 | 0 | codes | tt | n/a (zero limit) | extracted output_core, schematic for the rest | met |
+| PAM-4 symbols decided wrongly at the eye centre, whole circuit | at most 0 | 0 | symbols | tt sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
+| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4442 | V | ss_cold sample 1 | 9.7% | extracted output_core, schematic for the rest | met |
+| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4463 | V | ss_cold sample 1 | 9.6% | extracted output_core, schematic for the rest | met |
+| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.526 | GHz | ss_cold sample 1 | 31.4% | extracted output_core, schematic for the rest | met |
+| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 | 0.001382 | LSB | ss_cold sample 1 | 99.3% | model | met |
+| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 | 51.351 | dBc | ss_cold sample 3 | 35.1% | model | met |
+| failed checks of the self-checking lane-map bench around the model | at most 0 | 0 | checks | tt | n/a (zero limit) | logic | met |
+| output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | n/a (zero limit) | logic | met |
+| worst setup slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0902 | ns | tt | n/a (zero limit) | routed logic | met |
+| worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0228 | ns | tt | n/a (zero limit) | routed logic | met |
+| detailed-route DRC and antenna violations of the routed lane-map block | at most 0 | 0 | violations | tt | n/a (zero limit) | routed logic | met |
+| INL after choosing the best cell order for each code, model | at most 0.5 | 0.004732 | LSB | ss_cold | 99.1% | model | met (stretch) |
+| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.13996 | GBd | tt |  | extracted output_core, schematic for the rest | measured |
+| largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 | 1.2834 | V | ss_cold sample 4 | 19.8% | extracted output_core, schematic for the rest | met |
+| largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.2558 | V | ss_cold sample 1 | 21.5% | extracted output_core, schematic for the rest | met |
+| largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4442 | V | ss_cold sample 1 | 9.7% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage over the 64 codes | at most 1.32 | 0.37271 | V | ss_cold sample 5 | 71.8% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.27939 | V | ss_cold sample 3 | 78.8% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.1277 | V | ss_cold | 14.6% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.60177 | V | ff_hot | 54.4% | extracted output_core, schematic for the rest | met |
+| largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5373 | V | ss_cold | 3.9% | extracted output_core, schematic for the rest | met |
+| bits retimed wrongly by three retimers on one clock buffer at 16 Gb/s | at most 0 | 0 | bits | tt sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 | 0.52246 | V | ff_hot sample 1 | 16.1% | extracted output_core, schematic for the rest | met |
+| mean differential at the clock pair's gates over the last warm-up symbol, as a share of the clock amplitude | at most 5 | 0.051872 | % | ss_cold sample 2 | 99.0% | extracted output_core, schematic for the rest | met |
+| difference between the two full-scale hold pairs | at most 1 | 0.33221 | % | ff_hot sample 2 | 66.8% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 | 0.51757 | V | ff_hot sample 1 | 15.0% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 | 1.1697 | V | ff_hot sample 2 | 11.4% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 | 0.669 | V | ff_hot sample 2 | 49.3% | extracted output_core, schematic for the rest | met |
+| largest error of one code step on the whole-circuit staircase, so that a stuck lane shows | at most 0.5 | 0.41451 | LSB | tt | 17.1% | extracted output_core, schematic for the rest | met |
+| PAM-4 ratio level mismatch, margin target | at least 0.97 | 0.97492 |  | tt sample 2 | 0.5% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT while retiming at 16 Gb/s, margin target | at least 0.5 | 0.52246 | V | ff_hot sample 1 | 4.5% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT during the full-scale run, margin target | at least 0.5 | 0.51757 | V | ff_hot sample 1 | 3.5% | extracted output_core, schematic for the rest | met |
+| overshoot of the full-scale edges beyond the settled level, as a share of the step | at most 10 | 21.04 | % | ff_hot sample 2 | -110.4% | extracted output_core, schematic for the rest | not met |
+| peak-to-peak ripple on the held full-scale levels | at most 15 | 41.806 | mV | ff_hot sample 2 | -178.7% | extracted output_core, schematic for the rest | not met |
+| largest HBT collector-emitter voltage during start-up, margin target | at most 1.55 | 1.5373 | V | ss_cold | 0.8% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage during the full-scale run, margin target | at most 1.2 | 1.1697 | V | ff_hot sample 2 | 2.5% | extracted output_core, schematic for the rest | met |
+| worst setup slack of the routed lane-map block at the slow corner with a 5% derate, margin target | at least 0.1 | 0.0902 | ns | tt | -9.8% | routed logic | not met |
 
-Two rows hold with little margin. PAM-4 RLM is lowest at tt (0.954 and 0.957 in the two samples), where
-the levels of codes 21 and 42 sit 14 mV and 4 mV inside their ideal places (sample 1), while ss_cold and
-ff_hot give 0.971 to 0.987. The smallest retimer VCE in the full-scale run is 0.4506 V at ff_hot sample
-1, against 0.45 V. On the schematic, PAM-4 at tt gave an RLM near 0.99 (design notes), so the drawn
-core's wiring moves the middle levels, and the cause is not yet found. The encoder's setup slack of
-35 ps at the slow corner is also thin.
+Every row of the specification and every project row is met. Of the margin targets, RLM (worst 0.975 at
+tt sample 2), both retimer VCE targets (0.517 V at ff_hot), the start-up VCE (1.537 V) and the
+full-scale sg13_lv VDS (1.170 V) are met. Overshoot (21.0%), ripple (41.8 mV) and the encoder's setup
+margin (0.090 ns) are not, and stay on signoff/pending with their attempts (design notes, "Overshoot,
+ripple and the middle PAM-4 levels with the drawn core" and "Encoder setup margin at the slow corner").
+The overshoot and the ripple come from the ladder's response to the steering pairs' fast current edges
+and from the retimers' 32 GHz clock feedthrough. Damping the tap padding cures both, but it also takes
+the line's -3 dB frequency under the specification's 24 GHz, so it was not kept.
 
-Nominal runs of the same CI run, without mismatch, extracted output_core:
+Nominal runs of the same CI run, without mismatch:
 
 | Figure | Value | Bench and corner |
 |---|---|---|
-| full-scale swing | 1.818 Vppd (hold pairs 1.818 and 1.818) | fullscale, tt |
-| supply power | 470 mW | fullscale, tt |
-| figure of merit | 0.141 GBd | fullscale, tt |
-| overshoot of the full-scale edges, held-level ripple | 19.1% of the step, 29.8 mV peak to peak | fullscale, tt |
-| largest HBT VCE, smallest retimer VCE in the run | 1.464 V, 0.520 V | fullscale, tt |
-| largest sg13_lv VDS and VDG in the run | 1.191 V and 0.627 V | fullscale, tt |
-| latency from cell 1's lanes to the load | 82.8 ps | fullscale, tt |
-| LSB, largest step error, wrong codes | 29.0 mV differential, 0.400 LSB, 0 | staircase, tt |
+| full-scale swing | 1.813 Vppd (hold pairs 1.813 and 1.816) | fullscale, tt |
+| supply power | 469.5 mW | fullscale, tt |
+| figure of merit | 0.140 GBd | fullscale, tt |
+| overshoot of the full-scale edges, held-level ripple | 18.1% of the step, 30.7 mV peak to peak | fullscale, tt |
+| largest HBT VCE, smallest retimer VCE in the run | 1.432 V, 0.586 V | fullscale, tt |
+| largest sg13_lv VDS and VDG in the run | 1.115 V and 0.556 V | fullscale, tt |
+| latency from cell 1's lanes to the load | 82.3 ps | fullscale, tt |
+| LSB, largest step error, wrong codes | 28.9 mV differential, 0.415 LSB, 0 | staircase, tt |
 | bias reached (vbn, vtail, vcg, vcas) | 1.019, 0.580, 1.401, 2.705 V | fullscale, tt |
 | model against transistors, SFDR at 1.902 GHz, best-order INL | 0.00020 LSB, 51.36 dBc, 0.0033 LSB | model, tt |
 
@@ -116,9 +123,9 @@ so both move with the corner and partly cancel.
 
 | Corner | Unit current (schematic, no mismatch) | R_T | Full-scale swing, worst sample (CI) | Margin on 1.6 Vppd |
 |---|---|---|---|---|
-| tt | 0.578 mA | 50.0 ohm | 1.819 Vppd | 14% |
-| ss_cold | 0.549 mA | 53.2 ohm | 1.794 Vppd | 12% |
-| ff_hot | 0.608 mA | 46.7 ohm | 1.823 Vppd | 14% |
+| tt | 0.578 mA | 50.0 ohm | 1.814 Vppd | 13% |
+| ss_cold | 0.549 mA | 53.2 ohm | 1.788 Vppd | 12% |
+| ff_hot | 0.608 mA | 46.7 ohm | 1.815 Vppd | 13% |
 
 The unit currents are from the linearity bench without mismatch on the schematic (design notes, "Unit
 current off by 7%, then by 3%"), and R_T is the termination's design value at the corner's resistor

@@ -48,11 +48,12 @@ cell-order calibration.
 
 ## Results by corner
 
-Every figure below is from the CI run of 2026-12-21 on a clean clone of commit a00fc0d
-(`signoff run signoff/pailine.toml`, which ended SIGNOFF PASS). Each cell is the worst value over the
+Every figure below is from the CI run of 2026-12-21 on a clean clone of commit 9d03ecd
+(`signoff run signoff/pailine.toml`, which ended VERDICT_SENTENCE). Each cell is the worst value over the
 mismatch samples that the row names at that corner, read from that run's values.csv by
 tools/corner_table.py. The corners are tt (27 C, 3.3 V), ss_cold (slow MOS and HBT, wcs passives, 0 C,
-3.135 V) and ff_hot (fast, bcs passives, 85 C, 3.465 V). Every specification row is met.
+3.135 V) and ff_hot (fast, bcs passives, 85 C, 3.465 V). Every specification row and every project row
+is met, and three margin targets are not (below).
 
 ### Static, transistors (extracted output_core, other blocks from schematic)
 
@@ -61,17 +62,17 @@ tt without mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| swing | at least 1.6 | V | 1.819 | 1.794 | 1.823 |
-| dnl | at most 0.5 | LSB | 0.05541 | 0.06051 | 0.04866 |
-| inl | at most 0.7 | LSB | 0.02892 | 0.0359 | 0.02523 |
-| return_loss | at most -10 | dB | -22.49 | -18.37 | -20.85 |
-| line_cutoff | at least 24 | GHz | 33.84 | 31.46 | 36.42 |
-| power | at most 750 | mW | 470.1 |  |  |
-| vce_codes | at most 1.6 | V | 1.435 | 1.445 | 1.402 |
-| vce_followers | at most 1.6 | V | 1.237 | 1.284 | 1.169 |
-| vce_steering | at most 1.6 | V | 1.168 | 1.258 | 1.054 |
-| vce_cascodes | at most 1.6 | V | 1.435 | 1.445 | 1.402 |
-| lv_vds_codes | at most 1.32 | V | 0.3578 | 0.3731 | 0.3455 |
+| swing | at least 1.6 | V | 1.814 | 1.788 | 1.815 |
+| dnl | at most 0.5 | LSB | 0.05541 | 0.06092 | 0.04904 |
+| inl | at most 0.7 | LSB | 0.02892 | 0.03319 | 0.02453 |
+| return_loss | at most -10 | dB | -22.52 | -18.38 | -20.87 |
+| line_cutoff | at least 24 | GHz | 33.9 | 31.53 | 36.47 |
+| power | at most 750 | mW | 469.5 |  |  |
+| vce_codes | at most 1.6 | V | 1.435 | 1.444 | 1.402 |
+| vce_followers | at most 1.6 | V | 1.237 | 1.283 | 1.168 |
+| vce_steering | at most 1.6 | V | 1.168 | 1.256 | 1.054 |
+| vce_cascodes | at most 1.6 | V | 1.435 | 1.444 | 1.402 |
+| lv_vds_codes | at most 1.32 | V | 0.3578 | 0.3727 | 0.3451 |
 | lv_vdg_codes | at most 1.32 | V | 0.2516 | 0.2794 | 0.2509 |
 
 The largest DNL steps are at codes 16, 32 and 48, where the weight-16 count changes and every weight-4
@@ -94,32 +95,49 @@ the symbol rate times the differential swing squared over 8 x 100 ohm x the supp
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pam4_rlm | at least 0.95 |  | 0.9539 | 0.9707 | 0.9847 |
+| pam4_rlm | at least 0.95 |  | 0.9749 | 0.9895 | 0.9801 |
 | function | at most 0 | symbols | 0 | 0 | 0 |
 | function_typical | at most 0 | codes | 0 |  |  |
-| step_error | at most 0.5 | LSB | 0.4001 |  |  |
-| vce_run | at most 1.6 | V | 1.464 | 1.477 | 1.417 |
-| hold_pairs | at most 1 | % | 0.04368 | 0.07625 | 0.05407 |
-| retimer_vce_run | at least 0.45 | V | 0.4988 | 0.5215 | 0.4506 |
-| lv_vds_run | at most 1.32 | V | 1.198 | 1.162 | 1.248 |
-| lv_vdg_run | at most 1.32 | V | 0.63 | 0.5417 | 0.7428 |
+| step_error | at most 0.5 | LSB | 0.4145 |  |  |
+| vce_run | at most 1.6 | V | 1.437 | 1.446 | 1.395 |
+| hold_pairs | at most 1 | % | 0.2058 | 0.2636 | 0.3322 |
+| retimer_vce_run | at least 0.45 | V | 0.5685 | 0.5945 | 0.5176 |
+| lv_vds_run | at most 1.32 | V | 1.122 | 1.088 | 1.17 |
+| lv_vdg_run | at most 1.32 | V | 0.5588 | 0.4727 | 0.669 |
 | retimer_function | at most 0 | bits | 0 | 0 | 0 |
-| retimer_vce | at least 0.45 | V | 0.5088 | 0.5337 | 0.4571 |
-| clock_offset | at most 5 | % | 0.007298 | 0.05233 | 0.01326 |
-| startup_lv_vds | at most 1.32 | V |  | 1.212 | 1.19 |
-| startup_lv_vdg | at most 1.32 | V |  | 0.6615 | 0.6788 |
-| startup_vce | at most 1.6 | V |  | 1.54 | 1.337 |
-| fom | no limit | GBd | 0.1405 |  |  |
+| retimer_vce | at least 0.45 | V | 0.5759 | 0.6033 | 0.5225 |
+| clock_offset | at most 5 | % | 0.006606 | 0.05187 | 0.0142 |
+| startup_lv_vds | at most 1.32 | V |  | 1.128 | 1.109 |
+| startup_lv_vdg | at most 1.32 | V |  | 0.5816 | 0.6018 |
+| startup_vce | at most 1.6 | V |  | 1.537 | 1.346 |
+| fom | no limit | GBd | 0.14 |  |  |
 
 ![PAM-4 eye at tt, mismatch sample 1](eye_pam4.png)
 
-The PAM-4 eye above is from the same CI run (pam4 bench, tt, sample 1, 63 symbols after warm-up): inner
-eye 562 mV, latency from cell 1's lanes to the load 82.5 ps. The eyes below are from `make eye` at tt
-without mismatch (extracted output_core, 255 PRBS7 symbols each), made for commit cf11c10, whose circuits,
-eye benches and lane map are those of a00fc0d. The inner eye is 548 mV for PAM-4
-and 203 mV for PAM-8.
+The PAM-4 eye above is from the same CI run (pam4 bench, tt, sample 1, 63 symbols after warm-up, inner
+eye 594 mV, latency 82.0 ps), drawn by tools/datasheet_plots.py. The
+eyes below are from `make eye` at tt without mismatch on commit 9d03ecd (extracted output_core, one
+period of 127 PRBS7 symbols each). The inner eye is 576 mV for PAM-4 and 232 mV for PAM-8, and the
+latency from cell 1's lanes to the load 82 ps.
 
 ![PAM-4 and PAM-8 eyes at tt](eye.png)
+
+### Margin targets
+
+The project holds these tighter rows beside the specification's and its own, so that drawing more of the
+cell can't take a row to its edge unseen. Overshoot, ripple and the encoder's setup margin miss after
+their recorded attempts (design notes) and stay on signoff/pending.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| rlm_margin | at least 0.97 |  | 0.9749 | 0.9895 | 0.9801 |
+| retimer_vce_margin | at least 0.5 | V | 0.5759 | 0.6033 | 0.5225 |
+| retimer_vce_run_margin | at least 0.5 | V | 0.5685 | 0.5945 | 0.5176 |
+| overshoot | at most 10 | % | 18.36 | 14.33 | 21.04 |
+| ripple | at most 15 | mV | 32.99 | 31.66 | 41.81 |
+| startup_vce_margin | at most 1.55 | V |  | 1.537 | 1.346 |
+| lv_vds_run_margin | at most 1.2 | V | 1.122 | 1.088 | 1.17 |
+| setup_margin | at least 0.1 | ns | 0.0902 |  |  |
 
 ### Model
 
@@ -132,9 +150,9 @@ mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model_agreement | at most 0.2 | LSB | 0.001029 | 0.05613 | 0.05179 |
-| sfdr | at least 38 | dBc | 51.35 | 51.38 | 51.4 |
-| inl_best_order | at most 0.5 | LSB | 0.00334 | 0.01311 | 0.01154 |
+| model_agreement | at most 0.2 | LSB | 0.001012 | 0.001382 | 0.001365 |
+| sfdr | at least 38 | dBc | 51.35 | 51.35 | 51.37 |
+| inl_best_order | at most 0.5 | LSB | 0.00334 | 0.004732 | 0.003803 |
 
 In the mismatch samples the best-order INL lies between 0.015 and 0.039 LSB (doc/model.md).
 
@@ -149,8 +167,8 @@ derate. Setup is worst at the slow corner and hold at the fast corner.
 |---|---|---|---|
 | logic_bench | at most 0 | checks | 0 |
 | reset | at most 0 | bits | 0 |
-| setup_slack | at least 0 | ns | 0.0352 |
-| hold_slack | at least 0 | ns | 0.0551 |
+| setup_slack | at least 0 | ns | 0.0902 |
+| hold_slack | at least 0 | ns | 0.0228 |
 | route_violations | at most 0 | violations | 0 |
 
 ### Schematic against extracted core
@@ -175,13 +193,13 @@ flows through the terminations and the loads, which return it to the supply.
 |---|---|---|---|
 | output cores, 3 | 37.6 mA | 124.0 mW | linearity (current through the taps at code 0) |
 | lane drivers and bias | 37.1 mA | 122.3 mW | linearity (supply at code 0 less the cores) |
-| clock buffers, 3 | 35.5 mA | 117.1 mW | clock_retimer (one buffer, 11.83 mA) |
-| retimers, 9 | 37.6 mA | 124.0 mW | clock_retimer (one retimer, 4.18 mA) |
-| sum | 147.7 mA | 487.5 mW | |
-| whole circuit | 147.5 mA | 486.9 mW | fullscale |
+| clock buffers, 3 | 35.3 mA | 116.4 mW | clock_retimer (one buffer, 11.76 mA) |
+| retimers, 9 | 37.6 mA | 124.1 mW | clock_retimer (one retimer, 4.18 mA) |
+| sum | 147.5 mA | 486.8 mW | |
+| whole circuit | 147.3 mA | 486.2 mW | fullscale |
 
-Without mismatch, fullscale gives 470.1 mW at tt, the figure that the power row holds. The figure of
-merit is 0.141 GBd at 1.818 Vppd.
+Without mismatch, fullscale gives 469.5 mW at tt, the figure that the power row holds. The figure of
+merit is 0.140 GBd at 1.813 Vppd.
 
 ## Layout
 
@@ -227,11 +245,15 @@ carry the three MSBs and the three LSBs, each segmented over the seven cells. We
 
 Every row of the specification is met in the CI run above, stretch rows included, and no row is out of
 reach. These stay open in signoff/pending:
-- CI took 53.2 minutes on 8 cores, against an aim of 30 (doc/runtimes.md). The static transfer at 0 C
-  and 85 C needs a transient staircase, and the extracted core makes every whole-circuit run about 2.8
-  times as long as on the schematic. Three attempts to shorten it are in the design notes.
+- Overshoot of the full-scale edges (21.0% at ff_hot, target 10%) and ripple on the held levels
+  (41.8 mV at ff_hot, target 15 mV). The one change that met both, damping the tap padding, takes the
+  line's -3 dB frequency under 24 GHz.
+- The encoder's setup margin, 0.090 ns at the slow corner against a target of 0.10 ns.
+- The retimer, the clock buffer and the lane drivers are drawn and pass alone, but the whole circuit
+  still simulates them from their schematics.
+- CI took CI_MINUTES minutes on 8 cores, against an aim of 30 (doc/runtimes.md).
 - signoff's table labels every pailine row "on the schematic", although output_core is simulated from
   its extraction in those runs.
 
-Three rows hold with little margin: PAM-4 RLM at tt (0.954 against 0.95), the smallest retimer VCE in the
-full-scale run at ff_hot (0.4506 V against 0.45 V) and the encoder's setup slack (35 ps).
+RLM at tt (0.975 against the target of 0.97 and the specification's 0.95) and the start-up VCE (1.537 V
+against 1.55 V) hold with the least margin.
