@@ -1392,3 +1392,19 @@ constant by 9 ps in x16 and 12 ps in x4 and x1. At ff_hot it gave RLM 0.9815 in 
 both ss_cold samples ran out of the bench's 25 minutes on a machine loaded with other runs), and
 fullscale at ff_hot without mismatch gave 21.3% overshoot, 32.6 mV ripple and a smallest retimer VCE of
 0.525 V. The overshoot and ripple targets stay open in signoff/pending with these attempts.
+
+## Whole circuit with the drawn path
+
+We ran pam4 (tt, samples 1 and 2) and fullscale (tt, no mismatch) once with only the retimer's
+extraction added to pailine, and once with the retimer, the clock buffer and the three lane drivers all
+extracted, each from a copy of signoff/pailine.toml with their layout keys. The machine carried 10 to 14
+ngspice runs on 8 cores at the time. Every one of these runs was stopped by its bench's time-out
+(25 minutes for pam4, 12 for fullscale) before it finished. The all-drawn pam4 runs had used 13 CPU
+minutes after 17 minutes of wall time, where pam4 at tt took 10.6 minutes with output_core alone in the
+CI run of a00fc0d, and the all-drawn fullscale 7.4 CPU minutes when it was stopped, against 3.4. The
+drawn blocks therefore stay out of pailine for now, and the benches' time-outs were raised (fullscale 30,
+pam4 and staircase 45 minutes) for the step that puts them in one kind at a time.
+
+Two eye benches with the former two-period pattern (254 symbols) were started on the same circuits to
+compare their eyes with the one-period ones, but they ran at low priority beside the CI run and were
+stopped by their 90-minute time-out, so the comparison was not made.
