@@ -25,9 +25,9 @@ cretimerwiren ckn 0 53f
 * The nodesets of the clock_retimer bench, which keep the HBT thermal nodes away
 * from NaN. The values follow the corner through vdd.
 .nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)} v(ckp)={1.5 * vdd - 2.77} v(ckn)={1.5 * vdd - 2.77}
-.nodeset v(xdut.vcascode)={0.867 * vdd} v(xdut.vgate)={0.498 * vdd} v(xdut.source)={0.99 + 0.2 * (3.465 - vdd)}
+.nodeset v(xdut.vcascode)={0.821 * vdd} v(xdut.vgate)={0.498 * vdd} v(xdut.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xdut.loadp)={vdd - 0.2} v(xdut.loadn)={vdd - 0.2}
-+ v(xdut.drainp)={1.367 * vdd - 2.553} v(xdut.drainn)={1.367 * vdd - 2.553}
++ v(xdut.drainp)={1.142 * vdd - 1.968} v(xdut.drainn)={1.142 * vdd - 1.968}
 
 * LANE DATA
 * PRBS7, high at VDD and low at VDD - 0.3 V, 15 ps edges, through 50 ohm a side.

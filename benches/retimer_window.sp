@@ -41,24 +41,24 @@ cspine4n ck_n4 0 30f
 * nodes away from NaN. The values follow the corner through vdd.
 .nodeset v(vbn)={1.02 - 0.3 * (vdd - 3.3)}
 .nodeset v(ck_p1)={1.5 * vdd - 2.77} v(ck_n1)={1.5 * vdd - 2.77}
-+ v(xclock1.vcascode)={0.867 * vdd} v(xclock1.vgate)={0.498 * vdd} v(xclock1.source)={0.99 + 0.2 * (3.465 - vdd)}
++ v(xclock1.vcascode)={0.821 * vdd} v(xclock1.vgate)={0.498 * vdd} v(xclock1.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xclock1.loadp)={vdd - 0.2} v(xclock1.loadn)={vdd - 0.2}
-+ v(xclock1.drainp)={1.367 * vdd - 2.553} v(xclock1.drainn)={1.367 * vdd - 2.553}
++ v(xclock1.drainp)={1.142 * vdd - 1.968} v(xclock1.drainn)={1.142 * vdd - 1.968}
 
 .nodeset v(ck_p2)={1.5 * vdd - 2.77} v(ck_n2)={1.5 * vdd - 2.77}
-+ v(xclock2.vcascode)={0.867 * vdd} v(xclock2.vgate)={0.498 * vdd} v(xclock2.source)={0.99 + 0.2 * (3.465 - vdd)}
++ v(xclock2.vcascode)={0.821 * vdd} v(xclock2.vgate)={0.498 * vdd} v(xclock2.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xclock2.loadp)={vdd - 0.2} v(xclock2.loadn)={vdd - 0.2}
-+ v(xclock2.drainp)={1.367 * vdd - 2.553} v(xclock2.drainn)={1.367 * vdd - 2.553}
++ v(xclock2.drainp)={1.142 * vdd - 1.968} v(xclock2.drainn)={1.142 * vdd - 1.968}
 
 .nodeset v(ck_p3)={1.5 * vdd - 2.77} v(ck_n3)={1.5 * vdd - 2.77}
-+ v(xclock3.vcascode)={0.867 * vdd} v(xclock3.vgate)={0.498 * vdd} v(xclock3.source)={0.99 + 0.2 * (3.465 - vdd)}
++ v(xclock3.vcascode)={0.821 * vdd} v(xclock3.vgate)={0.498 * vdd} v(xclock3.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xclock3.loadp)={vdd - 0.2} v(xclock3.loadn)={vdd - 0.2}
-+ v(xclock3.drainp)={1.367 * vdd - 2.553} v(xclock3.drainn)={1.367 * vdd - 2.553}
++ v(xclock3.drainp)={1.142 * vdd - 1.968} v(xclock3.drainn)={1.142 * vdd - 1.968}
 
 .nodeset v(ck_p4)={1.5 * vdd - 2.77} v(ck_n4)={1.5 * vdd - 2.77}
-+ v(xclock4.vcascode)={0.867 * vdd} v(xclock4.vgate)={0.498 * vdd} v(xclock4.source)={0.99 + 0.2 * (3.465 - vdd)}
++ v(xclock4.vcascode)={0.821 * vdd} v(xclock4.vgate)={0.498 * vdd} v(xclock4.source)={0.99 + 0.2 * (3.465 - vdd)}
 + v(xclock4.loadp)={vdd - 0.2} v(xclock4.loadn)={vdd - 0.2}
-+ v(xclock4.drainp)={1.367 * vdd - 2.553} v(xclock4.drainn)={1.367 * vdd - 2.553}
++ v(xclock4.drainp)={1.142 * vdd - 1.968} v(xclock4.drainn)={1.142 * vdd - 1.968}
 
 * LANE DATA
 * PRBS7, high at VDD and low at VDD - 0.3 V, 15 ps edges, through 50 ohm a side. Bit n

@@ -4,8 +4,8 @@
 * emitters can't float up and pull its VCE under 0.45 V at ff_hot.
 
 * MASTER, TRANSPARENT WHILE CLOCK LOW
-xmasterloadp vdd masterp vss rppd w=3u l=0.70u       ; 80 ohm, 0.20 V swing
-xmasterloadn vdd mastern vss rppd w=3u l=0.70u
+xmasterloadp vdd masterp vss rppd w=3u l=0.75u       ; 84 ohm, 0.21 V swing
+xmasterloadn vdd mastern vss rppd w=3u l=0.75u
 xmasterdatap mastern dp masterdata vss npn13G2 Nx=1 m=2      ; 1 mA an emitter
 xmasterdatan masterp dn masterdata vss npn13G2 Nx=1 m=2
 xmasterlatchp mastern masterp masterlatch vss npn13G2 Nx=1 m=2    ; 1 mA an emitter
@@ -16,8 +16,8 @@ xmastertail mastertail vbn vss vss sg13_hv_nmos w=100u l=0.5u ng=10    ; 2 mA
 xmasterbleed masterdata masterlatch vss rppd w=1u l=1.66u                ; 500 ohm bleed
 
 * SLAVE, TRANSPARENT WHILE CLOCK HIGH
-xslaveloadp vdd qp vss rppd w=3u l=0.70u
-xslaveloadn vdd qn vss rppd w=3u l=0.70u
+xslaveloadp vdd qp vss rppd w=3u l=0.75u
+xslaveloadn vdd qn vss rppd w=3u l=0.75u
 xslavedatap qn masterp slavedata vss npn13G2 Nx=1 m=2
 xslavedatan qp mastern slavedata vss npn13G2 Nx=1 m=2
 xslavelatchp qn qp slavelatch vss npn13G2 Nx=1 m=2

@@ -8,7 +8,7 @@ OUTPUT = globals().get("output", "build/gds/retimer.gds")
 
 # DEVICE SIZES
 # Each line beside its schematic device in circuits/retimer.sp (master and slave alike).
-LOAD_W, LOAD_L = 3.0, 0.70                      # xmasterloadp rppd w=3u l=0.70u
+LOAD_W, LOAD_L = 3.0, 0.75                      # xmasterloadp rppd w=3u l=0.75u
 BLEED_W, BLEED_L = 1.0, 1.66                    # xmasterbleed rppd w=1u l=1.66u
 TAIL_W, TAIL_L, TAIL_NG = 100.0, 0.5, 10        # xmastertail sg13_hv_nmos w=100u l=0.5u ng=10
 

@@ -41,7 +41,12 @@ run of 2026-12-21 on a clean clone (commit 9d03ecd), with every row of the speci
 rows and the margin targets. Worst is taken over the corners and mismatch samples that the row names, and
 the margin is the worst figure's distance from its limit as a share of the limit (none for a zero limit).
 signoff's own table says "on the schematic" for every row, although output_core is extracted in those
-runs, and signoff/pending keeps this as a tool item. FAULTS_SENTENCE
+runs, and signoff/pending keeps this as a tool item. The run ended SIGNOFF OPEN: every item that failed is on
+signoff/pending (the overshoot, ripple and setup-margin targets). The same run caught all three planted
+faults of this configuration: the stuck lane (cell 3's weight-1 lane tied off at a CML low) by
+step_error at 1.44 LSB, the crossed lanes (cell 2's weight-16 and weight-4 lanes crossed at the top
+level) by sfdr at 13.24 dBc in all 9 runs, and the uncentred encoder map by logic_bench with 381,677
+failed checks.
 
 | Row | Limit | Worst | Unit | Where | Margin | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -142,7 +147,7 @@ samples. The figures below are from the same CI run.
 | Block | Size | Own row, worst (limit) | Planted layout fault, caught by LVS |
 |---|---|---|---|
 | output_core | 175.5 x 101.1 um, 17,743 um2 | stage current ratio error 1.15% (at most 4%) | one tail unit's drain left open |
-| retimer | 71.6 x 77.6 um, RETIMER_AREA um2 | RETIMER_ROW | outer copy of one master data device with its emitter off the data bar |
+| retimer | 71.6 x 77.7 um, 5,563 um2 | data phase window with no wrong bit at 16 Gb/s 46.9 ps at ss_cold sample 1 (at least 31.25 ps), see below | outer copy of one master data device with its emitter off the data bar |
 | clock_buffer | 86.4 x 102.5 um, 8,856 um2 | clock swing at the retimers 0.633 Vppd (at least 0.6), duty-cycle error 0.81% (at most 2%) | one pair unit's drain left off its line |
 | lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.662 Vppd (at least 0.55), 20 to 80% edges 17.7 to 23.5 ps (14 to 28 ps) | |
 | lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.661 Vppd (at least 0.55), edges 20.0 to 28.2 ps (16 to 34 ps) | |
@@ -170,6 +175,15 @@ time-outs raised for it. signoff/pending keeps this as drawn_path.
 ![output_core](doc/output_core.png)
 ![retimer](doc/retimer.png) ![clock_buffer](doc/clock_buffer.png)
 ![lane_driver_x16](doc/lane_driver_x16.png)
+
+The retimer's configuration failed in the CI run: with 80 ohm loads its window bench gave 52.1 ps at tt
+and ff_hot, but its ss_cold runs did not finish within 10 minutes. With the loads back at 84 ohm the
+ss_cold sample 1 run finished in 267 s with 46.9 ps (run by hand from the CI run's folder), so the loads
+went back to 84 ohm after that run, the benches' clock-buffer guesses were brought to the new divider, and
+the bench's time-out is 20 minutes. The whole-circuit figures above are from the 80 ohm loads. The
+clock_retimer bench at ff_hot then gave a smallest retimer VCE of 0.512 V (0.523 V with 80 ohm), so the
+full-scale run's 0.518 V is expected about 10 mV lower, still over the 0.50 V target, but that was not
+run.
 
 layout/picture.py draws each picture from the block's GDS (`make layout-picture`); doc/ also holds
 those of the x4 and x1 drivers.

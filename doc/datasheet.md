@@ -49,7 +49,7 @@ cell-order calibration.
 ## Results by corner
 
 Every figure below is from the CI run of 2026-12-21 on a clean clone of commit 9d03ecd
-(`signoff run signoff/pailine.toml`, which ended VERDICT_SENTENCE). Each cell is the worst value over the
+(`signoff run signoff/pailine.toml`, which ended SIGNOFF OPEN with only margin targets on signoff/pending). Each cell is the worst value over the
 mismatch samples that the row names at that corner, read from that run's values.csv by
 tools/corner_table.py. The corners are tt (27 C, 3.3 V), ss_cold (slow MOS and HBT, wcs passives, 0 C,
 3.135 V) and ff_hot (fast, bcs passives, 85 C, 3.465 V). Every specification row and every project row
@@ -210,13 +210,13 @@ own configuration (the figures are from the CI run above).
 | Block | Size | Area | Simulated in the whole circuit from |
 |---|---|---|---|
 | output_core | 175.5 x 101.1 um | 17,743 um2 | its extraction, in all three cells |
-| retimer | 71.6 x 77.6 um | RETIMER_AREA um2 | its schematic, without its estimated wire loads |
+| retimer | 71.6 x 77.7 um | 5,563 um2 | its schematic, without its estimated wire loads |
 | clock_buffer | 86.4 x 102.5 um | 8,856 um2 | its schematic, without its estimated wire loads |
 | lane_driver_x16 | 82.0 x 41.0 um | 3,362 um2 | its schematic, without its estimated wire loads |
 | lane_driver_x4 | 50.0 x 43.6 um | 2,180 um2 | its schematic, without its estimated wire loads |
 | lane_driver_x1 | 50.0 x 44.3 um | 2,213 um2 | its schematic, without its estimated wire loads |
 
-Nine retimers, three clock buffers and three drivers of each size make TOTAL_AREA um2 of drawn blocks
+Nine retimers, three clock buffers and three drivers of each size make 153,130 um2 of drawn blocks
 in the three cells, before the line, the bias block and the wiring between blocks.
 
 ![output_core as drawn](output_core.png)
@@ -251,7 +251,9 @@ reach. These stay open in signoff/pending:
 - The encoder's setup margin, 0.090 ns at the slow corner against a target of 0.10 ns.
 - The retimer, the clock buffer and the lane drivers are drawn and pass alone, but the whole circuit
   still simulates them from their schematics.
-- CI took CI_MINUTES minutes on 8 cores, against an aim of 30 (doc/runtimes.md).
+- CI took 85.0 minutes on 8 cores, against an aim of 30 (doc/runtimes.md), and failed on the
+  retimer's own configuration, whose ss_cold runs did not finish with the 80 ohm loads of that run
+  (README, "Drawn blocks").
 - signoff's table labels every pailine row "on the schematic", although output_core is simulated from
   its extraction in those runs.
 

@@ -742,8 +742,8 @@ Vbe minus the swing, and the swing is the lever. We tried these loads and bleeds
 | l = 0.90 um | 500 ohm | 0.241 V | 0.485 V | 4.80 ps |
 | l = 0.80 um | 500 ohm | 0.222 V | 0.505 V | 4.54 ps |
 | l = 0.85 um | 330 ohm | 0.231 V | 0.503 V | 4.32 ps |
-| l = 0.75 um, 84 ohm | 500 ohm | 0.212 V | 0.514 V | 4.40 ps |
-| l = 0.70 um, 80 ohm (built) | 500 ohm | 0.203 V | 0.524 V | 4.24 ps |
+| l = 0.75 um, 84 ohm (built) | 500 ohm | 0.212 V | 0.514 V | 4.40 ps |
+| l = 0.70 um, 80 ohm | 500 ohm | 0.203 V | 0.524 V | 4.24 ps |
 
 A smaller bleed also helps, but it takes current from the held side of a latch, so we kept the 500 ohm
 bleed and shortened the loads, first to 84 ohm. The 0.21 V swing still switches the lane drivers' pairs
@@ -756,7 +756,8 @@ Taking the retimer's estimated wire loads out of its schematic, once it was draw
 ff_hot, and its drawn wiring (15.5 fF on the master's outputs, 11.4 fF on q) about 2 mV more, which
 left too little over 0.50 V. We shortened the loads to 80 ohm (l = 0.70 um, 0.20 V swing), and the
 clock_retimer bench then gave 0.522 to 0.613 V over the three corners with two samples each, with no
-wrong bit (schematic retimer without wire loads).
+wrong bit (schematic retimer without wire loads). The 80 ohm loads then stalled the retimer's window
+bench at ss_cold, and they went back to 84 ohm (section "Retimer window at ss_cold").
 
 ## Clock buffer pair VDS at ff_hot
 
@@ -1408,3 +1409,20 @@ pam4 and staircase 45 minutes) for the step that puts them in one kind at a time
 Two eye benches with the former two-period pattern (254 symbols) were started on the same circuits to
 compare their eyes with the one-period ones, but they ran at low priority beside the CI run and were
 stopped by their 90-minute time-out, so the comparison was not made.
+
+
+## Retimer window at ss_cold
+
+The CI run of 9d03ecd failed on the retimer's own configuration. With the 80 ohm loads the window bench
+(twelve extracted retimers, each at another data phase) gave 52.1 ps at tt and ff_hot in about 230 s a
+sample, but both ss_cold samples were still running at the bench's 10-minute time-out. The bench also
+started the clock buffers from the former divider's .nodeset guesses. We reran ss_cold sample 1 by hand
+from the CI run's folder in four forms at once: as in CI, with the divider's top resistor back at 8 um
+(matching those guesses), with the guesses brought to the new divider, and with the retimer loads back
+at 84 ohm. Only the 84 ohm form finished, in 267 s with a window of 46.9 ps and no wrong bit at the
+nominal phase; the three others were still running after 7 minutes and were stopped. So the 80 ohm
+loads, whose latches regenerate with less gain at 0 C, are what stalled the bench, most likely at the
+phases where a latch sits near its metastable point. The loads are back at 84 ohm, the window bench and
+the clock-drive bench take the new divider's guesses, and the window bench's time-out is 20 minutes. The
+clock_retimer bench at ff_hot gave 0.512 V with 84 ohm against 0.523 V with 80 ohm (samples 1 and 2,
+schematic retimer without its wire loads), still over the 0.50 V target.

@@ -2,46 +2,47 @@
 
 Each ngspice run is single-threaded, so its elapsed time, printed by `rusage` at the end of every deck, is
 close to its CPU time while no core is shared. The table comes from the CI run of 2026-12-21 on an 8-core
-machine (`bash .ci/run` on a clean clone of commit a00fc0d, extracted output_core in all three cells),
-through `tools/runtimes.py`, which CI prints at the end of every run. The model bench's time is its
-ngspice run. The logic bench, the reset test and the flow print no ngspice time and are not in the
-table. The flow took about 4.5 minutes of it on 2 cores.
+machine (`bash .ci/run` on a clean clone of commit 9d03ecd, extracted output_core in all three cells, the
+other blocks from their schematics), through `tools/runtimes.py`, which CI prints at the end of every run.
+For the first 50 minutes of that run `make eye` shared two of the cores, so the times are longer than on
+a quiet machine. The model bench's time is its ngspice run. The logic bench, the reset test, the flow and
+the block configurations print no ngspice time of pailine and are not in the table.
 
-The whole CI run took 53.2 minutes. The tests took 142 s, output_core's configuration about 110 s (the
-sum of its checks' times), the pailine configuration's rows 2,043 s and its three planted faults 889 s,
-which signoff runs after every other check. The crossed-lanes fault reruns the model bench at
-every corner and sample (9 runs), and the dead-lane fault reruns the staircase (502 s). That is over the
-30 minutes that CI aims at, and signoff/pending keeps it open.
+The whole CI run took 85.0 minutes. The tests took 5.4 minutes, the pailine configuration's rows 2,852 s
+of wall time and its three planted faults 918 s, which signoff runs after every other check (the stuck
+lane reruns the staircase, 14 minutes alone, and the crossed lanes rerun the model at 9 corners and
+samples). The retimer's configuration took 10 minutes and failed in that run, because its ss_cold runs
+started from the clock buffer's former .nodeset guesses and did not finish in 10 minutes (design notes,
+"Retimer window at ss_cold"). That is far over the 30 minutes that CI aims at, and signoff/pending keeps
+it open.
 
 | Bench | Corner | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|---|
-| clock_retimer | ff_hot | 2 | 8 | 16 |
-| clock_retimer | ss_cold | 2 | 7 | 13 |
-| clock_retimer | tt | 2 | 7 | 12 |
-| fullscale | ff_hot | 2 | 163 | 312 |
-| fullscale | ss_cold | 2 | 143 | 282 |
-| fullscale | tt | 3 | 203 | 495 |
-| linearity | ff_hot | 10 | 400 | 2503 |
-| linearity | ss_cold | 10 | 578 | 3221 |
-| linearity | tt | 10 | 235 | 450 |
-| model | ff_hot | 4 | 327 | 1055 |
-| model | ss_cold | 4 | 519 | 1306 |
-| model | tt | 4 | 38 | 138 |
-| outport | ff_hot | 2 | 182 | 330 |
-| outport | ss_cold | 2 | 98 | 172 |
-| outport | tt | 2 | 214 | 274 |
-| pam4 | ff_hot | 2 | 615 | 1212 |
-| pam4 | ss_cold | 2 | 561 | 1098 |
-| pam4 | tt | 2 | 634 | 1256 |
-| staircase | tt | 1 | 502 | 502 |
-| startup | ff_hot | 1 | 229 | 229 |
-| startup | ss_cold | 1 | 209 | 209 |
-| all | | 70 | | 15087 |
+| clock_retimer | ff_hot | 2 | 18 | 35 |
+| clock_retimer | ss_cold | 2 | 19 | 38 |
+| clock_retimer | tt | 2 | 17 | 34 |
+| fullscale | ff_hot | 2 | 448 | 873 |
+| fullscale | ss_cold | 2 | 478 | 905 |
+| fullscale | tt | 3 | 564 | 1436 |
+| linearity | ff_hot | 10 | 200 | 1165 |
+| linearity | ss_cold | 10 | 311 | 1767 |
+| linearity | tt | 10 | 235 | 1263 |
+| model | ff_hot | 4 | 126 | 392 |
+| model | ss_cold | 4 | 271 | 586 |
+| model | tt | 4 | 107 | 375 |
+| outport | ff_hot | 2 | 271 | 522 |
+| outport | ss_cold | 2 | 241 | 368 |
+| outport | tt | 2 | 445 | 584 |
+| pam4 | ff_hot | 2 | 1319 | 2622 |
+| pam4 | ss_cold | 2 | 1384 | 2619 |
+| pam4 | tt | 2 | 1319 | 2632 |
+| staircase | tt | 1 | 1347 | 1347 |
+| startup | ff_hot | 1 | 444 | 444 |
+| startup | ss_cold | 1 | 415 | 415 |
+| all | | 70 | | 20422 |
 
-The linearity and model benches at 0 C and 85 C take the largest share (8,085 s), because their static
-transfer there is a held-code transient staircase of 3 to 10 minutes a sample (design notes, "Linearity
-at 0 C and 85 C", "Static sweep at 0 C and 85 C, further attempts" and "Shorter staircase at 0 C and
-85 C"). At 27 C the DC sweep takes under a minute a sample, except tt sample 6 of linearity (235 s),
-where some sweep points fell back to gmin stepping. Magic's extraction of output_core has one instance a
-drawn device, which makes a whole-circuit transient about 2.8 times as long as on the schematic. The
-longest transient in CI is pam4 at 9 to 11 minutes a sample.
+The static decks now run one DC sweep at every corner (linearity 4,195 s for 30 samples, model 1,353 s
+for 12, against 6,174 s and 2,499 s with the staircase at 0 C and 85 C in the CI run of a00fc0d). The
+whole-circuit transients grew instead: pam4 takes 22 to 23 minutes a sample (10 to 11 before), fullscale
+7 to 9 and the staircase 22, partly from the shared cores and partly from the longer lane-driver shaping.
+With start-up they hold 13,293 of the 20,422 CPU seconds.
