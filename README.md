@@ -181,9 +181,10 @@ and ff_hot, but its ss_cold runs did not finish within 10 minutes. With the load
 ss_cold sample 1 run finished in 267 s with 46.9 ps (run by hand from the CI run's folder), so the loads
 went back to 84 ohm after that run, the benches' clock-buffer guesses were brought to the new divider, and
 the bench's time-out is 20 minutes. The whole-circuit figures above are from the 80 ohm loads. The
-clock_retimer bench at ff_hot then gave a smallest retimer VCE of 0.512 V (0.523 V with 80 ohm), so the
-full-scale run's 0.518 V is expected about 10 mV lower, still over the 0.50 V target, but that was not
-run.
+clock_retimer bench at ff_hot then gave a smallest retimer VCE of 0.512 V (0.523 V with 80 ohm), and
+fullscale at ff_hot gave 0.507 V in sample 1 (0.518 V with 80 ohm), over the 0.50 V target. The window
+bench at ss_cold then gave 46.9 ps in both samples (about 280 s each), and `signoff run
+signoff/clock_buffer.toml` passed again with the new guesses. These runs were made by hand after CI.
 
 layout/picture.py draws each picture from the block's GDS (`make layout-picture`); doc/ also holds
 those of the x4 and x1 drivers.

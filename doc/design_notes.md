@@ -1425,4 +1425,6 @@ loads, whose latches regenerate with less gain at 0 C, are what stalled the benc
 phases where a latch sits near its metastable point. The loads are back at 84 ohm, the window bench and
 the clock-drive bench take the new divider's guesses, and the window bench's time-out is 20 minutes. The
 clock_retimer bench at ff_hot gave 0.512 V with 84 ohm against 0.523 V with 80 ohm (samples 1 and 2,
-schematic retimer without its wire loads), still over the 0.50 V target.
+schematic retimer without its wire loads), still over the 0.50 V target. Afterwards, with 84 ohm, the window bench at ss_cold gave 46.9 ps in
+samples 1 and 2 (279 and 288 s), fullscale at ff_hot gave a smallest retimer VCE of 0.507 and 0.519 V in
+samples 1 and 2, and the clock_buffer configuration passed with the new guesses.
