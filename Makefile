@@ -24,10 +24,24 @@ $(VENV)/.ready: requirements.txt
 test: all
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# pailine and the block configurations run side by side, with at most SIGNOFF_JOBS + BLOCK_JOBS
+# ngspice runs at once. Each writes its own log, printed when all are done.
+SIGNOFF_JOBS ?= 6
+BLOCK_JOBS ?= 2
+BLOCK_CONFIGS := $(filter-out signoff/pailine.toml,$(CONFIGS))
 
-check: test signoff
+signoff: all
+	@mkdir -p build/logs; status=0; \
+	signoff run signoff/pailine.toml -j $(SIGNOFF_JOBS) > build/logs/pailine.log 2>&1 & pailine=$$!; \
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run $$config -j $(BLOCK_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	  done; exit $$status ) & blocks=$$!; \
+	wait $$pailine || status=1; wait $$blocks || status=1; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
+
+# The tests take one or two cores beside the sign-off runs.
+check: all
+	$(MAKE) -k -j 2 test signoff
 
 # EYE
 # The two eye benches run side by side, one core each.

@@ -6,6 +6,8 @@ linearity: static transfer of three cells over the 64 codes
 vsweep sweep 0 dc 0
 bcode code 0 v = code_at(held(v(sweep)))
 .options maxord=1
+* Looser than the configuration's 1e-4: at 1e-3 no figure moved by 1% of its margin (design notes)
+.options reltol=1e-3
 
 * LOADS
 rloadp outp vdd 50

@@ -1,5 +1,7 @@
 Pailine start-up with the reference current arriving late
 .include $ROOT/circuits/pailine.sp
+* Looser than the configuration's 1e-4: at 1e-3 no figure moved by 1% of its margin (design notes)
+.options reltol=1e-3
 
 * SUPPLY AND LATE REFERENCE
 vdd vdd 0 pwl(0 0 100n 3.465)

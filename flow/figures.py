@@ -88,6 +88,9 @@ def main(argv=None):
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    for name, corner_setup, corner_hold in corners:
+        print(f"setup_slack_{name}_ns = {corner_setup:.4f}")
+        print(f"hold_slack_{name}_ns = {corner_hold:.4f}")
     return 0
 
 

@@ -23,3 +23,25 @@ layout-picture: $(BLOCKS:%=doc/%.png)
 
 doc/%.png: build/gds/%.gds layout/picture.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd output=$@ -r layout/picture.py
+
+# MERGED EXTRACTIONS
+# The whole circuit simulates each drawn block from Magic's netlist with its parallel copies merged.
+EXTRACT_CONFIG_output_core := signoff/output_core.toml
+EXTRACT_CONFIG_retimer := signoff/retimer.toml
+EXTRACT_CONFIG_clock_buffer := signoff/clock_buffer.toml
+EXTRACT_CONFIG_lane_driver_x16 := signoff/lane_drivers.toml
+EXTRACT_CONFIG_lane_driver_x4 := signoff/lane_drivers.toml
+EXTRACT_CONFIG_lane_driver_x1 := signoff/lane_drivers.toml
+
+.PHONY: merged
+.SECONDARY: $(BLOCKS:%=build/extracted/%.spice)
+
+all: merged
+
+merged: $(BLOCKS:%=build/merged/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds circuits/%.sp
+	signoff extract $(EXTRACT_CONFIG_$*) $*
+
+build/merged/%.spice: build/extracted/%.spice benches/merge_devices.py benches/probes.py
+	$(PYTHON) benches/merge_devices.py $< --out $@

@@ -27,6 +27,8 @@ def test_worst_of_both_corners(timing):
     values = figures(run(timing=timing))
     assert values["setup_slack_ns"] == "-0.8123"
     assert values["hold_slack_ns"] == "0.0412"
+    assert values["setup_slack_slow_ns"] == "-0.8123" and values["hold_slack_slow_ns"] == "0.0871"
+    assert values["hold_slack_fast_ns"] == "0.0412"
 
 
 def test_violations_add_drc_markers_and_antenna_pins():

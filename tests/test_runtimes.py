@@ -24,10 +24,22 @@ def test_longest_and_total_in_either_order(tmp_path, first, second):
     write_log(tmp_path, "fullscale", "ss_cold", "Total elapsed time (seconds) = 5\n")
     result = run(tmp_path, "--wall", 600)
     assert result.returncode == 0, result.stderr
-    assert "| pam4 | tt | 2 | 120 | 150 |" in result.stdout
-    assert "| fullscale | ss_cold | 1 | 5 | 5 |" in result.stdout
-    assert "| all | | 3 | | 155 |" in result.stdout
+    name = tmp_path.name
+    assert f"| {name} | pam4 | tt | 2 | 120 | 150 |" in result.stdout
+    assert f"| {name} | fullscale | ss_cold | 1 | 5 | 5 |" in result.stdout
+    assert "| all | | | 3 | | 155 |" in result.stdout
     assert "10.0 minutes" in result.stdout
+
+
+def test_configurations_add_up(tmp_path):
+    write_log(tmp_path / "pailine", "pam4", "tt", "Total elapsed time (seconds) = 100\n")
+    write_log(tmp_path / "retimer", "retimer_window", "ss_cold_sample_1", "Total elapsed time (seconds) = 40\n")
+    result = run(tmp_path / "pailine", tmp_path / "retimer")
+    assert result.returncode == 0, result.stderr
+    assert "| pailine | pam4 | tt | 1 | 100 | 100 |" in result.stdout
+    assert "| retimer | retimer_window | ss_cold | 1 | 40 | 40 |" in result.stdout
+    assert "| all | | | 2 | | 140 |" in result.stdout
+    assert run(tmp_path / "pailine", tmp_path / "absent").returncode != 0
 
 
 def test_run_without_time_is_listed(tmp_path):
@@ -35,7 +47,7 @@ def test_run_without_time_is_listed(tmp_path):
     write_log(tmp_path, "startup", "ff_hot_sample_1", "ngspice aborted\n")
     result = run(tmp_path)
     assert result.returncode == 0
-    assert "Runs with no recorded time: startup/ff_hot_sample_1." in result.stdout
+    assert f"Runs with no recorded time: {tmp_path.name}/startup/ff_hot_sample_1." in result.stdout
 
 
 @pytest.mark.parametrize("text", ["Total elapsed time (seconds) = abc\n"])

@@ -2,6 +2,7 @@
 """Each row's worst figure with its margin on the limit and the view it comes from, as a Markdown table."""
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -12,6 +13,8 @@ from corner_table import InputError
 # Benches whose figures come from the model or from the encoder's logic, not from transistors
 VIEWS = {"model": "model", "logic_bench": "logic", "reset_test": "logic", "flow": "routed logic"}
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+# Benches that time their own Liberty corners and print each corner's figure beside the worst
+LIBERTY_BENCHES = {"flow"}
 
 
 def read_places(path):
@@ -56,6 +59,27 @@ def drawn_cells(configs):
     return drawn
 
 
+def liberty_corner(limits, value, spec):
+    """The flow's own Liberty corner that gave a worst slack, from the per-corner figures of its run log."""
+    bench, figure = limits["figure"].split(".", 1)
+    stem, _, unit = figure.rpartition("_")
+    log = Path(spec) / bench / "tt" / "run.log" if spec else None
+    try:
+        text = log.read_text(errors="replace")
+    except (AttributeError, OSError):
+        raise InputError(f"{limits['figure']}: no run log of the flow beside the values ({log})")
+    corners = []
+    for corner, found in re.findall(rf"^{re.escape(stem)}_([a-z]+)_{re.escape(unit)} = (\S+)$", text, re.M):
+        try:
+            if abs(float(found) - value) < 5e-5:
+                corners.append(corner)
+        except ValueError:
+            raise InputError(f"{log}: unreadable {stem} at the {corner} corner: {found!r}")
+    if not corners:
+        raise InputError(f"{log}: no corner's {stem} equals the worst, {value}")
+    return " and ".join(corners) + " Liberty corner" + ("s" if len(corners) > 1 else "")
+
+
 def margin(limits, value):
     """Distance of a value from its nearest limit, as a share of that limit, or None for a zero limit."""
     shares = []
@@ -94,7 +118,7 @@ def status(limits, share, value):
     return text + (" (stretch)" if limits["stretch"] else "")
 
 
-def render(rows, places, drawn=frozenset()):
+def render(rows, places, drawn=frozenset(), spec=None):
     lines = ["| Row | Limit | Worst | Unit | Where | Margin | View | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for name, limits in rows.items():
@@ -103,6 +127,8 @@ def render(rows, places, drawn=frozenset()):
         found = places[name]
         worst_value = corner_table.worst(limits, [value for value, _, _ in found])
         where = next(place for value, place, _ in found if value == worst_value)
+        if limits["figure"].split(".")[0] in LIBERTY_BENCHES:
+            where = liberty_corner(limits, worst_value, spec)
         share = margin(limits, worst_value)
         margin_text = f"{100 * share:.1f}%" if share is not None else "n/a (zero limit)"
         if limits["min"] is None and limits["max"] is None:
@@ -121,7 +147,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         sys.stdout.write(render(corner_table.read_rows(args.configs), read_places(args.values),
-                                drawn_cells(args.configs)))
+                                drawn_cells(args.configs), Path(args.values).parent))
     except InputError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
