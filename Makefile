@@ -29,12 +29,14 @@ test: all
 SIGNOFF_JOBS ?= 6
 BLOCK_JOBS ?= 2
 BLOCK_CONFIGS := $(filter-out signoff/pailine.toml,$(CONFIGS))
+# The flow's own make and the faults' builds must not inherit -j and -k from make check.
+SIGNOFF := env -u MAKEFLAGS -u MFLAGS signoff
 
 signoff: all
 	@mkdir -p build/logs; status=0; \
-	signoff run signoff/pailine.toml -j $(SIGNOFF_JOBS) > build/logs/pailine.log 2>&1 & pailine=$$!; \
+	$(SIGNOFF) run signoff/pailine.toml -j $(SIGNOFF_JOBS) > build/logs/pailine.log 2>&1 & pailine=$$!; \
 	( status=0; for config in $(BLOCK_CONFIGS); do \
-	    signoff run $$config -j $(BLOCK_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	    $(SIGNOFF) run $$config -j $(BLOCK_JOBS) > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	  done; exit $$status ) & blocks=$$!; \
 	wait $$pailine || status=1; wait $$blocks || status=1; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status

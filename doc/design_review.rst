@@ -5,7 +5,8 @@ The plan went through a review before design work, taken from the specification 
 recomputed headroom, stress, start-up and run time by hand and ran no simulation. A second reading of the
 plan added three cases (D1 to D3). A review of the first whole circuit, made on its landed decks, added eight
 more (W1 to W8). The review of the step beyond the specification added three (B1 to B3), and
-the review of the landed design three repairs (S1 to S3). Each case is kept below with the fix that the design carries and the row, test or run
+the review of the landed design three repairs (S1 to S3). A review of the run time with the drawn path
+added four (T1 to T4). Each case is kept below with the fix that the design carries and the row, test or run
 that covers it. Rows are judged by ``signoff run signoff/pailine.toml``, and signoff/pending lists any that
 are still open.
 
@@ -196,3 +197,40 @@ are still open.
      - The static decks' sweep at 0 C and 85 C, the planted faults aimed at short benches, and the
        whole-circuit run time measured after the first drawn block (case B1).
      - doc/runtimes.md from the final CI run; ci_time on signoff/pending while it is over.
+   * - T1
+     - Magic's netlist of output_core holds 328 devices a cell, 32 of them shorted dummies, where the
+       schematic writes a few devices with m. Loading them took about two thirds of a whole-circuit
+       transient, pam4 took 576 to 656 s a sample, and every further drawn block would add to it.
+     - Serious
+     - benches/merge_devices.py merges each group of parallel copies into one instance with m (junction
+       areas per copy, drain and source either way), leaves out the shorted dummies and keeps every
+       capacitor; pailine simulates output_core from that netlist through signoff's ``extracted`` key,
+       and every drawn block goes into pailine the same way.
+     - tests/test_merge_devices.py; signoff's match of the merged netlist in every pailine run; fullscale
+       at tt on both netlists with equal figures (design notes, "Merged extractions").
+   * - T2
+     - The kit scales an m-instance's threshold and mobility mismatch by 1/sqrt(m W L), but draws its
+       width, length and HBT area once an instance, unscaled by m. A merged stage therefore carries its
+       fingers' width and length error unaveraged.
+     - Moderate
+     - None in the netlist: the merged form is the pessimistic one. Its DNL and INL on the linearity
+       bench at tt about doubled (mean DNL 0.031 to 0.058 LSB, worst 0.111 against 0.5), with the swing
+       unchanged within 4 mV a sample, and the figures are reported from it.
+     - Linearity at tt with 10 samples on both netlists, with and without the width and length sigmas
+       (design notes, "Mismatch of merged instances"); rows dnl and inl.
+   * - T3
+     - reltol 1e-3 in place of 1e-4 runs the transients about 1.4 to 2 times faster, but moves pam4's RLM
+       by up to 24% of its margin on the 0.97 target and fullscale's retimer VCE by 1.5% of its margin.
+     - Moderate
+     - reltol 1e-3 only where no figure moved by 1% of its margin at any corner (linearity and startup);
+       fullscale, pam4 and every bench not compared keep 1e-4.
+     - The tolerance table from tools/compare_runs.py (design notes, "Transient tolerance");
+       tests/test_compare_runs.py.
+   * - T4
+     - CI took 42 minutes on 8 quiet cores with the four block configurations after pailine, one after
+       another, while cores idled during each configuration's last long runs, and ``make eye`` took
+       48 minutes.
+     - Serious
+     - Merged netlists, the tests beside the sign-off, and pailine on 6 ngspice jobs beside the block
+       configurations on 2, so at most 8 runs share the 8 cores.
+     - doc/runtimes.md and the CI wall time from the final CI run; the time of ``make eye`` in the README.

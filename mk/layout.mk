@@ -40,8 +40,11 @@ all: merged
 
 merged: $(BLOCKS:%=build/merged/%.spice)
 
+# The configurations simulate the merged netlists, so Magic's is taken from a copy without them.
 build/extracted/%.spice: build/gds/%.gds circuits/%.sp
-	signoff extract $(EXTRACT_CONFIG_$*) $*
+	mkdir -p build/extracted/$*.config
+	sed '/^extracted = /d' $(EXTRACT_CONFIG_$*) > build/extracted/$*.config/$*.toml
+	signoff extract build/extracted/$*.config/$*.toml $* --out build/extracted/$*.config/log
 
 build/merged/%.spice: build/extracted/%.spice benches/merge_devices.py benches/probes.py
 	$(PYTHON) benches/merge_devices.py $< --out $@

@@ -1428,3 +1428,138 @@ clock_retimer bench at ff_hot gave 0.512 V with 84 ohm against 0.523 V with 80 o
 schematic retimer without its wire loads), still over the 0.50 V target. Afterwards, with 84 ohm, the window bench at ss_cold gave 46.9 ps in
 samples 1 and 2 (279 and 288 s), fullscale at ff_hot gave a smallest retimer VCE of 0.507 and 0.519 V in
 samples 1 and 2, and the clock_buffer configuration passed with the new guesses.
+
+
+## Merged extractions
+
+Magic's netlist of a drawn block keeps one instance for every drawn finger and fixed cell. For
+output_core that is 328 devices a cell, 32 of them sg13_lv dummies with every terminal on vss, and a
+whole-circuit transient spent about two thirds of its time loading them. benches/merge_devices.py now
+turns each block's netlist from `signoff extract` into one with every group of parallel MOS or HBT
+copies as one instance with m (the same model, sizes and nets, a MOS's drain and source either way,
+junction areas and perimeters averaged per copy), leaves out devices with every terminal on one net,
+and keeps every capacitor as Magic wrote it. `make merged` writes build/merged/BLOCK.spice for the six
+drawn blocks, and signoff/pailine.toml gives output_core `extracted =` that file. signoff's netgen match
+of the merged netlist against the schematic passed ("Circuits match uniquely").
+
+| Block | Magic's instances | Merged | Dummies left out |
+|---|---|---|---|
+| output_core | 328 | 18 | 32 |
+| retimer | 46 | 20 | 0 |
+| clock_buffer | 86 | 20 | 0 |
+| lane_driver_x16 | 44 | 15 | 0 |
+| lane_driver_x4 | 24 | 15 | 0 |
+| lane_driver_x1 | 19 | 15 | 0 |
+
+fullscale at tt without mismatch, with reltol 1e-4, gave the same figures on both netlists (swing
+1.8137 Vppd, power 469.50 mW, largest VCE 1.4319 V, smallest retimer VCE 0.5762 V, overshoot 18.19%,
+ripple 29.21 mV in both, the overshoot differing in the fourth digit) in 51 s against 211 s, the two run
+side by side (`signoff sim signoff/pailine.toml fullscale --corner tt --samples 0`, and the same with
+the `extracted` key removed). The staircase at tt took 142 s against 609 s in the CI run of 29e52da, and
+pam4 120 to 200 s a sample against 576 to 656 s.
+
+The earlier merge of the HBTs alone made the old DC sweep fall back to gmin stepping at tt ("Parallel
+HBTs merged in the extracted core"). The present sweep on the merged netlist converged in every run we
+made: linearity at tt with 10 samples, at ss_cold and ff_hot with 2 samples each, and the model at
+ss_cold with 3 samples and nominal. Each linearity run went through one to five passes of dynamic gmin
+stepping, every one of which completed (one on Magic's netlist), and took 7 to 13 s a sample
+on a machine carrying 7 or 8 ngspice runs, against 40 to 100 s on Magic's netlist beside it. The model
+runs took 9 to 12 s. The static decks are therefore well under a minute a sample at every corner.
+
+## Mismatch of merged instances
+
+The kit's MOS cards draw delvto and factuo once an instance with sigma over sqrt(m W L), which is the
+statistics of the copies' total, as the tails' units are meant to be read. They also draw the width and
+length once an instance, with sigmas of 4 nm and 2 nm that m does not scale, while Magic's netlist gives
+every finger its own draw. A merged stage therefore carries its fingers' width and length error
+unaveraged, about 0.2% of the stage's current for the 1 um sg13_lv units. The kit's HBT card draws its
+area the same way, once an instance.
+
+We ran the linearity bench at tt with its 10 samples on both netlists, reltol 1e-4, and again with the
+sg13_lv and sg13_hv width and length sigmas set to zero in a copy of the deck. Bias draws come first in
+the netlist, so vbn, vtail, vcg and vcas were equal sample by sample between the two netlists.
+
+| Netlist | DNL mean (LSB) | DNL worst | INL mean (LSB) | INL worst | DC swing mean (Vppd) | DC swing sigma |
+|---|---|---|---|---|---|---|
+| Magic's | 0.031 | 0.055 | 0.021 | 0.029 | 1.8234 | 48 mV |
+| merged | 0.058 | 0.111 | 0.040 | 0.067 | 1.8236 | 47 mV |
+| Magic's, width and length sigmas zero | 0.026 | 0.049 | 0.019 | 0.031 | 1.8408 | 42 mV |
+| merged, width and length sigmas zero | 0.035 | 0.066 | 0.024 | 0.034 | 1.8388 | 42 mV |
+
+The swing moved by at most 4 mV in any sample, because it follows the bias, which both netlists share.
+DNL and INL about doubled on the merged netlist, and most of that comes from the width and length
+draws. The rest (0.009 LSB of mean DNL) is within the spread of 10 samples, and the HBT area draws may
+add to it; we did not separate them. The merged netlist is thus the pessimistic one for DNL and INL,
+and the worst sample still leaves the specification's DNL and INL limits with over 75% margin. The
+figures in the README come from the merged netlist.
+
+## Transient tolerance
+
+We ran fullscale, pam4, linearity and startup at tt, ss_cold and ff_hot with 2 mismatch samples
+(startup also nominal), on the merged netlist, once with reltol 1e-4 and once with 1e-3, 8 runs at a
+time on 8 cores (`signoff sim CONFIG BENCH --corner C --samples 2 -j 2`, with a copy of
+signoff/pailine.toml for 1e-3). tools/compare_runs.py tabulated every printed figure's change as a share
+of its margin, the distance of the 1e-4 figure from the tightest limit of the rows on it. The table
+below gives the largest share of each sample 1 run (nominal for startup) and its times.
+
+| Bench | Run | Time at 1e-4 (s) | Time at 1e-3 (s) | Largest change | 1e-4 | 1e-3 | Share of margin |
+|---|---|---|---|---|---|---|---|
+| fullscale | tt sample 1 | 56 | 39 | overshoot_pct | 17.63 | 17.83 | 2.66% |
+| fullscale | ss_cold sample 1 | 50 | 38 | overshoot_pct | 13.95 | 14.11 | 4.21% |
+| fullscale | ff_hot sample 1 | 70 | 39 | overshoot_pct | 20.42 | 20.70 | 2.63% |
+| pam4 | tt sample 1 | 136 | 72 | rlm | 0.9875 | 0.9864 | 6.35% |
+| pam4 | ss_cold sample 1 | 120 | 73 | rlm | 0.9798 | 0.9774 | 23.95% |
+| pam4 | ff_hot sample 1 | 200 | 95 | rlm | 0.9888 | 0.9859 | 15.18% |
+| linearity | tt sample 1 | 11 | 13 | none | | | 0.00% |
+| linearity | ss_cold sample 1 | 10 | 11 | none | | | 0.00% |
+| linearity | ff_hot sample 1 | 8 | 8 | none | | | 0.00% |
+| startup | tt | 50 | 52 | lv_vdg_max_v | 0.59846 | 0.59847 | 0.00% |
+| startup | ss_cold | 55 | 56 | vce_max_v | 1.53771 | 1.53771 | 0.00% |
+| startup | ff_hot | 65 | 59 | lv_vdg_max_v | 0.60177 | 0.60172 | 0.01% |
+
+The overshoot's margin is negative (it misses its 10% target), but fullscale also moves figures with
+margin by more than 1%: the smallest retimer VCE by 0.16 mV of 10.3 mV (1.52%, ff_hot sample 1), the
+largest sg13_lv VDS by 1.18% and the largest VCE by 1.09%. pam4's RLM moves by 0.001 to 0.003, up to a
+quarter of its margin on the 0.97 target. So fullscale and pam4 keep reltol 1e-4, which stays the
+configuration's. linearity and startup moved no figure by 1% of its margin (linearity's figures were
+equal to six digits), and set reltol 1e-3 in their own decks, although neither ran faster by more than
+the spread of the timings. The other benches were not compared and keep 1e-4.
+
+## CI run time on merged netlists
+
+With output_core merged, every transistor run is three to four times shorter, and the longest single
+runs are pam4 at ff_hot (about 200 s) and the staircase (142 s), so the stuck lane stays on the
+staircase's step_error row. In a run of the planted faults alone (`signoff run signoff/pailine.toml
+--only faults`) the stuck lane gave step_error 1.43 LSB on the merged netlist. `make eye` took 5.4
+minutes at tt (ngspice reported 316 s for the PAM-4 bench and 298 s for PAM-8, run alone on the
+machine), with inner eyes of 578 and 233 mV, against 48 minutes before.
+
+`make check` now runs the tests beside the sign-off, and the sign-off runs pailine with 6 ngspice jobs
+beside the four block configurations, one after another with 2 jobs, so at most 8 ngspice runs share the
+8 cores and no configuration waits for another to finish.
+
+The first CI run in this form (clean clone of 0a37668, empty HOME, 8 cores) took 20.5 minutes and
+failed on the flow alone. ORFS's own make inherited `-k -j 2` from `make check` through MAKEFLAGS and
+stopped at once ("No rule to make target .../2_1_floorplan.sdc"), so the setup, hold and route rows had
+no value. signoff now runs with MAKEFLAGS and MFLAGS removed from its environment, and flow/run.sh
+under `make -k -j 2` with that change ran through (setup 0.0902 ns, hold 0.0228 ns). In that run pailine
+finished its rows in 488 s and its faults in 152 s, about 11 minutes after the tests started, while the
+four block configurations took 19.4 minutes one after another: output_core's core_ratio bench took 477 s
+on Magic's netlist, and the retimer's window bench 507 s.
+
+## Block configurations on merged netlists
+
+The four block configurations now simulate their drawn blocks from the same merged netlists as pailine
+(`extracted =`), and Magic's netlist for the merge is taken from a copy of each configuration without
+that key, because `signoff extract` refuses a configuration whose project netlist is not built yet. Each
+configuration passed alone with 3 or 4 jobs:
+
+| Configuration | Row | Worst on Magic's netlist (CI of 0a37668) | Worst on the merged netlist | Rows' time |
+|---|---|---|---|---|
+| output_core | stage_ratio | 1.145%, ss_cold sample 3 | 0.925%, ss_cold sample 3 | 477 s on 2 jobs, 36 s on 3 |
+| retimer | data phase window | 46.875 ps, tt sample 1 | 46.875 ps, tt sample 1 | 507 s on 2 jobs, 75 to 94 s a run |
+| clock_buffer | clock amplitude, duty-cycle error | 0.633 V, 0.80% | 0.626 V, 0.69% | |
+| lane_drivers | x16 swing, x16 edge, x1 edge (greatest) | 0.662 Vppd, 17.7 ps, 29.0 ps | 0.668 Vppd, 17.5 ps, 29.4 ps | |
+
+The figures move within the spread of their samples, since the merged netlists draw the mismatch
+differently (see "Mismatch of merged instances").
