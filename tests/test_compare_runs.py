@@ -77,6 +77,17 @@ def test_folders_in_either_order(tmp_path, folders):
     assert line_of(done.stdout, "swing_vppd").endswith("| -0.01 | 0.11 | 9.09% |")
 
 
+def test_command_bench_figures(tmp_path, folders):
+    for folder, value in zip(folders, ("51.36", "51.40")):
+        run = folder / "spec" / "model" / "tt"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("model started\n")
+        (run / "command.log").write_text(f"sfdr_dbc = {value}\n")
+    done = compare(tmp_path, *folders)
+    assert done.returncode == 0, done.stderr
+    assert "| model | tt | sfdr_dbc | 51.36 | 51.4 | +0.04 |" in done.stdout
+
+
 def test_points_pick_runs(tmp_path, folders):
     write_run(folders[0], "pam4", "tt_sample_1", "rlm = 0.98\n")
     assert compare(tmp_path, *folders).returncode == 1

@@ -9,7 +9,7 @@ import corner_table
 from corner_table import InputError
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.M)
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 def read_runs(folder, points):

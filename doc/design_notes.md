@@ -1563,3 +1563,40 @@ configuration passed alone with 3 or 4 jobs:
 
 The figures move within the spread of their samples, since the merged netlists draw the mismatch
 differently (see "Mismatch of merged instances").
+
+## Whole circuit on Magic's and the merged netlist
+
+We ran pailine's whole-circuit and static benches once more on Magic's netlist of output_core, with the
+same corners, samples and seeds as CI (`signoff sim` on a copy of signoff/pailine.toml without the
+`extracted` key, fullscale, pam4, staircase, startup, outport, linearity, model and clock_retimer, 8
+jobs), and compared every printed figure with the merged netlist's in the CI run of 0a37668 through
+tools/compare_runs.py.
+
+The runs without mismatch agree within the tolerance table's bounds. fullscale at tt, startup at
+ss_cold and ff_hot and the model at all three corners moved no figure by 0.1% of its margin (the
+largest, the overshoot, by 0.006 points). The staircase's step_error moved from 0.4056 to 0.4073 LSB,
+1.8% of its margin, the one figure over 1%. It is the largest of 63 step errors read from the
+transient, and we take the 0.05 mV as the two netlists' different device order in the matrix and their
+different time steps, since no other figure of the staircase moved (LSB 28.868 mV, latency 82.5 ps in
+both).
+
+The runs with mismatch draw output_core's mismatch differently on the two netlists, so each sample
+moves within the spread of the samples. The worst of each row over its samples:
+
+| Row | Corner | Magic's netlist | Merged netlist |
+|---|---|---|---|
+| swing (Vppd) | tt, ss_cold, ff_hot | 1.815, 1.789, 1.817 | 1.813, 1.787, 1.816 |
+| dnl (LSB) | tt, ss_cold, ff_hot | 0.055, 0.061, 0.049 | 0.111, 0.114, 0.112 |
+| inl (LSB) | tt, ss_cold, ff_hot | 0.029, 0.033, 0.025 | 0.067, 0.065, 0.071 |
+| pam4_rlm | tt, ss_cold, ff_hot | 0.978, 0.991, 0.982 | 0.974, 0.980, 0.989 |
+| retimer_vce_run (V) | tt, ss_cold, ff_hot | 0.558, 0.583, 0.507 | 0.562, 0.588, 0.510 |
+| lv_vds_run (V) | tt, ss_cold, ff_hot | 1.122, 1.088, 1.170 | 1.119, 1.084, 1.168 |
+| vce_run (V) | tt, ss_cold, ff_hot | 1.437, 1.446, 1.395 | 1.436, 1.447, 1.393 |
+| return_loss (dB) | tt, ss_cold, ff_hot | -22.52, -18.38, -20.87 | -22.01, -18.15, -20.91 |
+| overshoot (%) | tt, ss_cold, ff_hot | 18.42, 14.40, 21.25 | 18.56, 14.40, 21.42 |
+| ripple (mV) | tt, ss_cold, ff_hot | 31.25, 31.10, 35.32 | 31.51, 32.26, 32.90 |
+
+DNL and INL double for the reason in "Mismatch of merged instances". RLM moved by up to 0.011 in one
+sample (tt sample 1, 0.978 to 0.987; ff_hot sample 1, 0.999 to 0.989), while the two samples of one
+corner on one netlist differ by up to 0.018, and no sample on either netlist fell under the 0.97 target.
+Every other row moved by a few millivolts or less, in both directions.
