@@ -200,7 +200,8 @@ are still open.
    * - T1
      - Magic's netlist of output_core holds 328 devices a cell, 32 of them shorted dummies, where the
        schematic writes a few devices with m. Loading them took about two thirds of a whole-circuit
-       transient, pam4 took 576 to 656 s a sample, and every further drawn block would add to it.
+       transient, pam4 took 449 to 525 s a sample with 8 runs on 8 cores, and every further drawn block
+       would add to it.
      - Serious
      - benches/merge_devices.py merges each group of parallel copies into one instance with m (junction
        areas per copy, drain and source either way), leaves out the shorted dummies and keeps every
@@ -219,7 +220,7 @@ are still open.
      - Linearity at tt with 10 samples on both netlists, with and without the width and length sigmas
        (design notes, "Mismatch of merged instances"); rows dnl and inl.
    * - T3
-     - reltol 1e-3 in place of 1e-4 runs the transients about 1.4 to 2 times faster, but moves pam4's RLM
+     - reltol 1e-3 in place of 1e-4 runs the transients about 1.4 to 2.1 times faster, but moves pam4's RLM
        by up to 24% of its margin on the 0.97 target and fullscale's retimer VCE by 1.5% of its margin.
      - Moderate
      - reltol 1e-3 only where no figure moved by 1% of its margin at any corner (linearity and startup);
@@ -227,10 +228,11 @@ are still open.
      - The tolerance table from tools/compare_runs.py (design notes, "Transient tolerance");
        tests/test_compare_runs.py.
    * - T4
-     - CI took 42 minutes on 8 quiet cores with the four block configurations after pailine, one after
-       another, while cores idled during each configuration's last long runs, and ``make eye`` took
-       48 minutes.
+     - The five configurations ran one after another, so the last long runs of each left cores idle.
+       CI took 85 minutes in the run of 9d03ecd (with ``make eye`` on two of the cores for 50 minutes),
+       and ``make eye`` 48 minutes.
      - Serious
      - Merged netlists, the tests beside the sign-off, and pailine on 6 ngspice jobs beside the block
        configurations on 2, so at most 8 runs share the 8 cores.
-     - doc/runtimes.md and the CI wall time from the final CI run; the time of ``make eye`` in the README.
+     - doc/runtimes.md and the CI wall time from the final CI run (7.9 minutes); the time of ``make eye``
+       in the README (5.4 minutes).

@@ -36,6 +36,12 @@ unit = "ns"
 about = "setup slack"
 
 [[spec]]
+name = "violations"
+figure = "flow.route_violations"
+max = 0
+about = "route violations"
+
+[[spec]]
 name = "sfdr"
 figure = "model.sfdr_dbc"
 min = 38
@@ -110,23 +116,24 @@ layout = "build/gds/output_core.gds"
                                                (0.3317, 0.0902, "fast Liberty corner"),
                                                (0.0902, 0.0902, "slow and fast Liberty corners")])
 def test_flow_slack_names_its_liberty_corner(tmp_path, slow, fast, where):
-    log = tmp_path / "flow" / "tt" / "run.log"
+    log = tmp_path / "flow" / "tt" / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text(f"setup_slack_ns = 0.0902\nsetup_slack_slow_ns = {slow:.4f}\nhold_slack_slow_ns = 0.1\n"
                    f"setup_slack_fast_ns = {fast:.4f}\nhold_slack_fast_ns = 0.2\n")
     config = tmp_path / "limits.toml"
     config.write_text(LIMITS)
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\nsetup,tt,0.0902,ns,schematic\n")
+    values.write_text("row,where,value,unit,netlist\nsetup,tt,0.0902,ns,schematic\nviolations,tt,0,,schematic\n")
     text = table.render(read_rows([config]), table.read_places(values), spec=tmp_path)
     assert f"| 0.0902 | ns | {where} |" in text
+    assert "| route violations | at most 0 | 0 |  | no corner |" in text
 
 
 @pytest.mark.parametrize("log_text", [None, "setup_slack_ns = 0.0902\n", "setup_slack_slow_ns = 0.1000\n",
                                       "setup_slack_slow_ns = 0.09o2\n"])
 def test_flow_slack_without_its_corner_fails(tmp_path, log_text):
     if log_text is not None:
-        log = tmp_path / "flow" / "tt" / "run.log"
+        log = tmp_path / "flow" / "tt" / "command.log"
         log.parent.mkdir(parents=True)
         log.write_text(log_text)
     config = tmp_path / "limits.toml"

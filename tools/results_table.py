@@ -13,8 +13,10 @@ from corner_table import InputError
 # Benches whose figures come from the model or from the encoder's logic, not from transistors
 VIEWS = {"model": "model", "logic_bench": "logic", "reset_test": "logic", "flow": "routed logic"}
 NETLISTS = {"layout": "extracted", "schematic": "schematic"}
-# Benches that time their own Liberty corners and print each corner's figure beside the worst
-LIBERTY_BENCHES = {"flow"}
+# Commands that no transistor corner bears on, and the figures among them that the flow times at its
+# own Liberty corners, printing each corner's figure beside the worst
+NO_CORNER_BENCHES = {"logic_bench", "reset_test", "flow"}
+LIBERTY_FIGURES = {"flow.setup_slack_ns", "flow.hold_slack_ns"}
 
 
 def read_places(path):
@@ -63,7 +65,7 @@ def liberty_corner(limits, value, spec):
     """The flow's own Liberty corner that gave a worst slack, from the per-corner figures of its run log."""
     bench, figure = limits["figure"].split(".", 1)
     stem, _, unit = figure.rpartition("_")
-    log = Path(spec) / bench / "tt" / "run.log" if spec else None
+    log = Path(spec) / bench / "tt" / "command.log" if spec else None
     try:
         text = log.read_text(errors="replace")
     except (AttributeError, OSError):
@@ -127,8 +129,10 @@ def render(rows, places, drawn=frozenset(), spec=None):
         found = places[name]
         worst_value = corner_table.worst(limits, [value for value, _, _ in found])
         where = next(place for value, place, _ in found if value == worst_value)
-        if limits["figure"].split(".")[0] in LIBERTY_BENCHES:
+        if limits["figure"] in LIBERTY_FIGURES:
             where = liberty_corner(limits, worst_value, spec)
+        elif limits["figure"].split(".")[0] in NO_CORNER_BENCHES:
+            where = "no corner"
         share = margin(limits, worst_value)
         margin_text = f"{100 * share:.1f}%" if share is not None else "n/a (zero limit)"
         if limits["min"] is None and limits["max"] is None:

@@ -31,78 +31,86 @@ One side of the differential line is drawn. The other side is the same, with its
 
 ## Results
 
-In every transistor run below, output_core is simulated in all three cells from its drawn layout (Magic's
-C-only extraction through signoff), and every other block from its schematic. The retimer, the clock
-buffer and the lane drivers are drawn too, and pass their own configurations, but the whole circuit does
-not take their extraction yet ("Drawn blocks" below). Model rows come from the timed real-number model
-with the parameters of the same corner and sample, and the logic and flow rows from the encoder. The
-table is made by tools/results_table.py from the values of `signoff run signoff/pailine.toml` in the CI
-run of 2026-12-21 on a clean clone (commit 9d03ecd), with every row of the specification, the project's
-rows and the margin targets. Worst is taken over the corners and mismatch samples that the row names, and
-the margin is the worst figure's distance from its limit as a share of the limit (none for a zero limit).
-signoff's own table says "on the schematic" for every row, although output_core is extracted in those
-runs, and signoff/pending keeps this as a tool item. The run ended SIGNOFF OPEN: every item that failed is on
-signoff/pending (the overshoot, ripple and setup-margin targets). The same run caught all three planted
-faults of this configuration: the stuck lane (cell 3's weight-1 lane tied off at a CML low) by
-step_error at 1.44 LSB, the crossed lanes (cell 2's weight-16 and weight-4 lanes crossed at the top
-level) by sfdr at 13.24 dBc in all 9 runs, and the uncentred encoder map by logic_bench with 381,677
-failed checks.
+In every transistor run below, output_core is simulated in all three cells from its drawn layout, as
+Magic's C-only extraction with each group of parallel copies merged into one instance with m
+(benches/merge_devices.py, design notes "Merged extractions"), and every other block from its schematic.
+The retimer, the clock buffer and the lane drivers are drawn too, and pass their own configurations, but
+the whole circuit does not take their extraction yet ("Drawn blocks" below). Model rows come from the
+timed real-number model with the parameters of the same corner and sample, and the logic and flow rows
+from the encoder. The table is made by tools/results_table.py from the values of `signoff run
+signoff/pailine.toml` in the CI run of 2026-12-21 on a clean clone (commit ebae3b6), with every row of
+the specification, the project's rows and the margin targets. Worst is taken over the corners and
+mismatch samples that the row names, and the margin is the worst figure's distance from its limit as a
+share of the limit (none for a zero limit). The logic rows have no corner, and the flow's slacks name
+the Liberty corner that gave them. signoff's own table says "on the schematic" for every row, although
+output_core is extracted in those runs, and signoff/pending keeps this as a tool item. The run ended
+SIGNOFF OPEN: every item that failed is on signoff/pending (the overshoot, ripple and setup-margin
+targets). The same run caught all three planted faults of this configuration: the stuck lane (cell 3's
+weight-1 lane tied off at a CML low) by step_error at 1.43 LSB, the crossed lanes (cell 2's weight-16
+and weight-4 lanes crossed at the top level) by sfdr at 13.23 dBc in all 9 runs, and the uncentred
+encoder map by logic_bench with 381,677 failed checks.
 
 | Row | Limit | Worst | Unit | Where | Margin | View | Status |
 |---|---|---|---|---|---|---|---|
-| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 | 1.7875 | V | ss_cold sample 2 | 11.7% | extracted output_core, schematic for the rest | met |
-| DNL over all 64 codes before any cell-order calibration | at most 0.5 | 0.060917 | LSB | ss_cold sample 6 | 87.8% | extracted output_core, schematic for the rest | met |
-| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 | 0.033187 | LSB | ss_cold sample 1 | 95.3% | extracted output_core, schematic for the rest | met |
-| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -18.379 | dB | ss_cold sample 1 | 83.8% | extracted output_core, schematic for the rest | met |
-| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 | 0.97492 |  | tt sample 2 | 2.6% | extracted output_core, schematic for the rest | met |
+| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 | 1.787 | V | ss_cold sample 2 | 11.7% | extracted output_core, schematic for the rest | met |
+| DNL over all 64 codes before any cell-order calibration | at most 0.5 | 0.11356 | LSB | ss_cold sample 2 | 77.3% | extracted output_core, schematic for the rest | met |
+| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 | 0.070887 | LSB | ff_hot sample 2 | 89.9% | extracted output_core, schematic for the rest | met |
+| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -18.15 | dB | ss_cold sample 1 | 81.5% | extracted output_core, schematic for the rest | met |
+| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 | 0.97441 |  | tt sample 2 | 2.6% | extracted output_core, schematic for the rest | met |
 | supply power at full-scale swing, terminations included | at most 750 | 469.5 | mW | tt | 37.4% | extracted output_core, schematic for the rest | met |
 | whole circuit stepped through all 64 codes at 16 GS/s; a code is wrong when its settled level lies more than 1 LSB from the line through codes 0 and 63 | at most 0 | 0 | codes | tt | n/a (zero limit) | extracted output_core, schematic for the rest | met |
 | PAM-4 symbols decided wrongly at the eye centre, whole circuit | at most 0 | 0 | symbols | tt sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
-| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4442 | V | ss_cold sample 1 | 9.7% | extracted output_core, schematic for the rest | met |
-| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4463 | V | ss_cold sample 1 | 9.6% | extracted output_core, schematic for the rest | met |
-| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.526 | GHz | ss_cold sample 1 | 31.4% | extracted output_core, schematic for the rest | met |
-| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 | 0.001382 | LSB | ss_cold sample 1 | 99.3% | model | met |
-| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 | 51.351 | dBc | ss_cold sample 3 | 35.1% | model | met |
-| failed checks of the self-checking lane-map bench around the model | at most 0 | 0 | checks | tt | n/a (zero limit) | logic | met |
-| output bits unknown after reset, in Icarus | at most 0 | 0 | bits | tt | n/a (zero limit) | logic | met |
-| worst setup slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0902 | ns | tt | n/a (zero limit) | routed logic | met |
-| worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0228 | ns | tt | n/a (zero limit) | routed logic | met |
-| detailed-route DRC and antenna violations of the routed lane-map block | at most 0 | 0 | violations | tt | n/a (zero limit) | routed logic | met |
+| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4463 | V | ss_cold sample 3 | 9.6% | extracted output_core, schematic for the rest | met |
+| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4471 | V | ss_cold sample 2 | 9.6% | extracted output_core, schematic for the rest | met |
+| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.411 | GHz | ss_cold sample 1 | 30.9% | extracted output_core, schematic for the rest | met |
+| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 | 0.0027675 | LSB | ss_cold sample 1 | 98.6% | model | met |
+| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 | 51.372 | dBc | ss_cold sample 1 | 35.2% | model | met |
+| failed checks of the self-checking lane-map bench around the model | at most 0 | 0 | checks | no corner | n/a (zero limit) | logic | met |
+| output bits unknown after reset, in Icarus | at most 0 | 0 | bits | no corner | n/a (zero limit) | logic | met |
+| worst setup slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0902 | ns | slow Liberty corner | n/a (zero limit) | routed logic | met |
+| worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0228 | ns | fast Liberty corner | n/a (zero limit) | routed logic | met |
+| detailed-route DRC and antenna violations of the routed lane-map block | at most 0 | 0 | violations | no corner | n/a (zero limit) | routed logic | met |
 | INL after choosing the best cell order for each code, model | at most 0.5 | 0.004732 | LSB | ss_cold | 99.1% | model | met (stretch) |
-| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.13996 | GBd | tt |  | extracted output_core, schematic for the rest | measured |
-| largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 | 1.2834 | V | ss_cold sample 4 | 19.8% | extracted output_core, schematic for the rest | met |
-| largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.2558 | V | ss_cold sample 1 | 21.5% | extracted output_core, schematic for the rest | met |
-| largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4442 | V | ss_cold sample 1 | 9.7% | extracted output_core, schematic for the rest | met |
+| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.14013 | GBd | tt |  | extracted output_core, schematic for the rest | measured |
+| largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 | 1.2988 | V | ss_cold sample 1 | 18.8% | extracted output_core, schematic for the rest | met |
+| largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.2717 | V | ss_cold sample 1 | 20.5% | extracted output_core, schematic for the rest | met |
+| largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4463 | V | ss_cold sample 3 | 9.6% | extracted output_core, schematic for the rest | met |
 | largest sg13_lv drain-source voltage over the 64 codes | at most 1.32 | 0.37271 | V | ss_cold sample 5 | 71.8% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.27939 | V | ss_cold sample 3 | 78.8% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.28126 | V | ss_cold sample 3 | 78.7% | extracted output_core, schematic for the rest | met |
 | largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.1277 | V | ss_cold | 14.6% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.60177 | V | ff_hot | 54.4% | extracted output_core, schematic for the rest | met |
-| largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5373 | V | ss_cold | 3.9% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.60172 | V | ff_hot | 54.4% | extracted output_core, schematic for the rest | met |
+| largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5377 | V | ss_cold | 3.9% | extracted output_core, schematic for the rest | met |
 | bits retimed wrongly by three retimers on one clock buffer at 16 Gb/s | at most 0 | 0 | bits | tt sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 | 0.52246 | V | ff_hot sample 1 | 16.1% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 | 0.5124 | V | ff_hot sample 1 | 13.9% | extracted output_core, schematic for the rest | met |
 | mean differential at the clock pair's gates over the last warm-up symbol, as a share of the clock amplitude | at most 5 | 0.051872 | % | ss_cold sample 2 | 99.0% | extracted output_core, schematic for the rest | met |
-| difference between the two full-scale hold pairs | at most 1 | 0.33221 | % | ff_hot sample 2 | 66.8% | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 | 0.51757 | V | ff_hot sample 1 | 15.0% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 | 1.1697 | V | ff_hot sample 2 | 11.4% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 | 0.669 | V | ff_hot sample 2 | 49.3% | extracted output_core, schematic for the rest | met |
-| largest error of one code step on the whole-circuit staircase, so that a stuck lane shows | at most 0.5 | 0.41451 | LSB | tt | 17.1% | extracted output_core, schematic for the rest | met |
-| PAM-4 ratio level mismatch, margin target | at least 0.97 | 0.97492 |  | tt sample 2 | 0.5% | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT while retiming at 16 Gb/s, margin target | at least 0.5 | 0.52246 | V | ff_hot sample 1 | 4.5% | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT during the full-scale run, margin target | at least 0.5 | 0.51757 | V | ff_hot sample 1 | 3.5% | extracted output_core, schematic for the rest | met |
-| overshoot of the full-scale edges beyond the settled level, as a share of the step | at most 10 | 21.04 | % | ff_hot sample 2 | -110.4% | extracted output_core, schematic for the rest | not met |
-| peak-to-peak ripple on the held full-scale levels | at most 15 | 41.806 | mV | ff_hot sample 2 | -178.7% | extracted output_core, schematic for the rest | not met |
-| largest HBT collector-emitter voltage during start-up, margin target | at most 1.55 | 1.5373 | V | ss_cold | 0.8% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-source voltage during the full-scale run, margin target | at most 1.2 | 1.1697 | V | ff_hot sample 2 | 2.5% | extracted output_core, schematic for the rest | met |
-| worst setup slack of the routed lane-map block at the slow corner with a 5% derate, margin target | at least 0.1 | 0.0902 | ns | tt | -9.8% | routed logic | not met |
+| difference between the two full-scale hold pairs | at most 1 | 0.22008 | % | ff_hot sample 2 | 78.0% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 | 0.51029 | V | ff_hot sample 1 | 13.4% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 | 1.1677 | V | ff_hot sample 1 | 11.5% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 | 0.66847 | V | ff_hot sample 1 | 49.4% | extracted output_core, schematic for the rest | met |
+| largest error of one code step on the whole-circuit staircase, so that a stuck lane shows | at most 0.5 | 0.4073 | LSB | tt | 18.5% | extracted output_core, schematic for the rest | met |
+| PAM-4 ratio level mismatch, margin target | at least 0.97 | 0.97441 |  | tt sample 2 | 0.5% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT while retiming at 16 Gb/s, margin target | at least 0.5 | 0.5124 | V | ff_hot sample 1 | 2.5% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT during the full-scale run, margin target | at least 0.5 | 0.51029 | V | ff_hot sample 1 | 2.1% | extracted output_core, schematic for the rest | met |
+| overshoot of the full-scale edges beyond the settled level, as a share of the step | at most 10 | 21.416 | % | ff_hot sample 2 | -114.2% | extracted output_core, schematic for the rest | not met |
+| peak-to-peak ripple on the held full-scale levels | at most 15 | 32.902 | mV | ff_hot sample 1 | -119.3% | extracted output_core, schematic for the rest | not met |
+| largest HBT collector-emitter voltage during start-up, margin target | at most 1.55 | 1.5377 | V | ss_cold | 0.8% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage during the full-scale run, margin target | at most 1.2 | 1.1677 | V | ff_hot sample 1 | 2.7% | extracted output_core, schematic for the rest | met |
+| worst setup slack of the routed lane-map block at the slow corner with a 5% derate, margin target | at least 0.1 | 0.0902 | ns | slow Liberty corner | -9.8% | routed logic | not met |
 
-Every row of the specification and every project row is met. Of the margin targets, RLM (worst 0.975 at
-tt sample 2), both retimer VCE targets (0.517 V at ff_hot), the start-up VCE (1.537 V) and the
-full-scale sg13_lv VDS (1.170 V) are met. Overshoot (21.0%), ripple (41.8 mV) and the encoder's setup
+Every row of the specification and every project row is met. Of the margin targets, RLM (worst 0.974 at
+tt sample 2), both retimer VCE targets (0.510 V at ff_hot), the start-up VCE (1.538 V) and the
+full-scale sg13_lv VDS (1.168 V) are met. Overshoot (21.4%), ripple (32.9 mV) and the encoder's setup
 margin (0.090 ns) are not, and stay on signoff/pending with their attempts (design notes, "Overshoot,
 ripple and the middle PAM-4 levels with the drawn core" and "Encoder setup margin at the slow corner").
 The overshoot and the ripple come from the ladder's response to the steering pairs' fast current edges
 and from the retimers' 32 GHz clock feedthrough. Damping the tap padding cures both, but it also takes
 the line's -3 dB frequency under the specification's 24 GHz, so it was not kept.
+
+The merged netlist draws the tail units' width and length mismatch once a stage rather than once a
+finger, so its DNL and INL are about twice those of Magic's netlist with the same seeds (worst DNL 0.114
+against 0.061 LSB, design notes "Mismatch of merged instances" and "Whole circuit on Magic's and the
+merged netlist"). The runs without mismatch give the same figures on both netlists, the staircase's
+step error within 0.002 LSB.
 
 Nominal runs of the same CI run, without mismatch:
 
@@ -111,11 +119,11 @@ Nominal runs of the same CI run, without mismatch:
 | full-scale swing | 1.813 Vppd (hold pairs 1.813 and 1.816) | fullscale, tt |
 | supply power | 469.5 mW | fullscale, tt |
 | figure of merit | 0.140 GBd | fullscale, tt |
-| overshoot of the full-scale edges, held-level ripple | 18.1% of the step, 30.7 mV peak to peak | fullscale, tt |
-| largest HBT VCE, smallest retimer VCE in the run | 1.432 V, 0.586 V | fullscale, tt |
+| overshoot of the full-scale edges, held-level ripple | 18.2% of the step, 29.2 mV peak to peak | fullscale, tt |
+| largest HBT VCE, smallest retimer VCE in the run | 1.432 V, 0.576 V | fullscale, tt |
 | largest sg13_lv VDS and VDG in the run | 1.115 V and 0.556 V | fullscale, tt |
-| latency from cell 1's lanes to the load | 82.3 ps | fullscale, tt |
-| LSB, largest step error, wrong codes | 28.9 mV differential, 0.415 LSB, 0 | staircase, tt |
+| latency from cell 1's lanes to the load | 82.5 ps | fullscale, tt |
+| LSB, largest step error, wrong codes | 28.9 mV differential, 0.407 LSB, 0 | staircase, tt |
 | bias reached (vbn, vtail, vcg, vcas) | 1.019, 0.580, 1.401, 2.705 V | fullscale, tt |
 | model against transistors, SFDR at 1.902 GHz, best-order INL | 0.00020 LSB, 51.36 dBc, 0.0033 LSB | model, tt |
 
@@ -128,9 +136,9 @@ so both move with the corner and partly cancel.
 
 | Corner | Unit current (schematic, no mismatch) | R_T | Full-scale swing, worst sample (CI) | Margin on 1.6 Vppd |
 |---|---|---|---|---|
-| tt | 0.578 mA | 50.0 ohm | 1.814 Vppd | 13% |
-| ss_cold | 0.549 mA | 53.2 ohm | 1.788 Vppd | 12% |
-| ff_hot | 0.608 mA | 46.7 ohm | 1.815 Vppd | 13% |
+| tt | 0.578 mA | 50.0 ohm | 1.813 Vppd | 13% |
+| ss_cold | 0.549 mA | 53.2 ohm | 1.787 Vppd | 12% |
+| ff_hot | 0.608 mA | 46.7 ohm | 1.816 Vppd | 13% |
 
 The unit currents are from the linearity bench without mismatch on the schematic (design notes, "Unit
 current off by 7%, then by 3%"), and R_T is the termination's design value at the corner's resistor
@@ -141,17 +149,19 @@ only part of it.
 
 Six blocks are drawn, each by a short KLayout script under layout/ from the kit's PCells and its fixed
 npn13G2 cell, and each has a configuration of its own that runs DRC (the kit's KLayout deck), netgen
-LVS, Magic's C-only extraction and one row on the block alone at tt, ss_cold and ff_hot with mismatch
-samples. The figures below are from the same CI run.
+LVS, the match of its extraction and one row on the block alone at tt, ss_cold and ff_hot with mismatch
+samples. Each configuration simulates its block from Magic's C-only extraction with the parallel copies
+merged, as pailine does (`make merged` writes them to build/merged/). The figures below are from the same
+CI run, in which all four configurations ended SIGNOFF PASS.
 
 | Block | Size | Own row, worst (limit) | Planted layout fault, caught by LVS |
 |---|---|---|---|
-| output_core | 175.5 x 101.1 um, 17,743 um2 | stage current ratio error 1.15% (at most 4%) | one tail unit's drain left open |
-| retimer | 71.6 x 77.7 um, 5,563 um2 | data phase window with no wrong bit at 16 Gb/s 46.9 ps at ss_cold sample 1 (at least 31.25 ps), see below | outer copy of one master data device with its emitter off the data bar |
-| clock_buffer | 86.4 x 102.5 um, 8,856 um2 | clock swing at the retimers 0.633 Vppd (at least 0.6), duty-cycle error 0.81% (at most 2%) | one pair unit's drain left off its line |
-| lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.662 Vppd (at least 0.55), 20 to 80% edges 17.7 to 23.5 ps (14 to 28 ps) | |
-| lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.661 Vppd (at least 0.55), edges 20.0 to 28.2 ps (16 to 34 ps) | |
-| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.669 Vppd (at least 0.55), edges 21.3 to 29.0 ps (16 to 34 ps) | |
+| output_core | 175.5 x 101.1 um, 17,743 um2 | stage current ratio error 0.93% (at most 4%) | one tail unit's drain left open |
+| retimer | 71.6 x 77.7 um, 5,563 um2 | data phase window with no wrong bit at 16 Gb/s 46.9 ps (at least 31.25 ps) | outer copy of one master data device with its emitter off the data bar |
+| clock_buffer | 86.4 x 102.5 um, 8,856 um2 | clock swing at the retimers 0.626 Vppd (at least 0.6), duty-cycle error 0.69% (at most 2%) | one pair unit's drain left off its line |
+| lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.668 Vppd (at least 0.55), 20 to 80% edges 17.5 to 23.6 ps (14 to 28 ps) | |
+| lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.663 Vppd (at least 0.55), edges 20.0 to 28.5 ps (16 to 34 ps) | |
+| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.657 Vppd (at least 0.55), edges 21.2 to 29.4 ps (16 to 34 ps) | |
 
 In output_core the 21 tail units sit in a 5 by 5 common-centroid array with the 1-unit in the centre,
 the 4-unit stage on its diagonal neighbours and the 16-unit stage around them, and the steering pairs and
@@ -166,25 +176,13 @@ Only output_core is simulated from its extraction in the whole circuit so far. T
 buffer and the lane drivers are signed off alone, and pailine still simulates them from their
 schematics, which no longer carry their own estimated wire loads, because LVS refuses ideal
 capacitors. Their drawn nets are heavier than those estimates (15.5 fF on the retimer's master outputs
-against 5 fF, 9.7 fF on the x16 driver's load nodes against 4 fF). A whole-circuit run with all of them
-extracted did not finish within the benches' time-outs on a loaded machine (pam4 at tt was stopped at
-its 25-minute time-out after more than 13 CPU minutes, where it took 10.6 minutes with output_core alone
-in the previous CI run), so they go into pailine one kind at a time in the next step, with the bench
-time-outs raised for it. signoff/pending keeps this as drawn_path.
+against 5 fF, 9.7 fF on the x16 driver's load nodes against 4 fF). They go into pailine through their
+merged netlists after the repairs of their current density, bench drive and cell timing, and
+signoff/pending keeps this as drawn_path.
 
 ![output_core](doc/output_core.png)
 ![retimer](doc/retimer.png) ![clock_buffer](doc/clock_buffer.png)
 ![lane_driver_x16](doc/lane_driver_x16.png)
-
-The retimer's configuration failed in the CI run: with 80 ohm loads its window bench gave 52.1 ps at tt
-and ff_hot, but its ss_cold runs did not finish within 10 minutes. With the loads back at 84 ohm the
-ss_cold sample 1 run finished in 267 s with 46.9 ps (run by hand from the CI run's folder), so the loads
-went back to 84 ohm after that run, the benches' clock-buffer guesses were brought to the new divider, and
-the bench's time-out is 20 minutes. The whole-circuit figures above are from the 80 ohm loads. The
-clock_retimer bench at ff_hot then gave a smallest retimer VCE of 0.512 V (0.523 V with 80 ohm), and
-fullscale at ff_hot gave 0.507 V in sample 1 (0.518 V with 80 ohm), over the 0.50 V target. The window
-bench at ss_cold then gave 46.9 ps in both samples (about 280 s each), and `signoff run
-signoff/clock_buffer.toml` passed again with the new guesses. These runs were made by hand after CI.
 
 layout/picture.py draws each picture from the block's GDS (`make layout-picture`); doc/ also holds
 those of the x4 and x1 drivers.
@@ -193,13 +191,13 @@ those of the x4 and x1 drivers.
 
 ![PAM-4 and PAM-8 eyes at tt](doc/eye.png)
 
-The eyes above are from `make eye` at tt on 2026-12-21 (commit 9d03ecd, extracted output_core, the
-other blocks from their schematics, no mismatch), drawn by benches/post/eye.py, which made doc/eye.png.
-Each bench plays one period of PRBS7 after the warm-up, 127 symbols, because the PAM-4 and PAM-8 symbol
-sequences both repeat every 127 symbols. The inner eye height is 576 mV for PAM-4 and 232 mV for PAM-8,
-and the latency from cell 1's lanes to the load is 82 ps. The run took 48 minutes of wall time while a
-CI run shared the 8 cores (ngspice reported 2895 s for the PAM-4 bench and 2677 s for the PAM-8 bench),
-so the halved pattern did not show as a halved time there.
+The eyes above are from `make eye` at tt on 2026-12-21 (commit 0a37668, whose circuits and benches are
+those of the CI run above, extracted output_core merged, the other blocks from their schematics, no
+mismatch), drawn by benches/post/eye.py, which made doc/eye.png. Each bench plays one period of PRBS7
+after the warm-up, 127 symbols, because the PAM-4 and PAM-8 symbol sequences both repeat every 127
+symbols. The inner eye height is 578 mV for PAM-4 and 233 mV for PAM-8, and the latency from cell 1's
+lanes to the load is 82 ps. The run took 5.4 minutes of wall time on an otherwise idle machine (ngspice
+reported 316 s for the PAM-4 bench and 298 s for the PAM-8 bench).
 
 ## Ports
 
@@ -219,13 +217,13 @@ stage's current into outn, so v(outp) - v(outn) rises with the code.
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
-- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, side by side on one core each, and draws both eyes into build/eye/eye.png. It took 48 minutes on an 8-core machine on 2026-12-21 while a CI run shared the cores (ngspice reported 2895 s for the PAM-4 bench and 2677 s for the PAM-8 bench).
-- `make check` passes the tests: the measurement scripts' tests, then `signoff run` on each configuration in signoff/.
+- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, side by side on one core each, and draws both eyes into build/eye/eye.png. It took 5.4 minutes on an otherwise idle 8-core machine on 2026-12-21 (ngspice reported 316 s for the PAM-4 bench and 298 s for the PAM-8 bench).
+- `make check` passes the tests: the measurement scripts' tests, and beside them `signoff run` on each configuration in signoff/, pailine on 6 cores and the block configurations one after another on 2.
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only SIGNOFF PASS is signed off),
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Verilator 5, Yosys, OpenROAD, KLayout, make and
 Python 3, with the IHP SG13G2 kit under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME. `make setup` (which both commands run first) puts numpy, matplotlib and pytest from PyPI
-into .venv. `make all` also draws the six drawn blocks into build/gds/, and `make layout-picture` their pictures into doc/. One bench runs alone with
+into .venv. `make all` also draws the six drawn blocks into build/gds/ and writes their extracted netlists with the parallel copies merged into build/merged/, and `make layout-picture` draws their pictures into doc/. One bench runs alone with
 `signoff sim signoff/pailine.toml BENCH --corner tt`, and `make crossed` runs each block's shortest bench
 at the crossed corners and writes doc/crossed_corners.md (outside CI).
 
@@ -238,9 +236,9 @@ at the crossed corners and writes doc/crossed_corners.md (outside CI).
 | rtl/ | the code-to-lane map and the registered encoder |
 | model/ | the timed real-number model (Verilator) and its bench top |
 | flow/ | the encoder's OpenROAD flow script, its settings, constraints and the reading of its reports |
-| benches/ | ngspice decks, the model's command bench, the static decks' wiring generator, the encoder's benches (benches/logic), the d_cosim stimulus harness, stress probes, the scripts that reduce transient data, and the crossed-corner configuration |
+| benches/ | ngspice decks, the model's command bench, the static decks' wiring generator, the merge of an extracted netlist's parallel devices, the encoder's benches (benches/logic), the d_cosim stimulus harness, stress probes, the scripts that reduce transient data, and the crossed-corner configuration |
 | signoff/ | the sign-off configurations (pailine, and output_core, retimer, clock_buffer and lane_drivers alone), the locked limits and the pending list |
 | tests/ | tests of the scripts, the map and the layout; tests/cases holds inputs written here, tests/faults the planted faults |
-| tools/ | the run-time record that CI prints, the crossed-corner and results tables and the datasheet's plots |
+| tools/ | the run-time record that CI prints, the crossed-corner and results tables, the comparison of two sets of runs and the datasheet's plots |
 | mk/ | make rules for the logic, the stress probes, the static wiring, the model, the flow and the layout |
 | doc/ | datasheet, model and encoder notes, design review, design notes, crossed corners, run times and the plots |

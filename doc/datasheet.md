@@ -48,36 +48,39 @@ cell-order calibration.
 
 ## Results by corner
 
-Every figure below is from the CI run of 2026-12-21 on a clean clone of commit 9d03ecd
+Every figure below is from the CI run of 2026-12-21 on a clean clone of commit ebae3b6
 (`signoff run signoff/pailine.toml`, which ended SIGNOFF OPEN with only margin targets on signoff/pending). Each cell is the worst value over the
 mismatch samples that the row names at that corner, read from that run's values.csv by
 tools/corner_table.py. The corners are tt (27 C, 3.3 V), ss_cold (slow MOS and HBT, wcs passives, 0 C,
 3.135 V) and ff_hot (fast, bcs passives, 85 C, 3.465 V). Every specification row and every project row
 is met, and three margin targets are not (below).
 
-### Static, transistors (extracted output_core, other blocks from schematic)
+### Static, transistors (extracted output_core, merged, other blocks from schematic)
 
 DNL, INL and the stress rows take 10 mismatch samples at each corner, the others 2. Power is stated at
 tt without mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| swing | at least 1.6 | V | 1.814 | 1.788 | 1.815 |
-| dnl | at most 0.5 | LSB | 0.05541 | 0.06092 | 0.04904 |
-| inl | at most 0.7 | LSB | 0.02892 | 0.03319 | 0.02453 |
-| return_loss | at most -10 | dB | -22.52 | -18.38 | -20.87 |
-| line_cutoff | at least 24 | GHz | 33.9 | 31.53 | 36.47 |
+| swing | at least 1.6 | V | 1.813 | 1.787 | 1.816 |
+| dnl | at most 0.5 | LSB | 0.1111 | 0.1136 | 0.1124 |
+| inl | at most 0.7 | LSB | 0.0672 | 0.06489 | 0.07089 |
+| return_loss | at most -10 | dB | -22.01 | -18.15 | -20.91 |
+| line_cutoff | at least 24 | GHz | 33.76 | 31.41 | 36.34 |
 | power | at most 750 | mW | 469.5 |  |  |
-| vce_codes | at most 1.6 | V | 1.435 | 1.444 | 1.402 |
-| vce_followers | at most 1.6 | V | 1.237 | 1.283 | 1.168 |
-| vce_steering | at most 1.6 | V | 1.168 | 1.256 | 1.054 |
-| vce_cascodes | at most 1.6 | V | 1.435 | 1.444 | 1.402 |
-| lv_vds_codes | at most 1.32 | V | 0.3578 | 0.3727 | 0.3451 |
-| lv_vdg_codes | at most 1.32 | V | 0.2516 | 0.2794 | 0.2509 |
+| vce_codes | at most 1.6 | V | 1.437 | 1.446 | 1.405 |
+| vce_followers | at most 1.6 | V | 1.253 | 1.299 | 1.183 |
+| vce_steering | at most 1.6 | V | 1.183 | 1.272 | 1.068 |
+| vce_cascodes | at most 1.6 | V | 1.437 | 1.446 | 1.405 |
+| lv_vds_codes | at most 1.32 | V | 0.358 | 0.3727 | 0.3448 |
+| lv_vdg_codes | at most 1.32 | V | 0.2544 | 0.2813 | 0.2509 |
 
 The largest DNL steps are at codes 16, 32 and 48, where the weight-16 count changes and every weight-4
-and weight-1 lane switches, so the tail units' mismatch shows most there. The INL stays under 0.04 LSB
-at every corner.
+and weight-1 lane switches, so the tail units' mismatch shows most there. The INL stays under 0.08 LSB
+at every corner. output_core is simulated from Magic's extraction with its parallel copies merged into
+one instance with m, and the kit draws such an instance's width and length mismatch once rather than once
+a finger, so DNL and INL are about twice those of Magic's own netlist with the same seeds (0.061 and
+0.033 LSB at worst there, design notes "Mismatch of merged instances").
 
 ![DNL and INL over the codes](linearity.png)
 
@@ -86,7 +89,7 @@ The worst return loss is at ss_cold, where the wcs resistor corner puts the term
 
 ![Differential S22 at codes 0, 31 and 63](return_loss.png)
 
-### Dynamic, transistors (whole circuit, extracted output_core)
+### Dynamic, transistors (whole circuit, extracted output_core, merged)
 
 Each whole-circuit run has the lane map in d_cosim with Icarus, 50 ohm sources with 15 ps edges and
 every cell's clock and lanes delayed by (k-1) t_d. PAM-4 and the full-scale rows take 2 samples at each
@@ -95,30 +98,30 @@ the symbol rate times the differential swing squared over 8 x 100 ohm x the supp
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pam4_rlm | at least 0.95 |  | 0.9749 | 0.9895 | 0.9801 |
+| pam4_rlm | at least 0.95 |  | 0.9744 | 0.9798 | 0.9888 |
 | function | at most 0 | symbols | 0 | 0 | 0 |
 | function_typical | at most 0 | codes | 0 |  |  |
-| step_error | at most 0.5 | LSB | 0.4145 |  |  |
-| vce_run | at most 1.6 | V | 1.437 | 1.446 | 1.395 |
-| hold_pairs | at most 1 | % | 0.2058 | 0.2636 | 0.3322 |
-| retimer_vce_run | at least 0.45 | V | 0.5685 | 0.5945 | 0.5176 |
-| lv_vds_run | at most 1.32 | V | 1.122 | 1.088 | 1.17 |
-| lv_vdg_run | at most 1.32 | V | 0.5588 | 0.4727 | 0.669 |
+| step_error | at most 0.5 | LSB | 0.4073 |  |  |
+| vce_run | at most 1.6 | V | 1.436 | 1.447 | 1.393 |
+| hold_pairs | at most 1 | % | 0.1525 | 0.2122 | 0.2201 |
+| retimer_vce_run | at least 0.45 | V | 0.5619 | 0.5882 | 0.5103 |
+| lv_vds_run | at most 1.32 | V | 1.119 | 1.084 | 1.168 |
+| lv_vdg_run | at most 1.32 | V | 0.558 | 0.4714 | 0.6685 |
 | retimer_function | at most 0 | bits | 0 | 0 | 0 |
-| retimer_vce | at least 0.45 | V | 0.5759 | 0.6033 | 0.5225 |
-| clock_offset | at most 5 | % | 0.006606 | 0.05187 | 0.0142 |
+| retimer_vce | at least 0.45 | V | 0.5656 | 0.5926 | 0.5124 |
+| clock_offset | at most 5 | % | 0.006586 | 0.05187 | 0.01421 |
 | startup_lv_vds | at most 1.32 | V |  | 1.128 | 1.109 |
-| startup_lv_vdg | at most 1.32 | V |  | 0.5816 | 0.6018 |
-| startup_vce | at most 1.6 | V |  | 1.537 | 1.346 |
-| fom | no limit | GBd | 0.14 |  |  |
+| startup_lv_vdg | at most 1.32 | V |  | 0.5816 | 0.6017 |
+| startup_vce | at most 1.6 | V |  | 1.538 | 1.346 |
+| fom | no limit | GBd | 0.1401 |  |  |
 
 ![PAM-4 eye at tt, mismatch sample 1](eye_pam4.png)
 
 The PAM-4 eye above is from the same CI run (pam4 bench, tt, sample 1, 63 symbols after warm-up, inner
-eye 594 mV, latency 82.0 ps), drawn by tools/datasheet_plots.py. The
-eyes below are from `make eye` at tt without mismatch on commit 9d03ecd (extracted output_core, one
-period of 127 PRBS7 symbols each). The inner eye is 576 mV for PAM-4 and 232 mV for PAM-8, and the
-latency from cell 1's lanes to the load 82 ps.
+eye 592 mV, latency 82.0 ps), drawn by tools/datasheet_plots.py. The
+eyes below are from `make eye` at tt without mismatch on commit 0a37668, whose circuits and benches are
+those of the CI run (extracted output_core, merged, one period of 127 PRBS7 symbols each). The inner eye
+is 578 mV for PAM-4 and 233 mV for PAM-8, and the latency from cell 1's lanes to the load 82 ps.
 
 ![PAM-4 and PAM-8 eyes at tt](eye.png)
 
@@ -130,13 +133,13 @@ their recorded attempts (design notes) and stay on signoff/pending.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| rlm_margin | at least 0.97 |  | 0.9749 | 0.9895 | 0.9801 |
-| retimer_vce_margin | at least 0.5 | V | 0.5759 | 0.6033 | 0.5225 |
-| retimer_vce_run_margin | at least 0.5 | V | 0.5685 | 0.5945 | 0.5176 |
-| overshoot | at most 10 | % | 18.36 | 14.33 | 21.04 |
-| ripple | at most 15 | mV | 32.99 | 31.66 | 41.81 |
-| startup_vce_margin | at most 1.55 | V |  | 1.537 | 1.346 |
-| lv_vds_run_margin | at most 1.2 | V | 1.122 | 1.088 | 1.17 |
+| rlm_margin | at least 0.97 |  | 0.9744 | 0.9798 | 0.9888 |
+| retimer_vce_margin | at least 0.5 | V | 0.5656 | 0.5926 | 0.5124 |
+| retimer_vce_run_margin | at least 0.5 | V | 0.5619 | 0.5882 | 0.5103 |
+| overshoot | at most 10 | % | 18.56 | 14.4 | 21.42 |
+| ripple | at most 15 | mV | 31.51 | 32.26 | 32.9 |
+| startup_vce_margin | at most 1.55 | V |  | 1.538 | 1.346 |
+| lv_vds_run_margin | at most 1.2 | V | 1.119 | 1.084 | 1.168 |
 | setup_margin | at least 0.1 | ns | 0.0902 |  |  |
 
 ### Model
@@ -150,11 +153,12 @@ mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model_agreement | at most 0.2 | LSB | 0.001012 | 0.001382 | 0.001365 |
-| sfdr | at least 38 | dBc | 51.35 | 51.35 | 51.37 |
+| model_agreement | at most 0.2 | LSB | 0.001678 | 0.002767 | 0.002609 |
+| sfdr | at least 38 | dBc | 51.37 | 51.37 | 51.39 |
 | inl_best_order | at most 0.5 | LSB | 0.00334 | 0.004732 | 0.003803 |
 
-In the mismatch samples the best-order INL lies between 0.015 and 0.039 LSB (doc/model.md).
+In the mismatch samples of the same run the best-order INL lies between 0.024 and 0.066 LSB, on the merged
+netlist (0.008 to 0.031 LSB on Magic's netlist in the runs of doc/model.md).
 
 ### Encoder
 
@@ -192,11 +196,11 @@ flows through the terminations and the loads, which return it to the supply.
 | Block | Current | Power | Bench |
 |---|---|---|---|
 | output cores, 3 | 37.6 mA | 124.0 mW | linearity (current through the taps at code 0) |
-| lane drivers and bias | 37.1 mA | 122.3 mW | linearity (supply at code 0 less the cores) |
+| lane drivers and bias | 37.1 mA | 122.5 mW | linearity (supply at code 0 less the cores) |
 | clock buffers, 3 | 35.3 mA | 116.4 mW | clock_retimer (one buffer, 11.76 mA) |
 | retimers, 9 | 37.6 mA | 124.1 mW | clock_retimer (one retimer, 4.18 mA) |
-| sum | 147.5 mA | 486.8 mW | |
-| whole circuit | 147.3 mA | 486.2 mW | fullscale |
+| sum | 147.5 mA | 486.9 mW | |
+| whole circuit | 146.9 mA | 484.6 mW | fullscale |
 
 Without mismatch, fullscale gives 469.5 mW at tt, the figure that the power row holds. The figure of
 merit is 0.140 GBd at 1.813 Vppd.
@@ -205,11 +209,12 @@ merit is 0.140 GBd at 1.813 Vppd.
 
 Six blocks are drawn by short KLayout scripts from the kit's PCells and its fixed npn13G2 cell, and each
 passes DRC in the kit's KLayout deck, netgen LVS, Magic's C-only extraction and a row of its own in its
-own configuration (the figures are from the CI run above).
+own configuration, on the same merged netlists as the whole circuit (the figures are from the CI run
+above, in which all four block configurations passed).
 
 | Block | Size | Area | Simulated in the whole circuit from |
 |---|---|---|---|
-| output_core | 175.5 x 101.1 um | 17,743 um2 | its extraction, in all three cells |
+| output_core | 175.5 x 101.1 um | 17,743 um2 | its merged extraction, in all three cells |
 | retimer | 71.6 x 77.7 um | 5,563 um2 | its schematic, without its estimated wire loads |
 | clock_buffer | 86.4 x 102.5 um | 8,856 um2 | its schematic, without its estimated wire loads |
 | lane_driver_x16 | 82.0 x 41.0 um | 3,362 um2 | its schematic, without its estimated wire loads |
@@ -245,17 +250,14 @@ carry the three MSBs and the three LSBs, each segmented over the seven cells. We
 
 Every row of the specification is met in the CI run above, stretch rows included, and no row is out of
 reach. These stay open in signoff/pending:
-- Overshoot of the full-scale edges (21.0% at ff_hot, target 10%) and ripple on the held levels
-  (41.8 mV at ff_hot, target 15 mV). The one change that met both, damping the tap padding, takes the
+- Overshoot of the full-scale edges (21.4% at ff_hot, target 10%) and ripple on the held levels
+  (32.9 mV at ff_hot, target 15 mV). The one change that met both, damping the tap padding, takes the
   line's -3 dB frequency under 24 GHz.
 - The encoder's setup margin, 0.090 ns at the slow corner against a target of 0.10 ns.
 - The retimer, the clock buffer and the lane drivers are drawn and pass alone, but the whole circuit
   still simulates them from their schematics.
-- CI took 85.0 minutes on 8 cores, against an aim of 30 (doc/runtimes.md), and failed on the
-  retimer's own configuration, whose ss_cold runs did not finish with the 80 ohm loads of that run
-  (README, "Drawn blocks").
 - signoff's table labels every pailine row "on the schematic", although output_core is simulated from
   its extraction in those runs.
 
-RLM at tt (0.975 against the target of 0.97 and the specification's 0.95) and the start-up VCE (1.537 V
-against 1.55 V) hold with the least margin.
+CI took 7.9 minutes on 8 cores (doc/runtimes.md). RLM at tt (0.974 against the target of 0.97 and the
+specification's 0.95) and the start-up VCE (1.538 V against 1.55 V) hold with the least margin.

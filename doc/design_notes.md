@@ -1455,8 +1455,10 @@ fullscale at tt without mismatch, with reltol 1e-4, gave the same figures on bot
 1.8137 Vppd, power 469.50 mW, largest VCE 1.4319 V, smallest retimer VCE 0.5762 V, overshoot 18.19%,
 ripple 29.21 mV in both, the overshoot differing in the fourth digit) in 51 s against 211 s, the two run
 side by side (`signoff sim signoff/pailine.toml fullscale --corner tt --samples 0`, and the same with
-the `extracted` key removed). The staircase at tt took 142 s against 609 s in the CI run of 29e52da, and
-pam4 120 to 200 s a sample against 576 to 656 s.
+the `extracted` key removed). In the runs of "Whole circuit on Magic's and the merged netlist" below,
+made 8 at a time on 8 cores, Magic's netlist took 441 s for the staircase at tt and 449 to 525 s for
+each pam4 sample, and the merged one 142 s (run alone) and 120 to 200 s (in the tolerance runs, also 8
+at a time).
 
 The earlier merge of the HBTs alone made the old DC sweep fall back to gmin stepping at tt ("Parallel
 HBTs merged in the extracted core"). The present sweep on the merged netlist converged in every run we
@@ -1546,6 +1548,12 @@ under `make -k -j 2` with that change ran through (setup 0.0902 ns, hold 0.0228 
 finished its rows in 488 s and its faults in 152 s, about 11 minutes after the tests started, while the
 four block configurations took 19.4 minutes one after another: output_core's core_ratio bench took 477 s
 on Magic's netlist, and the retimer's window bench 507 s.
+
+With the block configurations on merged netlists (below) and the flags removed, CI on a clean clone of
+ebae3b6 with an empty HOME was green in 7.9 minutes on 8 otherwise idle cores (doc/runtimes.md). The
+block configurations ended 3 minutes before pailine, whose faults took the last 75 s, so 2 cores idled
+for about 3 minutes at the end. We left the 6 and 2 jobs as they are, because giving pailine more
+would leave the block configurations on one core for the retimer's 307 s of window runs.
 
 ## Block configurations on merged netlists
 

@@ -85,6 +85,10 @@ the static decks moved to one DC sweep. Each run's model figures use that run's 
 | ff_hot, nominal | 0.00022 | 51.36 | 0.0038 | -0.58 uS | 111 s |
 | ff_hot, samples 1 to 3 | 0.00099 to 0.00136 | 51.37 to 51.39 | 0.008 to 0.024 | -0.51 to -0.61 uS | 102 to 146 s |
 
+With output_core on its merged netlist, the CI run of ebae3b6 gave an error_lsb of at most 0.0028 LSB
+and a best-order INL of 0.024 to 0.066 LSB over the samples, the nominal figures unchanged, in 5 to 8 s
+a run.
+
 The agreement is now as close at ss_cold and ff_hot as at tt. In the CI run of commit a00fc0d, where
 the conductance at 0 C and 85 C came from a step in the transient staircase (-35 to -37 uS a side), the
 model missed the transistors by 0.029 to 0.056 LSB there (design notes, "Output conductance at 0 C and

@@ -2,47 +2,53 @@
 
 Each ngspice run is single-threaded, so its elapsed time, printed by `rusage` at the end of every deck, is
 close to its CPU time while no core is shared. The table comes from the CI run of 2026-12-21 on an 8-core
-machine (`bash .ci/run` on a clean clone of commit 9d03ecd, extracted output_core in all three cells, the
-other blocks from their schematics), through `tools/runtimes.py`, which CI prints at the end of every run.
-For the first 50 minutes of that run `make eye` shared two of the cores, so the times are longer than on
-a quiet machine. The model bench's time is its ngspice run. The logic bench, the reset test, the flow and
-the block configurations print no ngspice time of pailine and are not in the table.
+machine that ran nothing else (`bash .ci/run` on a clean clone of commit ebae3b6 with an empty HOME,
+output_core merged and extracted in all three cells, the other blocks of pailine from their schematics,
+the four block configurations on their merged netlists), through `tools/runtimes.py`, which CI prints at
+the end of every run. The model bench's time is its ngspice run. The logic bench, the reset test and
+the flow print no ngspice time. The lane drivers' and output_core's own benches print none either, and
+are listed under the table.
 
-The whole CI run took 85.0 minutes. The tests took 5.4 minutes, the pailine configuration's rows 2,852 s
-of wall time and its three planted faults 918 s, which signoff runs after every other check (the stuck
-lane reruns the staircase, 14 minutes alone, and the crossed lanes rerun the model at 9 corners and
-samples). The retimer's configuration took 10 minutes and failed in that run, because its ss_cold runs
-started from the clock buffer's former .nodeset guesses and did not finish in 10 minutes (design notes,
-"Retimer window at ss_cold"). That is far over the 30 minutes that CI aims at, and signoff/pending keeps
-it open.
+The whole CI run took 7.9 minutes. `make all` took 0.6 minutes. `make check` then ran the tests (213
+passed in 4.0 minutes) beside the sign-off, in which pailine ran with 6 ngspice jobs and the four block
+configurations one after another with 2. The block configurations finished 4.2 minutes after the
+sign-off started (clock_buffer 0.4, lane_drivers 0.3, output_core 0.7 and the retimer 2.8 minutes), and
+pailine 7.3 minutes after it, with its rows in 363 s and its three planted faults in 75 s. For the last
+3 minutes only pailine ran, on up to 6 cores.
 
-| Bench | Corner | Runs | Longest run (s) | All runs (s) |
-|---|---|---|---|---|
-| clock_retimer | ff_hot | 2 | 18 | 35 |
-| clock_retimer | ss_cold | 2 | 19 | 38 |
-| clock_retimer | tt | 2 | 17 | 34 |
-| fullscale | ff_hot | 2 | 448 | 873 |
-| fullscale | ss_cold | 2 | 478 | 905 |
-| fullscale | tt | 3 | 564 | 1436 |
-| linearity | ff_hot | 10 | 200 | 1165 |
-| linearity | ss_cold | 10 | 311 | 1767 |
-| linearity | tt | 10 | 235 | 1263 |
-| model | ff_hot | 4 | 126 | 392 |
-| model | ss_cold | 4 | 271 | 586 |
-| model | tt | 4 | 107 | 375 |
-| outport | ff_hot | 2 | 271 | 522 |
-| outport | ss_cold | 2 | 241 | 368 |
-| outport | tt | 2 | 445 | 584 |
-| pam4 | ff_hot | 2 | 1319 | 2622 |
-| pam4 | ss_cold | 2 | 1384 | 2619 |
-| pam4 | tt | 2 | 1319 | 2632 |
-| staircase | tt | 1 | 1347 | 1347 |
-| startup | ff_hot | 1 | 444 | 444 |
-| startup | ss_cold | 1 | 415 | 415 |
-| all | | 70 | | 20422 |
+| Configuration | Bench | Corner | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|---|---|
+| clock_buffer | clock_drive | ff_hot | 3 | 4 | 9 |
+| clock_buffer | clock_drive | ss_cold | 3 | 3 | 8 |
+| clock_buffer | clock_drive | tt | 3 | 3 | 9 |
+| pailine | clock_retimer | ff_hot | 2 | 8 | 14 |
+| pailine | clock_retimer | ss_cold | 2 | 8 | 12 |
+| pailine | clock_retimer | tt | 2 | 5 | 10 |
+| pailine | fullscale | ff_hot | 2 | 39 | 73 |
+| pailine | fullscale | ss_cold | 2 | 31 | 59 |
+| pailine | fullscale | tt | 3 | 39 | 102 |
+| pailine | linearity | ff_hot | 10 | 6 | 58 |
+| pailine | linearity | ss_cold | 10 | 8 | 67 |
+| pailine | linearity | tt | 10 | 8 | 61 |
+| pailine | model | ff_hot | 4 | 6 | 21 |
+| pailine | model | ss_cold | 4 | 8 | 26 |
+| pailine | model | tt | 4 | 6 | 23 |
+| pailine | outport | ff_hot | 2 | 17 | 31 |
+| pailine | outport | ss_cold | 2 | 9 | 18 |
+| pailine | outport | tt | 2 | 14 | 24 |
+| pailine | pam4 | ff_hot | 2 | 131 | 241 |
+| pailine | pam4 | ss_cold | 2 | 91 | 181 |
+| pailine | pam4 | tt | 2 | 108 | 211 |
+| pailine | staircase | tt | 1 | 94 | 94 |
+| pailine | startup | ff_hot | 1 | 32 | 32 |
+| pailine | startup | ss_cold | 1 | 30 | 30 |
+| retimer | retimer_window | ff_hot | 2 | 51 | 99 |
+| retimer | retimer_window | ss_cold | 2 | 51 | 98 |
+| retimer | retimer_window | tt | 2 | 58 | 110 |
+| all | | | 85 | | 1721 |
 
-The static decks now run one DC sweep at every corner (linearity 4,195 s for 30 samples, model 1,353 s
-for 12, against 6,174 s and 2,499 s with the staircase at 0 C and 85 C in the CI run of a00fc0d). The
-whole-circuit transients grew instead: pam4 takes 22 to 23 minutes a sample (10 to 11 before), fullscale
-7 to 9 and the staircase 22, partly from the shared cores and partly from the longer lane-driver shaping.
-With start-up they hold 13,293 of the 20,422 CPU seconds.
+All of pailine's runs took 1,388 s, against 20,422 s in the CI run of 9d03ecd on Magic's netlist (while
+`make eye` shared two cores), and the retimer's window bench 307 s, against 969 s on Magic's netlist in
+the CI run of 0a37668. The longest single run is pam4 at ff_hot (131 s). The design notes ("Merged
+extractions", "Transient tolerance" and "CI run time on merged netlists") give the runs behind these
+changes.
