@@ -241,4 +241,4 @@ at the crossed corners and writes doc/crossed_corners.md (outside CI).
 | tests/ | tests of the scripts, the map and the layout; tests/cases holds inputs written here, tests/faults the planted faults |
 | tools/ | the run-time record that CI prints, the crossed-corner and results tables, the comparison of two sets of runs and the datasheet's plots |
 | mk/ | make rules for the logic, the stress probes, the static wiring, the model, the flow and the layout |
-| doc/ | datasheet, model and encoder notes, design review, design notes, crossed corners, run times and the plots |
+| doc/ | datasheet, model and encoder notes, design review, design notes, crossed corners, run times, the transient tolerance table and the plots |

@@ -1502,7 +1502,8 @@ We ran fullscale, pam4, linearity and startup at tt, ss_cold and ff_hot with 2 m
 time on 8 cores (`signoff sim CONFIG BENCH --corner C --samples 2 -j 2`, with a copy of
 signoff/pailine.toml for 1e-3). tools/compare_runs.py tabulated every printed figure's change as a share
 of its margin, the distance of the 1e-4 figure from the tightest limit of the rows on it. The table
-below gives the largest share of each sample 1 run (nominal for startup) and its times.
+below gives the largest share of each sample 1 run (nominal for startup) and its times, and
+doc/tolerance.md every figure of those runs and of the nominal ones.
 
 | Bench | Run | Time at 1e-4 (s) | Time at 1e-3 (s) | Largest change | 1e-4 | 1e-3 | Share of margin |
 |---|---|---|---|---|---|---|---|
