@@ -48,7 +48,8 @@ SIGNOFF OPEN: every item that failed is on signoff/pending (the overshoot, rippl
 targets). The same run caught all three planted faults of this configuration: the stuck lane (cell 3's
 weight-1 lane tied off at a CML low) by step_error at 1.43 LSB, the crossed lanes (cell 2's weight-16
 and weight-4 lanes crossed at the top level) by sfdr at 13.23 dBc in all 9 runs, and the uncentred
-encoder map by logic_bench with 381,677 failed checks.
+encoder map by logic_bench with 381,677 failed checks. A second CI run, on the documents' commit
+c3859b6, gave the same values.csv in every configuration.
 
 | Row | Limit | Worst | Unit | Where | Margin | View | Status |
 |---|---|---|---|---|---|---|---|

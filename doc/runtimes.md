@@ -9,7 +9,8 @@ the end of every run. The model bench's time is its ngspice run. The logic bench
 the flow print no ngspice time. The lane drivers' and output_core's own benches print none either, and
 are listed under the table.
 
-The whole CI run took 7.9 minutes. `make all` took 0.6 minutes. `make check` then ran the tests (213
+The whole CI run took 7.9 minutes, and a second one on commit c3859b6, with the same figures in every
+configuration, 8.1 minutes. `make all` took 0.6 minutes. `make check` then ran the tests (213
 passed in 4.0 minutes) beside the sign-off, in which pailine ran with 6 ngspice jobs and the four block
 configurations one after another with 2. The block configurations finished 4.2 minutes after the
 sign-off started (clock_buffer 0.4, lane_drivers 0.3, output_core 0.7 and the retimer 2.8 minutes), and
