@@ -97,7 +97,7 @@ def instance(tokens, where):
 
 def merged(elements):
     """Elements with every group of parallel MOS or HBT copies as one, shorted dummies left out."""
-    groups, order, out, dropped = {}, [], [], 0
+    groups, out, dropped = {}, [], 0
     for element in elements:
         if element[0] == "passed":
             out.append(element)
@@ -116,7 +116,6 @@ def merged(elements):
         key = (cell, tuple(nodes), sizes)
         if key not in groups:
             groups[key] = [name, nodes, cell, dict(params), 0, {junction: 0.0 for junction in JUNCTIONS & params.keys()}]
-            order.append(key)
             out.append(("group", key))
         group = groups[key]
         if set(group[5]) != JUNCTIONS & params.keys():

@@ -13,7 +13,7 @@ LOGS = ("run.log", "post.log", "command.log")
 
 
 def read_runs(folder, points):
-    """Figures of each bench run, keyed by (bench, point), from its run and post logs."""
+    """Figures of each bench run, keyed by (bench, point), from its run, post and command logs."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise InputError(f"{spec} is not a signoff spec folder")

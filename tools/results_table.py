@@ -62,14 +62,14 @@ def drawn_cells(configs):
 
 
 def liberty_corner(limits, value, spec):
-    """The flow's own Liberty corner that gave a worst slack, from the per-corner figures of its run log."""
+    """The flow's own Liberty corner that gave a worst slack, from the per-corner figures of its command log."""
     bench, figure = limits["figure"].split(".", 1)
     stem, _, unit = figure.rpartition("_")
     log = Path(spec) / bench / "tt" / "command.log" if spec else None
     try:
         text = log.read_text(errors="replace")
     except (AttributeError, OSError):
-        raise InputError(f"{limits['figure']}: no run log of the flow beside the values ({log})")
+        raise InputError(f"{limits['figure']}: no command log of the flow beside the values ({log})")
     corners = []
     for corner, found in re.findall(rf"^{re.escape(stem)}_([a-z]+)_{re.escape(unit)} = (\S+)$", text, re.M):
         try:
