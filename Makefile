@@ -76,3 +76,8 @@ build/crossed/%.log:
 	echo "signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0" > build/crossed/$*.cmd
 	-signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $* --samples 0 \
 	  --out build/crossed/$* -j $(CROSSED_JOBS) > $@ 2>&1
+
+# WIRE CURRENTS
+.PHONY: currents
+currents: all
+	$(SIGNOFF) sim signoff/pailine.toml held_currents --corner ff_hot --samples 0 -j 1 --out build/currents

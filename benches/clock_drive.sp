@@ -13,8 +13,8 @@ vclockn clocksourcen 0 pwl(0 0 7.5p -0.25 23.75p -0.25 38.75p 0.25 55p 0.25 70p 
 rclockp clocksourcep clkinp 50
 rclockn clocksourcen clkinn 50
 xdut vdd 0 clkinp clkinn ckp ckn vbn clock_buffer
-cspinep ckp 0 30f
-cspinen ckn 0 30f
+cspinep ckp 0 16.7f
+cspinen ckn 0 19.3f
 
 * The retimers' schematics carry no clock wiring, so their drawn clock lines (17.9 and
 * 17.5 fF in the retimer's extraction) are added here, three retimers a net.

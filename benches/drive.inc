@@ -4,10 +4,11 @@
 
 * TIMING
 .param t_sym = 62.5p
-.param t_d = 7.5p
+.param t_d = 7.6p
 .param t_edge = 15p
 .param buffer_delay = 1p
 .param lane_swing = 0.3
+.param lane_offset = 0        ; lane high level above VDD
 .param clock_cm = {vdd / 2}
 .param clock_amplitude = 0.25
 
@@ -45,7 +46,8 @@ adelay4_3n drive_lane7 drive_d4_3n drive_invert3
 adelay1_3n drive_lane8 drive_d1_3n drive_invert3
 
 * CML BRIDGES
-.model drive_bridge dac_bridge (out_low = {vdd - lane_swing} out_high = {vdd} out_undef = {vdd - lane_swing / 2}
+.model drive_bridge dac_bridge (out_low = {vdd + lane_offset - lane_swing} out_high = {vdd + lane_offset}
++ out_undef = {vdd + lane_offset - lane_swing / 2}
 + input_load = 1e-15 t_rise = {t_edge} t_fall = {t_edge})
 abridge_p [drive_d16_1p drive_d4_1p drive_d1_1p drive_d16_2p drive_d4_2p
 + drive_d1_2p drive_d16_3p drive_d4_3p drive_d1_3p]

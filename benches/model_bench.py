@@ -13,11 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "pailine_bench"
 STATIC = ROOT / "benches" / "static.inc"
 STATIC_CELLS = ROOT / "build" / "static" / "cells.inc"
+DRIVE = ROOT / "benches" / "drive.inc"
 MODEL_SOURCES = [ROOT / "model" / "pailine_model.sv", ROOT / "model" / "pailine_bench.sv", ROOT / "rtl" / "lane_map.sv"]
 WIRING_SOURCES = [ROOT / "circuits" / "pailine.sp", ROOT / "circuits" / "dac_cell.sp", ROOT / "benches" / "static_cells.py"]
 
 LOAD_OHM = 50.0
-SECTION_DELAY_S = 7.5e-12      # the whole-circuit benches delay each cell's inputs by this
 RETURN_STEP_V = 0.02
 TONE_CYCLES = 487
 TONE_SYMBOLS = 4096
@@ -37,6 +37,14 @@ LANE_CODES = [32, 8, 2, 16, 4, 1, 32, 8, 2]
 
 class BenchError(Exception):
     pass
+
+
+def section_delay(path=DRIVE):
+    """t_d in seconds, as the whole-circuit benches delay each cell's inputs."""
+    match = re.search(r"^\.param t_d = ([0-9.]+)p$", Path(path).read_text(), re.M)
+    if not match:
+        raise BenchError(f"{path}: no '.param t_d = ...p' line")
+    return float(match.group(1)) * 1e-12
 
 
 # DECK
@@ -202,7 +210,7 @@ def parameters(codes, stepped):
     values = {
         "lane_current_a": lanes,
         "output_conductance_s": conductance,
-        "section_delay_s": [SECTION_DELAY_S],
+        "section_delay_s": [section_delay()],
         "termination_ohm": terminations,
         "section_ohm": section,
         "load_ohm": [LOAD_OHM],

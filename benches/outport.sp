@@ -21,7 +21,9 @@ vproben proben vdd dc -0.45 ac 0
 * Each port is also its side's 50 ohm load and DC return to vdd.
 vportp outp vdd dc 0 portnum 1 z0 50
 vportn outn vdd dc 0 portnum 2 z0 50
-itap tap1n tap1p dc 0 ac 0
+itap1 tap1n tap1p dc 0 ac 0
+itap2 tap2n tap2p dc 0 ac 0
+itap3 tap3n tap3p dc 0 ac 0
 
 .control
 
@@ -65,7 +67,7 @@ end
 
 * CUTOFF
 alter vcode dc = 31
-alter itap acmag = 1
+alter itap1 acmag = 1
 ac dec 50 100meg 100g
 let transimpedance = db(v(outp) - v(outn))
 let edge = transimpedance[0] - 3
@@ -76,7 +78,25 @@ if not (cutoff_hz > 1e9 and cutoff_hz < 1e12)
   quit 1
 end
 set cutoff = "$&cutoff_hz"
-alter itap acmag = 0
+alter itap1 acmag = 0
+
+* SECTION DELAY
+* Group delay from each tap to the load, averaged over 0.5 to 8 GHz (the first Nyquist
+* band at 16 GBd). The cells' inputs must arrive the difference between taps apart.
+foreach tap 1 2 3
+  alter itap$tap acmag = 1
+  ac lin 321 50meg 16.05g
+  let phase = cph(v(outp) - v(outn))
+  let delay = -deriv(phase) / (2 * pi)
+  let tap_delay = 0
+  meas ac tap_delay avg delay from=0.5g to=8g > /dev/null
+  if not (tap_delay > 1e-12 and tap_delay < 1e-10)
+    echo "outport: the group delay from tap $tap was not found"
+    quit 1
+  end
+  set delay$tap = "$&tap_delay"
+  alter itap$tap acmag = 0
+end
 
 * CELL CAPACITANCE
 * Each probe side is read alone at 2 GHz, and the larger one is kept.
@@ -98,7 +118,11 @@ let bias_vtail_v = $vtail
 let bias_vcg_v = $vcg
 let bias_vcas_v = $vcas
 print bias_vbn_v bias_vtail_v bias_vcg_v bias_vcas_v
+let delay_12_ps = ($delay1 - $delay2) * 1e12
+let delay_23_ps = ($delay2 - $delay3) * 1e12
+let section_delay_ps = (delay_12_ps + delay_23_ps) / 2
 print s22_db cutoff_ghz cell_cap_ff
+print delay_12_ps delay_23_ps section_delay_ps
 rusage totalcputime
 .endc
 .end

@@ -1,5 +1,4 @@
 retimer_window: data phase window of the retimer at 16 Gb/s, twelve phases across one symbol
-.include $ROOT/circuits/clock_buffer.sp
 .include $ROOT/circuits/lane_driver_x16.sp
 
 * SUPPLY AND TAIL BIAS
@@ -15,26 +14,26 @@ vclockn clocksourcen 0 pwl(0 0 7.5p -0.25 23.75p -0.25 38.75p 0.25 55p 0.25 70p 
 rclock1p clocksourcep clkin_p1 50
 rclock1n clocksourcen clkin_n1 50
 xclock1 vdd 0 clkin_p1 clkin_n1 ck_p1 ck_n1 vbn clock_buffer
-cspine1p ck_p1 0 30f
-cspine1n ck_n1 0 30f
+cspine1p ck_p1 0 16.7f
+cspine1n ck_n1 0 19.3f
 
 rclock2p clocksourcep clkin_p2 50
 rclock2n clocksourcen clkin_n2 50
 xclock2 vdd 0 clkin_p2 clkin_n2 ck_p2 ck_n2 vbn clock_buffer
-cspine2p ck_p2 0 30f
-cspine2n ck_n2 0 30f
+cspine2p ck_p2 0 16.7f
+cspine2n ck_n2 0 19.3f
 
 rclock3p clocksourcep clkin_p3 50
 rclock3n clocksourcen clkin_n3 50
 xclock3 vdd 0 clkin_p3 clkin_n3 ck_p3 ck_n3 vbn clock_buffer
-cspine3p ck_p3 0 30f
-cspine3n ck_n3 0 30f
+cspine3p ck_p3 0 16.7f
+cspine3n ck_n3 0 19.3f
 
 rclock4p clocksourcep clkin_p4 50
 rclock4n clocksourcen clkin_n4 50
 xclock4 vdd 0 clkin_p4 clkin_n4 ck_p4 ck_n4 vbn clock_buffer
-cspine4p ck_p4 0 30f
-cspine4n ck_n4 0 30f
+cspine4p ck_p4 0 16.7f
+cspine4n ck_n4 0 19.3f
 
 * INITIAL GUESS
 * The clock buffers' nodesets of the clock_retimer bench, which keep the HBT thermal
@@ -84,99 +83,99 @@ rsourcen bitn outn 50
 * span one symbol. Each retimer drives the input of a lane driver, as in dac_cell.
 xdata0 vdd d_p0 d_n0 prbs_source delay={6 * step}
 xretimer0 vdd 0 d_p0 d_n0 ck_p1 ck_n1 q_p0 q_n0 vbn retimer
-cwire0p q_p0 0 15f
-cwire0n q_n0 0 15f
+cwire0p q_p0 0 5.7f
+cwire0n q_n0 0 5.7f
 xdriver0 vdd 0 q_p0 q_n0 s_p0 s_n0 vbn lane_driver_x16
-cbase0p s_p0 0 20f
-cbase0n s_n0 0 20f
+cbase0p s_p0 0 6.8f
+cbase0n s_n0 0 7.5f
 
 xdata1 vdd d_p1 d_n1 prbs_source delay={7 * step}
 xretimer1 vdd 0 d_p1 d_n1 ck_p1 ck_n1 q_p1 q_n1 vbn retimer
-cwire1p q_p1 0 15f
-cwire1n q_n1 0 15f
+cwire1p q_p1 0 5.7f
+cwire1n q_n1 0 5.7f
 xdriver1 vdd 0 q_p1 q_n1 s_p1 s_n1 vbn lane_driver_x16
-cbase1p s_p1 0 20f
-cbase1n s_n1 0 20f
+cbase1p s_p1 0 6.8f
+cbase1n s_n1 0 7.5f
 
 xdata2 vdd d_p2 d_n2 prbs_source delay={8 * step}
 xretimer2 vdd 0 d_p2 d_n2 ck_p1 ck_n1 q_p2 q_n2 vbn retimer
-cwire2p q_p2 0 15f
-cwire2n q_n2 0 15f
+cwire2p q_p2 0 5.7f
+cwire2n q_n2 0 5.7f
 xdriver2 vdd 0 q_p2 q_n2 s_p2 s_n2 vbn lane_driver_x16
-cbase2p s_p2 0 20f
-cbase2n s_n2 0 20f
+cbase2p s_p2 0 6.8f
+cbase2n s_n2 0 7.5f
 
 xdata3 vdd d_p3 d_n3 prbs_source delay={9 * step}
 xretimer3 vdd 0 d_p3 d_n3 ck_p2 ck_n2 q_p3 q_n3 vbn retimer
-cwire3p q_p3 0 15f
-cwire3n q_n3 0 15f
+cwire3p q_p3 0 5.7f
+cwire3n q_n3 0 5.7f
 xdriver3 vdd 0 q_p3 q_n3 s_p3 s_n3 vbn lane_driver_x16
-cbase3p s_p3 0 20f
-cbase3n s_n3 0 20f
+cbase3p s_p3 0 6.8f
+cbase3n s_n3 0 7.5f
 
 xdata4 vdd d_p4 d_n4 prbs_source delay={10 * step}
 xretimer4 vdd 0 d_p4 d_n4 ck_p2 ck_n2 q_p4 q_n4 vbn retimer
-cwire4p q_p4 0 15f
-cwire4n q_n4 0 15f
+cwire4p q_p4 0 5.7f
+cwire4n q_n4 0 5.7f
 xdriver4 vdd 0 q_p4 q_n4 s_p4 s_n4 vbn lane_driver_x16
-cbase4p s_p4 0 20f
-cbase4n s_n4 0 20f
+cbase4p s_p4 0 6.8f
+cbase4n s_n4 0 7.5f
 
 xdata5 vdd d_p5 d_n5 prbs_source delay={11 * step}
 xretimer5 vdd 0 d_p5 d_n5 ck_p2 ck_n2 q_p5 q_n5 vbn retimer
-cwire5p q_p5 0 15f
-cwire5n q_n5 0 15f
+cwire5p q_p5 0 5.7f
+cwire5n q_n5 0 5.7f
 xdriver5 vdd 0 q_p5 q_n5 s_p5 s_n5 vbn lane_driver_x16
-cbase5p s_p5 0 20f
-cbase5n s_n5 0 20f
+cbase5p s_p5 0 6.8f
+cbase5n s_n5 0 7.5f
 
 xdata6 vdd d_p6 d_n6 prbs_source delay={12 * step}
 xretimer6 vdd 0 d_p6 d_n6 ck_p3 ck_n3 q_p6 q_n6 vbn retimer
-cwire6p q_p6 0 15f
-cwire6n q_n6 0 15f
+cwire6p q_p6 0 5.7f
+cwire6n q_n6 0 5.7f
 xdriver6 vdd 0 q_p6 q_n6 s_p6 s_n6 vbn lane_driver_x16
-cbase6p s_p6 0 20f
-cbase6n s_n6 0 20f
+cbase6p s_p6 0 6.8f
+cbase6n s_n6 0 7.5f
 
 xdata7 vdd d_p7 d_n7 prbs_source delay={13 * step}
 xretimer7 vdd 0 d_p7 d_n7 ck_p3 ck_n3 q_p7 q_n7 vbn retimer
-cwire7p q_p7 0 15f
-cwire7n q_n7 0 15f
+cwire7p q_p7 0 5.7f
+cwire7n q_n7 0 5.7f
 xdriver7 vdd 0 q_p7 q_n7 s_p7 s_n7 vbn lane_driver_x16
-cbase7p s_p7 0 20f
-cbase7n s_n7 0 20f
+cbase7p s_p7 0 6.8f
+cbase7n s_n7 0 7.5f
 
 xdata8 vdd d_p8 d_n8 prbs_source delay={14 * step}
 xretimer8 vdd 0 d_p8 d_n8 ck_p3 ck_n3 q_p8 q_n8 vbn retimer
-cwire8p q_p8 0 15f
-cwire8n q_n8 0 15f
+cwire8p q_p8 0 5.7f
+cwire8n q_n8 0 5.7f
 xdriver8 vdd 0 q_p8 q_n8 s_p8 s_n8 vbn lane_driver_x16
-cbase8p s_p8 0 20f
-cbase8n s_n8 0 20f
+cbase8p s_p8 0 6.8f
+cbase8n s_n8 0 7.5f
 
 xdata9 vdd d_p9 d_n9 prbs_source delay={15 * step}
 xretimer9 vdd 0 d_p9 d_n9 ck_p4 ck_n4 q_p9 q_n9 vbn retimer
-cwire9p q_p9 0 15f
-cwire9n q_n9 0 15f
+cwire9p q_p9 0 5.7f
+cwire9n q_n9 0 5.7f
 xdriver9 vdd 0 q_p9 q_n9 s_p9 s_n9 vbn lane_driver_x16
-cbase9p s_p9 0 20f
-cbase9n s_n9 0 20f
+cbase9p s_p9 0 6.8f
+cbase9n s_n9 0 7.5f
 
 xdata10 vdd d_p10 d_n10 prbs_source delay={16 * step}
 xretimer10 vdd 0 d_p10 d_n10 ck_p4 ck_n4 q_p10 q_n10 vbn retimer
-cwire10p q_p10 0 15f
-cwire10n q_n10 0 15f
+cwire10p q_p10 0 5.7f
+cwire10n q_n10 0 5.7f
 xdriver10 vdd 0 q_p10 q_n10 s_p10 s_n10 vbn lane_driver_x16
-cbase10p s_p10 0 20f
-cbase10n s_n10 0 20f
+cbase10p s_p10 0 6.8f
+cbase10n s_n10 0 7.5f
 
 xdata11 vdd d_p11 d_n11 prbs_source delay={17 * step}
 xretimer11 vdd 0 d_p11 d_n11 ck_p4 ck_n4 q_p11 q_n11 vbn retimer
-cwire11p q_p11 0 15f
-cwire11n q_n11 0 15f
+cwire11p q_p11 0 5.7f
+cwire11n q_n11 0 5.7f
 xdriver11 vdd 0 q_p11 q_n11 s_p11 s_n11 vbn lane_driver_x16
-cbase11p s_p11 0 20f
-cbase11n s_n11 0 20f
+cbase11p s_p11 0 6.8f
+cbase11n s_n11 0 7.5f
 
 .control
 save vbn ck_p1 ck_n1 q_p0 q_n0 q_p1 q_n1 q_p2 q_n2 q_p3 q_n3 q_p4 q_n4 q_p5 q_n5 q_p6 q_n6 q_p7 q_n7 q_p8 q_n8 q_p9 q_n9 q_p10 q_n10 q_p11 q_n11

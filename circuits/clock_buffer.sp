@@ -16,8 +16,8 @@ xrgatep gatep vgate vss rppd w=2u l=1.8u             ; 260 ohm, R C near 75 ps
 xrgaten gaten vgate vss rppd w=2u l=1.8u
 
 * PAIR AND CASCODES
-xpairp drainp gatep source vss sg13_lv_nmos w=30u l=0.13u ng=6    ; steers fully on 0.8 Vppd
-xpairn drainn gaten source vss sg13_lv_nmos w=30u l=0.13u ng=6
+xpairp drainp gatep source vss sg13_lv_nmos w=30u l=0.13u ng=12   ; steers fully on 0.8 Vppd
+xpairn drainn gaten source vss sg13_lv_nmos w=30u l=0.13u ng=12
 xtail source vbn vss vss sg13_hv_nmos w=250u l=0.5u ng=25    ; 5 mA
 xcascodep loadn vcascode drainp vss npn13G2 Nx=1 m=2          ; 2.5 mA an emitter
 xcascoden loadp vcascode drainn vss npn13G2 Nx=1 m=2
@@ -29,7 +29,7 @@ xloadn vdd loadn vss rppd w=6u l=1.8u
 * OUTPUT FOLLOWERS
 xfollowerp vdd loadp clkp vss npn13G2 Nx=1 m=2       ; 1.5 mA an emitter
 xfollowern vdd loadn clkn vss npn13G2 Nx=1 m=2
-xsinkp clkp vbn vss vss sg13_hv_nmos w=150u l=0.5u ng=15     ; 3 mA
-xsinkn clkn vbn vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xsinkp clkp vbn vss vss sg13_hv_nmos w=150u l=0.5u ng=20     ; 3 mA
+xsinkn clkn vbn vss vss sg13_hv_nmos w=150u l=0.5u ng=20
 
 .ends clock_buffer

@@ -6,7 +6,7 @@ recomputed headroom, stress, start-up and run time by hand and ran no simulation
 plan added three cases (D1 to D3). A review of the first whole circuit, made on its landed decks, added eight
 more (W1 to W8). The review of the step beyond the specification added three (B1 to B3), and
 the review of the landed design three repairs (S1 to S3). A review of the run time with the drawn path
-added four (T1 to T4). Each case is kept below with the fix that the design carries and the row, test or run
+added four (T1 to T4), and a review of the drawn clock and data path five (E1 to E5). Each case is kept below with the fix that the design carries and the row, test or run
 that covers it. Rows are judged by ``signoff run signoff/pailine.toml``, and signoff/pending lists any that
 are still open.
 
@@ -236,3 +236,59 @@ are still open.
        configurations on 2, so at most 8 runs share the 8 cores.
      - doc/runtimes.md and the CI wall time from the final CI run (7.9 minutes); the time of ``make eye``
        in the README (5.4 minutes).
+   * - E1
+     - Each clock-buffer follower pair's 3.3 mA reached its sink through the 0.8 um clock bar, one
+       0.8 by 0.8 um via and 20 um of the 0.8 um Metal4 clock line (3.75 mA per um), so the clock
+       output line carried the followers' DC. The rails were 1 um stacks with 5 to 6 mA along them.
+     - Serious
+     - Each sink sits under the two followers that it carries, so the clock lines carry no DC. Rails
+       are 2 um stacks, and the vdd and vss lines and pins 6.5 um of Metal4. Every path of the six
+       drawn blocks over 0.5 mA is tabulated against the process specification's current densities,
+       and every one over its limit was widened or given more cuts.
+     - The current-density table (design notes, "Current density of the drawn blocks", currents from
+       benches/held_currents.sp at ff_hot); DRC, LVS and the block rows in signoff/clock_buffer.toml,
+       signoff/retimer.toml, signoff/lane_drivers.toml and signoff/output_core.toml.
+   * - E2
+     - kit.mos() gave only the drains a Metal2 riser, so an inner source stripe of a 20 uA/um sg13_hv
+       sink carried 0.4 mA on 0.16 um of Metal1 (limit 0.36 mA), and the clock buffer's sg13_lv pair
+       1.7 mA at the peak. The x16 driver's 0.8 um tail bar carried its whole 1.7 mA for a held code.
+     - Serious
+     - Source risers like the drains' in kit.mos(), with bare Metal1 sources kept only where an inner
+       stripe carries under 0.36 mA. The clock buffer's pair is split into ng=12 with stacked risers
+       and its sinks into ng=20. The x16 tail bar is 1.8 um.
+     - The same table; tests/test_layout.py checks the stripe currents of the clock buffer's pair,
+       sink and tail against the Metal1 line limit.
+   * - E3
+     - lane_drive drove the lane drivers with 0.25 V from 110 ohm, the former retimer. retimer_window
+       clocked the extracted retimers from the clock buffer's schematic, without its drawn output
+       wiring, on the early side that bounds the window. dac_cell's 30 fF spine and 15 fF
+       retimer-to-driver estimates ignored the pin sides.
+     - Moderate
+     - lane_drive drives the drivers from schematic retimers clocked by a schematic clock buffer, with
+       their drawn wiring added. retimer_window clocks the retimers from the clock buffer's merged
+       extraction. The wires between blocks come from a floorplan of the cell (tools/floorplan.py,
+       README "Cell floorplan").
+     - Rows swing_x16 to edge_x1 (signoff/lane_drivers.toml) and data_window (signoff/retimer.toml),
+       rerun; tests/test_floorplan.py.
+   * - E4
+     - Every bench gave the cells' inputs t_d = 7.5 ps, the line's design value, without reading the
+       delay of the line with the drawn cells on it.
+     - Moderate
+     - outport reads the group delay from each tap to the load; the mean section delay over the
+       corners is 7.57 ps, so t_d is 7.6 ps in benches/drive.inc and the model. pam4 at t_d plus and
+       minus 1 ps at tt and ss_cold gave no wrong symbol and RLM at least 0.968, which the datasheet
+       gives as the timing tolerance between the cells' inputs.
+     - Rows section_delay_first and section_delay_second (each section within 1 ps of t_d at every
+       corner); tests/test_section_delay.py; the tolerance runs in the design notes ("Section delay of
+       the drawn line").
+   * - E5
+     - The lanes are CML from VDD, and the retimer's master data pair takes its emitters from the lane
+       levels and its collectors from VDD. With the lanes 100 mV above VDD the smallest retimer VCE
+       fell to 0.454 V at ff_hot on the schematic (0.435 V with every block drawn).
+     - Moderate
+     - The master data pair has one emitter a device and a 250 ohm bleed, which raise its Vbe in
+       both phases by about 20 mV each, and the port table gives the lane high level a range of
+       VDD - 100 mV to VDD + 100 mV. Shorter master loads gave as much VCE but shrank the data window
+       and raised the ripple (design notes, "Lane common-mode range").
+     - Rows lane_cm_high_function, lane_cm_high_vce, lane_cm_low_function and lane_cm_low_vce at
+       ss_cold and ff_hot with 2 samples.

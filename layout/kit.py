@@ -92,9 +92,11 @@ class Canvas:
         gates = sorted((p.bbox().to_dtype(dbu) for p in poly.each()), key=lambda b: b.left)
         return activ, stripes, gates
 
-    def mos(self, cell, x, y, mirror=False, dummy=False):
-        """Place a MOS with its sources on an M1 bar below, drains on an M2 bar above and
-        gates on a poly and M1 bar above that. Returns the bars in absolute um."""
+    def mos(self, cell, x, y, mirror=False, dummy=False, riser=0.3, stacked=False, source_width=None):
+        """Place a MOS with its sources on an M1 and M2 bar below, drains on an M2 bar above and
+        gates on a poly and M1 bar above that. Stacked risers and bars add Metal3 over the Metal2.
+        With source_width the sources are plain Metal1 stripes of that width, without risers.
+        Returns the bars in absolute um."""
         box = self.box
         activ, stripes, gates = self.geometry(cell)
         width, height = activ.width(), activ.height()
@@ -103,14 +105,10 @@ class Canvas:
         def fx(u):
             return x + (width - u if mirror else u)
 
-        sources = stripes[0::2]
-        drains = stripes[1::2]
         left, right = fx(stripes[0].left), fx(stripes[-1].right)
         left, right = min(left, right), max(left, right)
-        source_bar = (left, y - 1.3, right, y - 0.5)
+        source_bar = (left, y - 1.25, right, y - 0.45)
         box("m1", *source_bar)
-        for stripe in sources:
-            box("m1", fx(stripe.left), y - 0.6, fx(stripe.right), y)
 
         gate_left = min(fx(gates[0].left), fx(gates[-1].right))
         gate_right = max(fx(gates[0].left), fx(gates[-1].right))
@@ -127,22 +125,44 @@ class Canvas:
 
         if dummy:
             # Every terminal of a dummy goes to vss, so LVS drops it as a shorted device.
-            for stripe in drains:
+            for stripe in stripes:
                 box("m1", fx(stripe.left), y - 0.6, fx(stripe.right), y)
-            box("m1", gate_right + 0.6, y - 1.3, gate_right + 0.9, y + height + 1.7)
+            box("m1", gate_right + 0.6, y - 1.25, gate_right + 0.9, y + height + 1.7)
             box("m1", gate_right - 0.1, y + height + 1.3, gate_right + 0.9, y + height + 1.7)
-            return {"source": source_bar, "gate": gate_bar, "drain": None}
+            return {"source": source_bar, "gate": gate_bar, "drain": None, "cuts": 0}
 
-        for stripe in drains:
+        # RISERS
+        # Every stripe gets a Metal2 riser with a Via1 cut each 0.5 um, so that the Metal1
+        # stripe carries only the current between two cuts. Sources fall to the bar below,
+        # drains rise to the bar above.
+        cuts = int((height - 0.6 + 0.31) // 0.5)
+        half = riser / 2
+        overhang = max(0.0, half - 0.08, (source_width or 0.0) / 2 - 0.08)
+        left, right = left - overhang, right + overhang
+        source_bar = (left, y - 1.25, right, y - 0.45)
+        metals = ("m2", "m3") if stacked else ("m2",)
+        for position, stripe in enumerate(stripes):
             cx = (fx(stripe.left) + fx(stripe.right)) / 2
-            box("m1", cx - 0.15, y, cx + 0.15, y + height)
-            box("m2", cx - 0.15, y + 0.2, cx + 0.15, y + height + 1.0)
-            count = int((height - 0.6 + 0.31) // 0.5)
-            for i in range(count):
-                box("v1", cx - 0.095, y + 0.3 + i * 0.5, cx + 0.095, y + 0.49 + i * 0.5)
+            if position % 2 == 0 and source_width:
+                box("m1", cx - source_width / 2, y - 0.6, cx + source_width / 2, y + height)
+                continue
+            if position % 2 == 0:
+                box("m1", cx - half, y - 0.6, cx + half, y + height)
+                low, high = y - 1.25, y + height - 0.2
+            else:
+                box("m1", cx - half, y, cx + half, y + height)
+                low, high = y + 0.2, y + height + 1.0
+            for metal, via in zip(metals, ("v1", "v2")):
+                box(metal, cx - half, low, cx + half, high)
+                for i in range(cuts):
+                    box(via, cx - 0.095, y + 0.3 + i * 0.5, cx + 0.095, y + 0.49 + i * 0.5)
         drain_bar = (left, y + height + 0.2, right, y + height + 1.0)
         box("m2", *drain_bar)
-        return {"source": source_bar, "gate": gate_bar, "drain": drain_bar}
+        self.vias("v1", *source_bar)
+        if stacked:
+            self.vias("v2", *source_bar)
+            self.vias("v2", *drain_bar)
+        return {"source": source_bar, "gate": gate_bar, "drain": drain_bar, "cuts": cuts}
 
     def write(self, output):
         os.makedirs(os.path.dirname(output) or ".", exist_ok=True)

@@ -90,6 +90,7 @@ def top_box(layer, x1, y1, x2, y2):
 # of output_core.
 PITCH = 8.0
 STRAP = 0.925                           # half width of an emitter strap
+TAIL_BAR = 1.8                          # tail drain bar, 3.6 mA on Metal2
 pair_x = [4.0 + PITCH * i for i in range(sizes["pair"])]
 follower_x = [pair_x[-1] + PITCH * (i + 1) for i in range(sizes["follower"])]
 input_x = follower_x[-1] + PITCH
@@ -133,7 +134,9 @@ box("m1", -outer_x, gate_low, row_right, gate_high)
 label("m1", "vbn", -outer_x, gate_low, -outer_x + 1.5, gate_high)
 
 # Drain bars widened under every emitter they carry
-box("m2", -pair_x[-1] - STRAP, mos_top + 0.2, pair_x[-1] + STRAP, mos_top + 1.0)
+# A held code puts the whole tail on one side of the pair, so the tail bar is widened to
+# carry all of it past the inner emitter strap.
+box("m2", -pair_x[-1] - STRAP, mos_top + 0.2, pair_x[-1] + STRAP, mos_top + 0.2 + TAIL_BAR)
 for side in (-1, 1):
     side_box("m2", side, input_x - STRAP, mos_top + 0.2, input_x + STRAP, mos_top + 1.0)
     side_box("m2", side, follower_x[0] - STRAP, mos_top + 0.2, follower_x[-1] + STRAP, mos_top + 1.0)
@@ -144,7 +147,7 @@ for side in (-1, 1):
     for xc in pair_x + follower_x + [input_x]:
         place(npn_cell, side * xc, hbt_y, mirror=(side < 0))
         side_box("m2", side, xc - STRAP, mos_top + 0.2, xc + STRAP, hbt_y + 0.785)
-        side_vias("v1", side, xc - STRAP, hbt_y + 1.01, xc + STRAP, hbt_y + 2.2)
+        side_vias("v1", side, xc - STRAP, hbt_y + 1.01, xc + STRAP, hbt_y + 2.3)
 
     # Pair bases to the input follower's emitter, on Metal3 under the output followers
     pad = (inner_gap[0] + 0.4, inner_gap[0] + 1.9)
@@ -186,9 +189,9 @@ place(shape_cell, -shape_side / 2, shape_y)
 for side in (-1, 1):
     place(load_cell, side * load_x - load_width / 2, resistor_y)
     low = load_x - load_width / 2
-    side_box("m1", side, low + 0.02, resistor_y - 1.4, low + load_width - 0.02, resistor_y - 0.13)
-    side_vias("v1", side, low + 0.02, resistor_y - 1.4, low + load_width - 0.02, resistor_y - 0.13)
+    # The lead takes at least four rows of Via1, because a 1 um load has room for one column.
     side_box("m2", side, low + 0.02, hbt_y + 1.01, low + load_width - 0.02, resistor_y - 0.13)
+    side_vias("v1", side, low + 0.02, resistor_y - 2.6, low + load_width - 0.02, resistor_y - 0.13)
     side_box("m2", side, low + 0.02, plate_row[0], load_x + 3.0, plate_row[1])
 
 # Bottom plate to loadn, on Metal5 beside the right load
@@ -223,8 +226,7 @@ vias("v2", -2.0, common_bus[0], 2.0, common_bus[1])
 vdd_y = common_y + common_length + 1.5
 vdd_top = vdd_y + 3.0
 vdd_reach = input_x + STRAP
-box("m1", -common_width / 2 + 0.02, common_y + common_length + 0.13, common_width / 2 - 0.02, vdd_top)
-stack(1, 3, -common_width / 2 + 0.02, vdd_y, common_width / 2 - 0.02, vdd_top)
+stack(1, 3, -common_width / 2 + 0.02, common_y + common_length + 0.13, common_width / 2 - 0.02, vdd_top)
 box("m3", -vdd_reach, vdd_y, vdd_reach, vdd_top)
 label("m3", "vdd", -2.0, vdd_y, 2.0, vdd_top)
 for side in (-1, 1):

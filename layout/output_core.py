@@ -44,6 +44,9 @@ TRACKS = [                                      # sink tracks over each column, 
 TRACK_WIDTH = 1.5
 
 # TAIL ARRAY
+# Every MOS here keeps its sources on bare Metal1 stripes, which carry at most 0.30 mA
+# (0.36 mA allowed). Source risers beside the drains' would add about 40 fF to tail16 and
+# 70 fF to sink16, and with them overshoot and ripple at the output.
 array_left = -2.5 * UNIT_PITCH_X
 array_right = 2.5 * UNIT_PITCH_X
 array_bottom = 0.0
@@ -54,7 +57,7 @@ for row in range(5):
         stage = STAGE_MAP[row][column]
         x = array_left + column * UNIT_PITCH_X + (UNIT_PITCH_X - unit_width) / 2
         y = array_bottom + row * UNIT_PITCH_Y + 1.5
-        bars = mos(unit_cell, x, y, dummy=(stage == 0))
+        bars = mos(unit_cell, x, y, dummy=(stage == 0), source_width=0.16)
         units.append((row, column, stage, x, bars))
         if stage:
             columns_of[stage].add(column)
@@ -77,13 +80,13 @@ for row in range(5):
 tap_centres = [tap_x[-1] + 0.5, tap_x[1] + 0.5] + [array_left + column * UNIT_PITCH_X for column in range(1, 5)]
 vss_bar = (tap_x[-1] - 0.5, array_bottom - 5.5, tap_x[1] + 1.5, array_bottom - 0.5)
 stack(1, 3, *vss_bar)
-label("m3", "vss", vss_bar[0], vss_bar[1], vss_bar[0] + 4.0, vss_bar[3])
+label("m3", "vss", vss_bar[0], vss_bar[1], vss_bar[0] + 8.0, vss_bar[3])
 for centre in tap_centres:
     box("m1", centre - 0.42, array_bottom - 0.5, centre + 0.42, array_bottom + 0.2)
     box("m3", centre - 1.0, vss_bar[1], centre + 1.0, array_bottom + 4 * UNIT_PITCH_Y + 1.0)
     for row in range(5):
         y = array_bottom + row * UNIT_PITCH_Y + 1.5
-        stack(1, 3, centre - 0.4, y - 1.3, centre + 0.4, y - 0.5)
+        stack(1, 3, centre - 0.9, y - 1.3, centre + 0.9, y - 0.45)
 
 # vtail lines
 vtail_x = {-1: array_left - 1.8, 1: array_right + 0.8}
@@ -102,8 +105,8 @@ label("m2", "vtail", vtail_x[-1], array_bottom + 1.5 + unit_height + 1.25, vtail
       array_bottom + 1.5 + unit_height + 1.75)
 
 # Sink bars and tracks
-SINK_Y = {16: (array_top + 1.0, array_top + 4.0), 4: (array_top + 4.6, array_top + 5.6),
-          1: (array_top + 6.2, array_top + 7.2)}
+SINK_Y = {16: (array_top + 1.0, array_top + 4.0), 4: (array_top + 4.6, array_top + 6.0),
+          1: (array_top + 6.6, array_top + 7.4)}
 track_keepout = []
 for row, column, stage, x, bars in units:
     if not stage:
@@ -129,7 +132,7 @@ for stage, cell in gate_cells.items():
     for side in (-1, 1):
         inner = gate_edges[stage]
         x = inner if side > 0 else -inner - activ.width()
-        gate_bars[(stage, side)] = mos(cell, x, gate_y, mirror=(side < 0))
+        gate_bars[(stage, side)] = mos(cell, x, gate_y, mirror=(side < 0), source_width=0.16)
 gate_height = geometry(gate_cells[16])[0].height()
 gate_outer = gate_edges[16] + geometry(gate_cells[16])[0].width()
 box("tgo", -gate_outer - 1.0, gate_y - 1.8, gate_outer + 1.0, gate_y + gate_height + 2.2)
@@ -140,13 +143,15 @@ label("m1", "vcg", -gate_edges[16] - geometry(gate_cells[16])[0].width(), vcg_y,
 
 
 def spread(left, right, pitch, width=1.0, avoid=()):
-    """Stub positions across a span, skipping those near a track of another net."""
+    """Stub positions across a span at a given pitch, slid past any track that they would touch."""
     positions = []
     x = left + 0.3
     while x + width <= right - 0.3:
-        if all(x + width + 0.6 <= a or x >= b + 0.6 for a, b in avoid):
+        if all(x + width + margin <= a or x >= b + margin for a, b, margin in avoid):
             positions.append(x)
-        x += pitch
+            x += pitch
+        else:
+            x += 0.1
     return positions
 
 
@@ -158,19 +163,26 @@ for stage, (low, high) in SINK_Y.items():
     right = max([reach] + [b for a, b in tracks])
     box("m2", left, low, right, high)
 
+# A stub avoids only the tracks that rise past its sink bar, and keeps 0.3 um from a track
+# of its own net, which it would otherwise notch. The innermost stage 16 stubs take the
+# tracks between the halves, near 3 mA each, so the source bar is widened on Metal2 to give
+# every stub three rows of cuts.
+SOURCE_STUB = {16: 2.3, 4: 2.3, 1: 1.0}
 for (stage, side), bars in gate_bars.items():
     left, bottom, right, top_edge = bars["source"]
     vias("v1", left, bottom, right, top_edge)
-    avoid = [(a, b) for s, a, b in track_keepout if s != stage]
+    box("m2", left, bottom - 1.0, right, top_edge)
     low, high = SINK_Y[stage]
-    for x in spread(left, right, 3.0, avoid=avoid):
-        box("m3", x, low, x + 1.0, top_edge)
-        vias("v2", x, low, x + 1.0, high)
-        vias("v2", x, bottom, x + 1.0, top_edge)
+    avoid = [(a, b, 0.3 if s == stage else 0.6) for s, a, b in track_keepout if SINK_Y[s][1] > low - 0.3]
+    width = SOURCE_STUB[stage]
+    for x in spread(left, right, 3.0, width=width, avoid=avoid):
+        box("m3", x, low, x + width, top_edge)
+        vias("v2", x, low, x + width, high)
+        vias("v2", x, bottom - 1.0, x + width, top_edge)
 
 # STEERING AND CASCODE ROWS
-TAIL_Y = {1: gate_y + gate_height + 2.5, 4: gate_y + gate_height + 4.1, 16: gate_y + gate_height + 5.7}
-TAIL_HEIGHT = {1: 1.0, 4: 1.0, 16: 4.0}
+TAIL_Y = {1: gate_y + gate_height + 2.5, 4: gate_y + gate_height + 4.1, 16: gate_y + gate_height + 6.3}
+TAIL_HEIGHT = {1: 1.0, 4: 1.6, 16: 4.0}
 steer_y = TAIL_Y[16] + TAIL_HEIGHT[16] + 4.4
 cascode_y = steer_y + 8.0
 STAGES = [1, 4, 4, 16, 16, 16, 16, 16, 16, 16, 16]  # columns from the axis outwards
@@ -214,14 +226,17 @@ for stage in (1, 4, 16):
     box("m3", -tail_reach[stage], TAIL_Y[stage], tail_reach[stage], TAIL_Y[stage] + TAIL_HEIGHT[stage])
     if stage == 16:
         vias("v3", -tail_reach[stage], TAIL_Y[stage], tail_reach[stage], TAIL_Y[stage] + TAIL_HEIGHT[stage])
+# No stub fits under the tail bars of the inner stages, so the drain bar is widened on Metal2
+# to carry the inner part of each half (1.4 mA for stage 16) to its first stub.
 for (stage, side), bars in gate_bars.items():
     left, bottom, right, top_edge = bars["drain"]
+    box("m2", left, bottom, right, top_edge + 1.2)
     inner_limit = {1: 0.0, 4: tail_reach[1] + 0.6, 16: tail_reach[4] + 0.6}[stage]
-    for x in spread(left, right, 2.0, width=0.8):
-        if min(abs(x), abs(x + 0.8)) < inner_limit:
+    for x in spread(left, right, 2.0, width=1.3):
+        if min(abs(x), abs(x + 1.3)) < inner_limit:
             continue
-        box("m3", x, bottom, x + 0.8, TAIL_Y[stage] + TAIL_HEIGHT[stage])
-        vias("v2", x, bottom, x + 0.8, top_edge)
+        box("m3", x, bottom, x + 1.3, TAIL_Y[stage] + TAIL_HEIGHT[stage])
+        vias("v2", x, bottom, x + 1.3, top_edge + 1.2)
 
 # Base bars
 for side in (-1, 1):

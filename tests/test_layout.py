@@ -44,6 +44,26 @@ def test_steering_columns_match_the_stage_weights():
     assert [stages.count(stage) for stage in (16, 4, 1)] == [8, 2, 1]
 
 
+# CURRENT DENSITY
+# Limits of the SG13G2 Process Specification (section 2.15) and currents of the held
+# operating point at ff_hot.
+METAL1_LINE_MA = 0.36                           # Metal1 of 0.16 to 0.36 um
+METAL1_MA_PER_UM = 1.0                          # Metal1 over 0.36 um
+THIN_METAL_MA_PER_UM = 2.0                      # Metal2 to Metal5 over 0.3 um
+RISER_MA = 0.6                                  # a 0.3 um Metal2 or Metal3 riser
+UNIT_MA = 0.605
+CLOCK_TAIL_MA = 4.76
+CLOCK_SINK_MA = 3.31
+CLOCK_SUPPLY_MA = 11.6
+
+
+def test_output_core_tail_bars_carry_their_stage():
+    heights = constant("TAIL_HEIGHT")
+    assert 2 * THIN_METAL_MA_PER_UM * heights[16] >= 16 * UNIT_MA    # Metal3 and Metal4
+    for stage in (4, 1):
+        assert THIN_METAL_MA_PER_UM * heights[stage] >= stage * UNIT_MA
+
+
 # RETIMER AND CLOCK BUFFER
 RETIMER = ROOT / "layout" / "retimer.py"
 RETIMER_SCHEMATIC = ROOT / "circuits" / "retimer.sp"
@@ -92,22 +112,37 @@ def size(path, instance, *keys):
 def test_retimer_sizes_follow_the_schematic():
     constants = script_constants(RETIMER)
     for latch in ("master", "slave"):
+        load = (constants[f"{latch.upper()}_LOAD_W"], constants[f"{latch.upper()}_LOAD_L"])
         for side in ("p", "n"):
-            assert size(RETIMER_SCHEMATIC, f"x{latch}load{side}", "w", "l") == (constants["LOAD_W"], constants["LOAD_L"])
-        assert size(RETIMER_SCHEMATIC, f"x{latch}bleed", "w", "l") == (constants["BLEED_W"], constants["BLEED_L"])
+            assert size(RETIMER_SCHEMATIC, f"x{latch}load{side}", "w", "l") == load
+        bleed = (constants[f"{latch.upper()}_BLEED_W"], constants[f"{latch.upper()}_BLEED_L"])
+        assert size(RETIMER_SCHEMATIC, f"x{latch}bleed", "w", "l") == bleed
         assert size(RETIMER_SCHEMATIC, f"x{latch}tail", "w", "l", "ng") == (
             constants["TAIL_W"], constants["TAIL_L"], constants["TAIL_NG"])
+
+
+def test_retimer_slave_load_is_read_apart_from_the_master_load(tmp_path):
+    length = schematic_sizes(RETIMER_SCHEMATIC, "xslaveloadp")["l"]
+    lines = [line.replace(f"l={length}", f"l={microns(length) + 0.05:g}u") if line.startswith("xslaveloadp") else line
+             for line in RETIMER_SCHEMATIC.read_text().splitlines()]
+    schematic = tmp_path / "retimer.sp"
+    schematic.write_text("\n".join(lines))
+    constants = script_constants(RETIMER)
+    assert size(schematic, "xmasterloadp", "w", "l") == (constants["MASTER_LOAD_W"], constants["MASTER_LOAD_L"])
+    assert size(schematic, "xslaveloadp", "w", "l") != (constants["SLAVE_LOAD_W"], constants["SLAVE_LOAD_L"])
 
 
 def test_retimer_tail_splits_into_equal_halves():
     assert script_constants(RETIMER)["TAIL_NG"] % 2 == 0
 
 
-def test_retimer_pairs_are_drawn_as_two_copies_each():
+def test_retimer_pairs_are_drawn_as_their_copies():
     constants = script_constants(RETIMER)
-    assert len(constants["LATCH_X"]) == len(constants["DATA_X"]) == 2
-    for instance in ("xmasterdatap", "xmasterlatchn", "xslavedatan", "xslavelatchp"):
-        assert schematic_sizes(RETIMER_SCHEMATIC, instance)["m"] == "2"
+    copies = {"xmasterdata": constants["MASTER_DATA_X"], "xslavedata": constants["SLAVE_DATA_X"],
+              "xmasterlatch": constants["LATCH_X"], "xslavelatch": constants["LATCH_X"]}
+    for device, places in copies.items():
+        for side in ("p", "n"):
+            assert schematic_sizes(RETIMER_SCHEMATIC, f"{device}{side}")["m"] == str(len(places))
 
 
 def test_clock_buffer_sizes_follow_the_schematic():
@@ -130,6 +165,28 @@ def test_clock_buffer_sizes_follow_the_schematic():
 
 def test_clock_buffer_pair_splits_into_two_units_each():
     assert script_constants(CLOCK_BUFFER)["PAIR_NG"] % 2 == 0
+
+
+def test_clock_buffer_fingers_lie_on_the_grid():
+    constants = script_constants(CLOCK_BUFFER)
+    for device in ("PAIR", "SINK", "TAIL"):
+        finger = constants[f"{device}_W"] / constants[f"{device}_NG"]
+        assert abs(finger * 200 - round(finger * 200)) < 1e-9, device    # 5 nm grid
+
+
+def test_clock_buffer_stripes_carry_their_current():
+    constants = script_constants(CLOCK_BUFFER)
+    # The pair's stacked risers carry two fingers of the whole tail, at the peak of the clock.
+    assert 2 * CLOCK_TAIL_MA / constants["PAIR_NG"] <= 2 * RISER_MA
+    # The sink's sources stay on bare Metal1 stripes.
+    assert 2 * CLOCK_SINK_MA / constants["SINK_NG"] <= METAL1_LINE_MA
+    assert 2 * CLOCK_TAIL_MA / constants["TAIL_NG"] <= RISER_MA
+
+
+def test_clock_buffer_supply_lines_carry_the_block():
+    constants = script_constants(CLOCK_BUFFER)
+    assert THIN_METAL_MA_PER_UM * constants["SUPPLY_W"] >= CLOCK_SUPPLY_MA
+    assert (METAL1_MA_PER_UM + 2 * THIN_METAL_MA_PER_UM) * constants["RAIL_H"] >= 2 * CLOCK_SINK_MA
 
 
 def test_schematic_sizes_fail_on_a_missing_device():

@@ -311,3 +311,22 @@ def test_bench_fails_without_figures_when_ngspice_fails(tmp_path):
                           capture_output=True, text=True, timeout=300, cwd=ROOT)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# SECTION DELAY
+def test_section_delay_read_from_the_drive_include(tmp_path):
+    drive = tmp_path / "drive.inc"
+    drive.write_text(".param t_sym = 62.5p\n.param t_d = 7.6p\n.param t_edge = 15p\n")
+    assert model_bench.section_delay(drive) == pytest.approx(7.6e-12, rel=1e-9)
+
+
+def test_section_delay_of_the_benches_is_near_the_line_design_value():
+    assert 6.5e-12 < model_bench.section_delay() < 8.5e-12
+
+
+def test_section_delay_missing_or_garbled_fails(tmp_path):
+    drive = tmp_path / "drive.inc"
+    for text in (".param t_sym = 62.5p\n", ".param t_d = 7.6n\n", ".param t_d = fast\n"):
+        drive.write_text(text)
+        with pytest.raises(model_bench.BenchError):
+            model_bench.section_delay(drive)

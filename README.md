@@ -8,9 +8,9 @@ The DAC is a distributed segmented design after "A 6-bit Segmented DAC Architect
 Sampling Clock and 6-Vpp Differential Swing" (Balteanu, Schvan and Voinigescu, IEEE Transactions on
 Microwave Theory and Techniques, 2016, sections II and III), with three cells in place of seven. Each cell
 holds three current-steering stages weighted 16, 4 and 1, so the 63 units of a code are spread over a short
-artificial line. Cell k is clocked and fed (k-1) t_d after cell 1, where t_d = 7.5 ps is the delay of one
-line section, so the cell currents add in phase at the far-end load and the backward wave dies in the
-near-end termination.
+artificial line. Cell k is clocked and fed (k-1) t_d after cell 1, where t_d = 7.6 ps is the measured delay
+of one line section with the cells on it, so the cell currents add in phase at the far-end load and the
+backward wave dies in the near-end termination.
 
 ## Block diagram
 
@@ -157,9 +157,9 @@ CI run, in which all four configurations ended SIGNOFF PASS.
 
 | Block | Size | Own row, worst (limit) | Planted layout fault, caught by LVS |
 |---|---|---|---|
-| output_core | 175.5 x 101.1 um, 17,743 um2 | stage current ratio error 0.93% (at most 4%) | one tail unit's drain left open |
-| retimer | 71.6 x 77.7 um, 5,563 um2 | data phase window with no wrong bit at 16 Gb/s 46.9 ps (at least 31.25 ps) | outer copy of one master data device with its emitter off the data bar |
-| clock_buffer | 86.4 x 102.5 um, 8,856 um2 | clock swing at the retimers 0.626 Vppd (at least 0.6), duty-cycle error 0.69% (at most 2%) | one pair unit's drain left off its line |
+| output_core | 175.5 x 101.7 um, 17,848 um2 | stage current ratio error 0.97% (at most 4%) | one tail unit's drain left open |
+| retimer | 73.6 x 78.7 um, 5,789 um2 | data phase window with no wrong bit at 16 Gb/s 46.9 ps (at least 31.25 ps) | the master's xmasterdatan with its emitter off the data bar |
+| clock_buffer | 95.2 x 100.5 um, 9,568 um2 | clock swing at the retimers 0.628 Vppd (at least 0.6), duty-cycle error 0.27% (at most 2%) | one pair unit's drain left off its line |
 | lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.668 Vppd (at least 0.55), 20 to 80% edges 17.5 to 23.6 ps (14 to 28 ps) | |
 | lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.663 Vppd (at least 0.55), edges 20.0 to 28.5 ps (16 to 34 ps) | |
 | lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.657 Vppd (at least 0.55), edges 21.2 to 29.4 ps (16 to 34 ps) | |
@@ -169,17 +169,21 @@ the 4-unit stage on its diagonal neighbours and the 16-unit stage around them, a
 cascodes are mirrored about the array's axis. The retimer's master and slave are each mirrored about the
 block's axis, with data in at the bottom, q out at the top and the clock from the spine side. The clock
 buffer's sg13_lv pair is four units in a p, n, n, p row centred on the axis, with its cascodes,
-followers, coupling MIMs and gate resistors mirrored. The lane drivers' pair, followers and loads are
+followers, coupling MIMs and gate resistors mirrored. Each pair of followers sits over its own current
+sink and drops its emitters onto the sink's drain bar, so the clock lines to the pins carry no DC.
+The lane drivers' pair, followers and loads are
 mirrored with the shaping MIM between the loads, and their outputs leave at the top edge, towards the
 steering bases.
 
 Only output_core is simulated from its extraction in the whole circuit so far. The retimer, the clock
 buffer and the lane drivers are signed off alone, and pailine still simulates them from their
 schematics, which no longer carry their own estimated wire loads, because LVS refuses ideal
-capacitors. Their drawn nets are heavier than those estimates (15.5 fF on the retimer's master outputs
-against 5 fF, 9.7 fF on the x16 driver's load nodes against 4 fF). They go into pailine through their
-merged netlists after the repairs of their current density, bench drive and cell timing, and
-signoff/pending keeps this as drawn_path.
+capacitors. Their drawn nets are heavier than those estimates (15.9 fF on the retimer's master outputs
+against 5 fF, 9.7 fF on the x16 driver's load nodes against 4 fF). Every drawn path that carries more
+than 0.5 mA is within the process specification's current density (design notes, "Current density of
+the drawn blocks"), and the block benches drive and load each block as the cell does. The blocks go
+into pailine one kind at a time through their merged netlists, and signoff/pending keeps this as
+drawn_path.
 
 ![output_core](doc/output_core.png)
 ![retimer](doc/retimer.png) ![clock_buffer](doc/clock_buffer.png)
@@ -187,6 +191,76 @@ signoff/pending keeps this as drawn_path.
 
 layout/picture.py draws each picture from the block's GDS (`make layout-picture`); doc/ also holds
 those of the x4 and x1 drivers.
+
+#### Cell floorplan
+
+dac_cell itself is not drawn, so the wires between its blocks are estimated from a floorplan on the
+drawn blocks' sizes and pins. output_core sits at the top, with its taps leaving upwards to the line.
+The three lane drivers stand in a row under it, x16 in the middle under the inner ends of the 16-stage
+base bars, x4 on the left and x1 on the right. Each retimer sits under its own driver, and the clock
+buffer is turned a quarter clockwise left of the retimers, so that its outputs face them and the two
+spine lines come out the same length.
+
+```
+                                  taps to the line
+                        +-----------------------------------+
+                        |            output_core            |
+                        |  d16p    d4p  d1p  d1n  d4n  d16n |  base bars on Metal1
+                        +-----------------------------------+
+                           Metal4 tracks of the 4 and 1 bases
+                      +---------+  +-------------+  +---------+
+                      |   x4    |  |     x16     |  |   x1    |
+                      +---------+  +-------------+  +---------+
+                          \/            \/              \/      q pairs cross once
+                    +------------++------------++------------+
+ +-----------------+|   ret4     ||   ret16    ||   ret1     |
+ |  clock_buffer   >====== ckp, ckn spine on Metal5 =========|
+ |  (turned)       ||            ||            ||            |
+ +-----------------++------------++------------++------------+
+```
+
+The wires are routed as follows:
+
+- The spine runs on Metal5 over the retimers, 1 um wide at a 3 um pitch, and drops onto each
+  retimer's own clock line. The buffer's outputs step out to it on Metal4.
+- Each retimer's q pair leaves its top on the side opposite the driver input that it feeds (qp at
+  the top left, the driver's inp at the bottom right), so each pair crosses once in a 10 um channel,
+  on Metal5 across and Metal4 up.
+- The x16 outputs rise straight onto their base bars on Metal5 over output_core, which has no Metal5
+  under its output bars. The x4 and x1 outputs cross under output_core on Metal4 tracks and rise the
+  same way. Each base wire ends in a via stack on the bar's nearest end.
+
+Each wire's capacitance takes the nominal values of the kit's Magic extraction tech
+(ihp-sg13g2-extract.tech, variant "()"). A wire over the substrate gets the area and perimeter
+values of its layer, and over a block's metal the overlap and side-overlap values to the nearest
+metal below, read from the blocks' GDS. Neighbouring wires within the tech's 8 um halo couple by its
+sidewall values, counted twice between the two halves of a pair, and a crossing adds its overlap to
+both nets. The table was generated by tools/floorplan.py (`$PYTHON_EXE tools/floorplan.py
+--placement`, which also prints each block's place) on the blocks as drawn at commit 0f1aba9. It
+replaces the earlier guesses of 30 fF a side on the spine, 15 fF from retimer to driver and 20 and
+10 fF from driver to bases.
+
+| Net | Layers | Width (um) | Length (um) | Crossings | Capacitance (fF) |
+|---|---|---|---|---|---|
+| ckp | Metal5, Metal4 | 1, 0.8 | 150.6, 20.9 | 0 | 16.7 |
+| ckn | Metal5, Metal4 | 1, 0.8 | 152.1, 20.9 | 0 | 19.3 |
+| q16p | Metal5, Metal4 | 1, 0.8 | 64.0, 10.7 | 1 | 5.7 |
+| q16n | Metal5, Metal4 | 1, 0.8 | 64.0, 10.7 | 1 | 5.7 |
+| q4p | Metal5, Metal4 | 1, 0.8 | 48.0, 10.7 | 1 | 4.9 |
+| q4n | Metal5, Metal4 | 1, 0.8 | 50.5, 13.2 | 1 | 5.2 |
+| q1p | Metal5, Metal4 | 1, 0.8 | 48.0, 10.7 | 1 | 4.9 |
+| q1n | Metal5, Metal4 | 1, 0.8 | 50.5, 13.2 | 1 | 5.2 |
+| s16p | Metal5 | 1 | 95.5 | 2 | 6.8 |
+| s16n | Metal5 | 1 | 95.5 | 2 | 7.5 |
+| s4p | Metal5, Metal4 | 1, 0.8 | 93.0, 64.7 | 1 | 12.6 |
+| s4n | Metal5, Metal4 | 1, 0.8 | 93.0, 73.5 | 3 | 13.2 |
+| s1p | Metal5, Metal4 | 1, 0.8 | 92.3, 65.5 | 2 | 13.0 |
+| s1n | Metal5, Metal4 | 1, 0.8 | 92.3, 80.7 | 2 | 14.2 |
+
+The two spine lines differ because ckn, 3 um higher, runs over Metal3 bars of the retimers for 40%
+of its length, where ckp runs over none. The capacitors of circuits/dac_cell.sp take these values,
+and so do the benches that stand in for the cell (clock_retimer, clock_drive, retimer_window and
+lane_drive).
 
 ### Eyes
 
@@ -206,8 +280,8 @@ reported 316 s for the PAM-4 bench and 298 s for the PAM-8 bench).
 |---|---|---|
 | vdd, vss | supply | 3.3 V (3.135 to 3.465 V) and ground |
 | iref | input | 100 uA into the pin, from a current source to vdd |
-| clk1p/n, clk2p/n, clk3p/n | input | 16 GHz clock of cell k, 0.5 Vpp a side, AC coupled on chip, delayed (k-1) t_d from cell 1; its source should start at the common-mode level |
-| d16_kp/n, d4_kp/n, d1_kp/n | input | lanes of weights 16, 4 and 1 of cell k, CML from VDD (high) to VDD - 0.3 V (low), changing at the clock's falling edge and delayed like the cell's clock |
+| clk1p/n, clk2p/n, clk3p/n | input | 16 GHz clock of cell k, 0.5 Vpp a side, AC coupled on chip, delayed (k-1) t_d from cell 1 (t_d = 7.6 ps, tolerated within 1 ps); its source should start at the common-mode level |
+| d16_kp/n, d4_kp/n, d1_kp/n | input | lanes of weights 16, 4 and 1 of cell k, CML with a 0.3 V swing whose high level may sit from VDD - 100 mV to VDD + 100 mV, changing at the clock's falling edge and delayed like the cell's clock |
 | outp, outn | output | far-end line outputs. Each needs a 50 ohm load with its DC return to VDD (a DC-blocked or grounded load saturates the output cascodes). The near-end terminations carry up to 18 mA a side |
 
 The code is 16 n16 + 4 n4 + n1, with each count from 0 to 3. A weight used once switches in cell 2, a
@@ -237,9 +311,9 @@ at the crossed corners and writes doc/crossed_corners.md (outside CI).
 | rtl/ | the code-to-lane map and the registered encoder |
 | model/ | the timed real-number model (Verilator) and its bench top |
 | flow/ | the encoder's OpenROAD flow script, its settings, constraints and the reading of its reports |
-| benches/ | ngspice decks, the model's command bench, the static decks' wiring generator, the merge of an extracted netlist's parallel devices, the encoder's benches (benches/logic), the d_cosim stimulus harness, stress probes, the scripts that reduce transient data, and the crossed-corner configuration |
+| benches/ | ngspice decks (held_currents.sp gives one cell's operating-point currents for the wire current table, run by `make currents` outside CI), the model's command bench, the static decks' wiring generator, the merge of an extracted netlist's parallel devices, the encoder's benches (benches/logic), the d_cosim stimulus harness, stress probes, the scripts that reduce transient data, and the crossed-corner configuration |
 | signoff/ | the sign-off configurations (pailine, and output_core, retimer, clock_buffer and lane_drivers alone), the locked limits and the pending list |
 | tests/ | tests of the scripts, the map and the layout; tests/cases holds inputs written here, tests/faults the planted faults |
-| tools/ | the run-time record that CI prints, the crossed-corner and results tables, the comparison of two sets of runs and the datasheet's plots |
+| tools/ | the run-time record that CI prints, the crossed-corner and results tables, the comparison of two sets of runs, the cell floorplan's wire estimates and the datasheet's plots |
 | mk/ | make rules for the logic, the stress probes, the static wiring, the model, the flow and the layout |
 | doc/ | datasheet, model and encoder notes, design review, design notes, crossed corners, run times, the transient tolerance table and the plots |

@@ -4,7 +4,7 @@ Pailine is a 6-bit, 16 GS/s current-steering DAC in IHP SG13G2 that drives the P
 modulator of an optical transmitter. It swings more than 1.6 Vpp differential into back-terminated
 50 ohm lines from one 3.3 V supply. Three identical cells tap a lumped artificial line, and each cell
 holds three HBT steering stages weighted 16, 4 and 1, so the 63 units of a code are spread over three
-short sections. Cell k is clocked and fed (k-1) t_d after cell 1 (t_d = 7.5 ps), so the cell currents
+short sections. Cell k is clocked and fed (k-1) t_d after cell 1 (t_d = 7.6 ps, the measured section delay), so the cell currents
 add in phase at the far-end load and the backward wave dies in the near-end termination.
 
 A registered encoder takes 16 codes or symbols a word at 1 GHz and gives the 144 lane bits that the
@@ -17,8 +17,8 @@ every corner, gives the spectral and calibrated figures.
 |---|---|---|
 | vdd, vss | supply | 3.3 V (3.135 to 3.465 V) and ground |
 | iref | input | 100 uA into the pin, from a current source to vdd |
-| clk1p/n, clk2p/n, clk3p/n | input | 16 GHz clock of cell k, 0.5 Vpp a side, AC coupled on chip, delayed (k-1) t_d from cell 1 |
-| d16_kp/n, d4_kp/n, d1_kp/n | input | lanes of weights 16, 4 and 1 of cell k, CML from VDD (high) to VDD - 0.3 V (low), changing at the clock's falling edge and delayed like the cell's clock |
+| clk1p/n, clk2p/n, clk3p/n | input | 16 GHz clock of cell k, 0.5 Vpp a side, AC coupled on chip, delayed (k-1) t_d from cell 1, t_d = 7.6 ps within 1 ps |
+| d16_kp/n, d4_kp/n, d1_kp/n | input | lanes of weights 16, 4 and 1 of cell k, CML with a 0.3 V swing and its high level from VDD - 100 mV to VDD + 100 mV, changing at the clock's falling edge and delayed like the cell's clock |
 | outp, outn | output | far-end line outputs, each into 50 ohm with its DC return to VDD |
 
 The encoder's ports (clk, reset, mode, lone_cell, word, lanes) and its four-clock latency are given in
@@ -37,6 +37,22 @@ doc/encoder.md.
 
 Note that the near-end terminations carry up to 18 mA a side and the load as much again, so the load's
 DC return must take it.
+
+### Timing and levels of the cell inputs
+
+The cells' inputs must arrive one section delay apart, because each cell's current then adds in phase
+with the waves of the cells before it. The group delay from each tap to the load, averaged over 0.5 to
+8 GHz with every cell on the line (outport bench, extracted output_core), is 7.53 to 7.61 ps a section
+over the three corners, so t_d is 7.6 ps. The DAC tolerates a timing error of 1 ps either way between
+neighbouring cells' clocks and lanes: with t_d set to 6.6 and 8.6 ps, pam4 at tt and ss_cold with 2
+mismatch samples each gave no wrong symbol and an RLM of at least 0.968 (specification 0.95). Those
+runs were made by hand on the extracted output_core of commit 0f1aba9 with the other blocks from their
+schematics (design notes, "Section delay of the drawn line").
+
+The lanes' high level may sit from 100 mV below to 100 mV above the DAC's VDD, for a serialiser on
+another rail or an IR drop between the two. The retimer's master data pair loses VCE as the lanes rise
+above VDD, and its clock pairs lose headroom as they fall. The rows lane_cm_high and lane_cm_low hold
+both ends at ss_cold and ff_hot with no wrong bit and every retimer HBT at 0.45 V or more.
 
 ## Code map
 

@@ -272,7 +272,7 @@ script now reads the elapsed time, which for a single-threaded run is its CPU ti
 
 The output core is drawn by layout/output_core.py, which `make layout` runs in KLayout to write
 build/gds/output_core.gds. Every device comes from the PDK: the nmos and nmosHV PCells of SG13_dev, and the
-fixed npn13G2 cell of sg13g2_pr.gds, copied once and placed 44 times. The cell is 175.5 by 101.1 um.
+fixed npn13G2 cell of sg13g2_pr.gds, copied once and placed 44 times. The cell is 175.5 by 101.7 um.
 
 ![output_core as drawn](output_core.png)
 
@@ -308,18 +308,8 @@ with exactly equal capacitance.
 
 ### Wire widths
 
-We could not read the current density table of the process specification on this machine (it is a PDF
-and no reader is installed), so the wires are sized for at most 1 mA per um of width on every thin metal,
-which we take as a conservative bound for SG13G2's Metal1 to Metal5. The widths that carry the large
-currents are these:
-
-| Net | Current | Wire |
-|---|---|---|
-| outp, outn | up to 18 mA | Metal4 12 um plus Metal5 10 um |
-| tail16 | 9.1 mA | Metal3 and Metal4, 4 um each, with stubs every 2 um down to the common-gate drains |
-| sink16 | 9.1 mA | Metal2 bar 3 um, Metal3 tracks 1.5 um (at most three units, 1.7 mA, each) |
-| vss | 12 mA | Metal1 to Metal3 bar 5 um, Metal3 strips 2 um over the six taps |
-| each steering or cascode emitter | 1.14 mA | Metal2 strap 1.85 um |
+The wires were first sized for 1 mA per um on every metal. They are now checked against the process
+specification's limits in "Current density of the drawn blocks" below, with every path over 0.5 mA.
 
 ### Checks
 
@@ -327,7 +317,7 @@ currents are these:
 |---|---|
 | KLayout DRC of the PDK (one thread) | no errors |
 | netgen LVS against circuits/output_core.sp | match |
-| extracted wiring capacitance, all nets | 700 fF |
+| extracted wiring capacitance, all nets | 767 fF (700 fF before the current-density changes) |
 | planted fault (one stage 16 unit's drain left off its track) | caught by LVS |
 
 The schematic no longer carries the estimated wire loads (coutp to csink1), because the extracted netlist
@@ -336,11 +326,11 @@ holds the drawn ones. Several of them are larger than the estimates.
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
 | outp, outn | 15 | 31.7 |
-| mid16p, mid16n | 4 | 22.1 |
-| tail16 | 8 | 106.6 |
-| sink16 | 20 | 188.2 |
-| tail4 | 4 | 31.2 |
-| sink4 | 10 | 51.5 |
+| mid16p, mid16n | 4 | 22.2 |
+| tail16 | 8 | 128.3 |
+| sink16 | 20 | 209.8 |
+| tail4 | 4 | 36.3 |
+| sink4 | 10 | 56.5 |
 
 Note that the output nets carry about 17 fF more a side than the tap budget assumed, so the line's padding
 capacitance can be reduced by that much once the layout is used in the whole circuit.
@@ -386,8 +376,9 @@ schematic, and the whole-circuit runs take about 2.8 times as long.
 
 The nmos and nmosHV PCells draw their gate fingers with no poly contact and no gate strap. The script
 extends every finger past the drains and joins the fingers with a poly bar, contacts and a Metal1 gate bar.
-The drains leave on Metal2 strips over widened Metal1 stripes, so that the gate bar and the source bar can
-both stay on Metal1.
+The drains and sources leave on Metal2 risers over the Metal1 stripes, the drains up to a Metal2 bar and
+the sources down to a bar on Metal1 and Metal2, so that the gate bar can stay on Metal1. A block keeps
+bare Metal1 sources where an inner stripe carries under 0.36 mA ("Current density of the drawn blocks").
 
 ## Parallel HBTs that LVS would not merge
 
@@ -830,16 +821,9 @@ two outputs need not cross on their way up. The inputs face the retimers below.
 
 ### Wire widths
 
-The wires are sized for at most 1 mA per um, as in output_core. The largest currents are those of
-lane_driver_x16:
-
-| Net | Current | Wire |
-|---|---|---|
-| vdd | 6.0 mA | Metal3 bar 3 um, fed on the axis straight into the common resistor's contact stack |
-| vss | 6.0 mA | Metal1 and Metal2 bar, 3 um each, label on the axis |
-| common, followers to the resistor | 3.6 mA | Metal3 bus 2 um, Metal2 strap on the axis 4 um |
-| each output follower emitter | 0.9 mA | Metal2 strap 1.85 um down to its sink, Metal4 1.85 um up to the port |
-| tail | 1.6 mA | Metal2 drain bar 0.8 um widened under the pair, 0.4 mA an emitter |
+The tail bar was first sized for 0.4 mA an emitter, where a held code puts the whole tail through
+one side of the pair (1.68 mA in lane_driver_x16). Every path over 0.5 mA is now in "Current density
+of the drawn blocks" below.
 
 ### Checks
 
@@ -1176,7 +1160,7 @@ not kept either. A MIM on the lane drivers' common node made the ripple worse.
 
 The retimer is drawn by layout/retimer.py, which `make layout` runs in KLayout to write
 build/gds/retimer.gds. Its 20 HBTs are the fixed npn13G2 cell of sg13g2_pr.gds, and the tails, loads,
-bleeds and substrate ties are SG13_dev PCells. The cell is 71.6 by 78.3 um.
+bleeds and substrate ties are SG13_dev PCells. The cell is 73.6 by 78.7 um.
 
 ![retimer as drawn](retimer.png)
 
@@ -1189,9 +1173,11 @@ latch up:
   merges them into the schematic's one device.
 - The clock pair, one npn13G2 each side of the axis at the same distance. The left device feeds the
   data pair's emitters and the right one the latch pair's.
-- Two Metal3 emitter bars with the 500 ohm bleed on the axis between them.
-- The main row of eight npn13G2 cells. The two copies of each latch-pair device sit next to the axis and
-  the two copies of each data-pair device outside them. The four collectors of each side share one
+- Two Metal3 emitter bars with the bleed on the axis between them (250 ohm in the master, 500 ohm in
+  the slave).
+- The main row of npn13G2 cells. The two copies of each latch-pair device sit next to the axis and the
+  data-pair devices outside them, two copies each in the slave and one in the master, whose data bar
+  is 1.3 um tall for two rows of Via2. The four collectors of each side share one
   Metal2 bar. The cross-coupling crosses the axis on Metal3 (left collectors to the right latch bases)
   and on Metal4 (right collectors to the left latch bases).
 - The two loads, mirrored, and the vdd rail.
@@ -1217,8 +1203,8 @@ both of the same length.
 |---|---|
 | KLayout DRC of the PDK (one thread) | no errors |
 | netgen LVS against circuits/retimer.sp | match |
-| extracted wiring capacitance, all nets | 215 fF |
-| planted fault (the outer copy of xmasterdatan with its emitter off the data bar) | caught by LVS |
+| extracted wiring capacitance, all nets | 237 fF (215 fF before the current-density changes) |
+| planted fault (xmasterdatan with its emitter off the data bar) | caught by LVS |
 
 The schematic no longer carries the estimated loads on masterp, mastern, qp and qn. The drawn ones
 are larger, mostly from the Metal4 columns that join the latches and the crossing of the cross-coupled
@@ -1273,8 +1259,8 @@ much.
 ## Clock buffer layout
 
 The clock buffer is drawn by layout/clock_buffer.py into build/gds/clock_buffer.gds. It holds eight
-npn13G2 cells from sg13g2_pr.gds and SG13_dev PCells for every other device. The cell is 86.4 by
-102.5 um.
+npn13G2 cells from sg13g2_pr.gds and SG13_dev PCells for every other device. The cell is 95.2 by
+100.5 um.
 
 ![clock_buffer as drawn](clock_buffer.png)
 
@@ -1284,14 +1270,17 @@ From the bottom up:
 - The two 20 by 20 um bias MIMs, cbias2 (vgate over vss) left of the axis and cbias1 (vcascode over vdd)
   right of it. The clock inputs come in on TopMetal1 at the bottom edge, outside them.
 - The vss rail and the tail (w=250u ng=25), centred on the axis.
-- The sg13_lv pair as four units of w=15u ng=3 in one row, in the order xpairp, xpairn, xpairn, xpairp,
+- The sg13_lv pair as four units of w=15u ng=6 in one row, in the order xpairp, xpairn, xpairn, xpairp,
   so the two devices share their centroid on the axis. The inner units' gate and drain lines leave the
   pair on Metal4 from the axis, over the outer units.
 - The gate resistors and the 13 by 13 um coupling MIMs, mirrored, on both sides of the pair.
 - The cascode pairs (two cells each side), the loads and a vdd rail, all mirrored. The base bar of the
   four cascodes is one Metal1 line, vcascode.
-- The followers (two cells each side), a second vdd rail, a vss rail and the two sinks (w=150u ng=15),
-  mirrored. clkn and clkp leave on Metal4 at the top edge, which faces the retimers.
+- The followers (two cells each side), a second vdd rail, and each sink (w=150u ng=20) right under
+  the two followers that it carries, so that their emitters drop straight onto its drain bar and the
+  clock lines carry no DC. clkn and clkp leave on Metal4 at the top edge, which faces the retimers.
+- The rails are 2 um stacks of Metal1 to Metal3, and vdd and vss reach the top edge on 6.5 um of
+  Metal4.
 - The bias divider as three straight rppd strips on the right, beside the Metal4 lines of vss, vdd,
   vbn, vgate and vcascode.
 
@@ -1299,7 +1288,8 @@ From the bottom up:
 |---|---|---|
 | clkinp, clkinn | Metal4 | bottom edge, below the coupling MIMs' TopMetal1 feeds |
 | clkn, clkp | Metal4 | top edge, left and right of the axis |
-| vbn, vdd, vss | Metal4 | vertical lines on the right edge |
+| vdd, vss | Metal4 | 6.5 um lines to the top edge |
+| vbn | Metal4 | vertical line on the right edge |
 
 | Check | Result |
 |---|---|
@@ -1310,7 +1300,8 @@ From the bottom up:
 
 The extraction shows the mirroring. gatep and gaten carry 12.8 and 12.5 fF, drainp and drainn 13.4 and
 13.3 fF, loadp and loadn 6.7 and 6.6 fF (estimated 5 fF, now removed from the schematic), and clkp and
-clkn 21.9 fF each.
+clkn 21.9 fF each. After the current-density changes (sinks under the followers, ng=12 pair, ng=20
+sinks) clkp and clkn hold 20.3 fF each.
 
 ### Clock swing and duty cycle
 
@@ -1609,3 +1600,291 @@ DNL and INL double for the reason in "Mismatch of merged instances". RLM moved b
 sample (tt sample 1, 0.978 to 0.987; ff_hot sample 1, 0.999 to 0.989), while the two samples of one
 corner on one netlist differ by up to 0.018, and no sample on either netlist fell under the 0.97 target.
 Every other row moved by a few millivolts or less, in both directions.
+
+## Section delay of the drawn line
+
+The benches gave each cell's inputs t_d = 7.5 ps, the line's design value, while the taps carry the
+extracted output_core and the lane drivers. We now read the delay from the line itself. outport injects
+an AC current at each tap in turn, with every cell on the line at code 31, and takes the group delay of
+the transimpedance to the load, averaged over 0.5 to 8 GHz. The difference between neighbouring taps is
+the delay that the cells' inputs must have between them. tests/test_section_delay.py runs the same
+lines on an ideal line of known sections, in both orders.
+
+| Corner | Cell 1 to cell 2 (ps) | Cell 2 to cell 3 (ps) | Mean (ps) |
+|---|---|---|---|
+| tt | 7.51 | 7.61 | 7.56 |
+| ss_cold | 7.28 | 7.95 | 7.61 |
+| ff_hot | 7.80 | 7.27 | 7.53 |
+
+These are from `signoff sim signoff/pailine.toml outport` at each corner without mismatch, with
+output_core from its merged extraction of commit 0f1aba9 and the lane drivers from their schematics.
+The two sections differ at ss_cold and ff_hot because the near-end termination moves with the rppd
+corner, and its reflection reaches tap 1 first. The mean stays within 0.05 ps of 7.57 ps, so t_d is now
+7.6 ps in benches/drive.inc, and the model bench reads it from there. The project rows
+section_delay_first and section_delay_second hold each section within 1 ps of it at every corner.
+
+### Tolerance of the cells' timing
+
+pam4 ran with t_d set 1 ps short and 1 ps long at tt and at ss_cold, with 2 mismatch samples each. tt
+holds the lowest RLM in the CI run of ebae3b6 (0.974, sample 2) and ss_cold the next (0.980). The runs
+were made by hand from copies of the pam4 deck, with output_core from its merged extraction of commit
+0f1aba9 and every other block from its schematic.
+
+| t_d | Smallest RLM at tt | Smallest RLM at ss_cold | Wrong symbols |
+|---|---|---|---|
+| 6.6 ps | 0.980 | 0.968 | 0 |
+| 7.6 ps | 0.970 | 0.984 | 0 |
+| 8.6 ps | 0.968 | 0.988 | 0 |
+
+RLM at tt falls with a longer delay and at ss_cold rises with it, so the best delay moves with the
+corner. Over t_d plus and minus 1 ps no symbol was wrong and RLM stayed at least 0.968, against the
+specification's 0.95. The margin target of 0.97 is missed at the two ends (6.6 ps at ss_cold, 8.6 ps at
+tt). Note that the pam4 post-processing places the eye centre from a latency found on a 1 ps grid, so
+RLM moves by a few thousandths between delays 0.1 ps apart (0.974 at 7.5 ps and 0.970 at 7.6 ps at tt
+sample 2).
+
+## Lane common-mode range
+
+The retimer's master data pair takes its emitters from the lane levels and its collectors from VDD
+through the master loads. A lane high level above the DAC's own VDD (a serialiser on another rail, or
+an IR drop on the DAC's supply) takes VCE off that pair. In the clock_retimer bench at ff_hot, with the
+lane sources moved by lane_offset (schematic, no mismatch), the smallest retimer VCE fell from 0.530 V
+to 0.454 V with the lanes 100 mV above VDD. A probe of the master's two pairs put the minimum 10 ps after
+the clock's rising edge, in the data device whose base is high while its current falls to the bleed's
+0.14 mA and its collector stays at the latched low level. So the VCE there is VDD less the load's drop,
+less the lane level, plus the Vbe of the idle device.
+
+We tried five changes to the master, each on the schematic at ff_hot with the lanes 100 mV above VDD,
+the window with the drawn clock buffer and 2 mismatch samples, and fullscale at ff_hot without mismatch:
+
+| Master change | Smallest VCE | Window (ps) | Ripple (mV) |
+|---|---|---|---|
+| none (84 ohm loads, two emitters a data device, 500 ohm bleed) | 0.454 V | 41.7, 52.1 | 36.6 |
+| 64 ohm loads | 0.504 V | 26.0, 36.5 (drawn retimer, 10 wrong bits at the nominal phase) | 53.6 |
+| 250 ohm bleed | 0.473 V | 36.5, 41.7 | 36.5 |
+| one emitter a data device | 0.473 V | 41.7, 52.1 | 37.2 |
+| 76 ohm loads | 0.473 V | 36.5, 41.7 | |
+| one emitter and 76 ohm loads | 0.493 V | 41.7, 52.1 | 41.8 |
+| one emitter and 250 ohm bleed | 0.494 V | 36.5, 41.7 | 36.7 |
+
+A smaller master swing weakens the latch's regeneration and lets the clock through to the slave, so
+the loads stay at 84 ohm. The master's data devices now have one emitter each, which carries the whole
+2 mA in transparency (under the 3.5 mA rating), and the master's bleed is 250 ohm (rppd l=0.7u). Both
+raise the idle device's Vbe by about 20 mV. The slave keeps two emitters and 500 ohm, since its bases
+sit on the master's outputs, under VDD. The master's data bar takes two rows of Via2 for the single
+copy's current.
+
+With the drawn retimer (merged extraction) in the clock_retimer bench at ff_hot with 2 samples, the
+lanes 100 mV above VDD gave 0.481 and 0.486 V, and the bench at its own levels gave 0.507 and 0.515 V
+(retimer_vce_margin, target 0.50). The retimer's own configuration gave a window of 41.7 ps worst
+(ss_cold sample 2) and 46.9 ps elsewhere.
+
+The low end is set by the master's clock pairs, whose collectors follow the lane level down. Runs of
+the same bench on the schematic with 64 ohm loads (the loads do not reach the clock pairs) gave 0.533 V
+at ff_hot and 0.612 V at ss_cold with the lanes 400 mV below VDD, and 0.370 and 0.465 V at 600 mV below.
+The single data emitter sits about 20 mV lower and takes that much off the clock pairs, so the low end
+of the built form was not swept.
+At the high end 200 mV above VDD gave 19 wrong bits at ff_hot. The port table gives the lane high level
+as VDD - 100 mV to VDD + 100 mV, which the rows lane_cm_high_function, lane_cm_high_vce,
+lane_cm_low_function and lane_cm_low_vce hold at ss_cold and ff_hot with 2 mismatch samples (benches
+lane_cm_high and lane_cm_low, the clock_retimer bench with the lane sources moved).
+
+## Current density of the drawn blocks
+
+The first drawn wires were sized for signal and for 1 mA per um of width on every metal, and several
+carried DC well over what thin aluminium carries for a product's life. The clock buffer's followers sent
+3.3 mA each through the 0.8 um clock bar, one via and 20 um of the 0.8 um clock line to sinks above the
+rails, kit.mos() left every source stripe at the PCell's 0.16 um of Metal1, and the x16 driver's 0.8 um
+tail bar carried its whole 1.7 mA for a held code.
+
+The limits are those of the SG13G2 Process Specification (Rev. 1.2), section 2.15 "Maximum Current
+Densities", rated for 11 years at 105 C, which we read from the kit's PDF with a short text extraction:
+
+| Layer | Limit |
+|---|---|
+| Metal1, 0.16 to 0.36 um wide | 0.36 mA a line |
+| Metal1, over 0.36 um | 1 mA per um |
+| Metal2 to Metal5, 0.2 to 0.3 um wide | 0.6 mA a line |
+| Metal2 to Metal5, over 0.3 um | 2 mA per um |
+| Contact | 0.3 mA a cut |
+| Via1 to Via4 | 0.4 mA a cut |
+| TopVia1 | 1.4 mA a cut |
+
+rppd carries 1.2 mA per um of width (section 2.8). The contact rating covers square cuts only, so the
+rppd PCells' contact bars are judged with their resistor at the rppd rating.
+
+The currents come from benches/held_currents.sp: the operating point of one cell at ff_hot (3.465 V,
+85 C) without mismatch, every lane held at 1, clock at its common mode (`make currents`, outside CI,
+which gave a cell supply of 51.2 mA with the blocks as built), with every block from its schematic except output_core, which is its merged extraction. The other code is the mirror image. The clock inputs are
+AC coupled, so a stopped clock leaves the buffer's gates at vgate and every clock pair split, and the
+average of a running clock is the DC that the limits apply to. "Peak" below is a device carrying its
+whole tail at one clock phase. Cut counts and widths are read from the built GDS.
+
+Changes made for the table:
+- kit.mos() gives every source stripe a Metal2 riser like the drains', with a Via1 cut every 0.5 um,
+  onto a source bar on Metal1 and Metal2. A block may stack Metal3 over both risers, or keep bare
+  Metal1 sources where an inner stripe carries under 0.36 mA (output_core's devices and the clock
+  buffer's sinks, to keep the extra capacitance off tail16 and the clock lines).
+- The clock buffer's sinks sit under the two followers that each carries, so the emitters drop onto the
+  sink's drain bar and the clock lines join that node to the pins with no DC. The pair is ng=12 (four
+  units of 6, in the p, n, n, p order) with stacked risers, the sinks ng=20, the rails 2 um stacks and
+  the vdd and vss lines and pins 6.5 um of Metal4. The clock lines went from 21.9 to 20.3 fF.
+- lane_driver: tail drain bar 1.8 um (was 0.8), two rows of Via1 on every collector, at least four
+  rows on each load lead, and the vdd stack down to the common resistor's head.
+- retimer: rails 1.5 um, vdd and vss lines 3 um with 10 to 15 Via3 cuts a rail, loads landing on
+  their collector bars through Metal2 pads with 30 or more cuts, clock collectors onto the emitter bars
+  with 7 and 8 Via2 cuts.
+- output_core: stage 4 tail bar 1.6 um (was 1 um), 9 cuts on the stage 4 steering emitters (were 3),
+  3 cuts on the tap-column stacks (was 1), wider source and drain stubs on the gate row with 8 to 24
+  cuts, and an 8 um vss pin.
+
+| Block | Path | Layer | Width or cuts | Current at ff_hot | Limit |
+|---|---|---|---|---|---|
+| clock_buffer | tail (ng=25, 10 um fingers), inner stripe | Metal2 riser | 0.3 um | 0.38 mA | 0.6 mA |
+| clock_buffer | tail source bar to vss, drain bar to the pair | Metal1 and Metal2 | 22.4 um | 4.76 mA | 45 mA |
+| clock_buffer | pair (ng=12, 2.5 um fingers), inner stripe | Metal2 and Metal3 risers | 0.3 um each | 0.40 mA (0.79 peak) | 1.2 mA |
+| clock_buffer | pair stripe to its risers | Via1 and Via2 | 4 cuts each | 0.40 mA (0.79 peak) | 1.6 mA |
+| clock_buffer | pair stripe | Contact | 7 cuts | 0.40 mA (0.79 peak) | 2.1 mA |
+| clock_buffer | pair unit source bar to the sheet | Via1 and Via2 | 6 cuts each | 1.19 mA (2.38 peak) | 2.4 mA |
+| clock_buffer | pair unit drain bar to its strap | Via2 | 6 cuts | 1.19 mA (2.38 peak) | 2.4 mA |
+| clock_buffer | pair unit drain strap | Metal3 | 3.5 um | 1.19 mA (2.38 peak) | 7.0 mA |
+| clock_buffer | drainp and drainn lines to the cascodes | Metal3 (Metal4 on the right, 48 Via3) | 1.6 um | 2.38 mA (4.76 peak, over) | 3.2 mA |
+| clock_buffer | cascode emitter strap, each of four | Metal2 | 1.85 um | 1.19 mA | 3.7 mA |
+| clock_buffer | cascode emitter to its drain line | Via2 (and Via3) | 9 cuts | 1.19 mA | 3.6 mA |
+| clock_buffer | cascode collector | Via1 | 6 cuts | 1.19 mA | 2.4 mA |
+| clock_buffer | cascode collectors to the load | Metal2 | 2.0 um | 1.19 mA | 4.0 mA |
+| clock_buffer | load pad | Via1, Metal1 | 28 cuts, 4 um | 2.38 mA | 11.2 mA, 4.0 mA |
+| clock_buffer | load, rppd w=6u, contact bars included | rppd | 6 um | 2.38 mA | 7.2 mA |
+| clock_buffer | vdd rail under the loads | Metal1 to Metal3 | 2 um | 4.76 mA | 10 mA |
+| clock_buffer | follower emitter strap onto the sink drain bar, each of four | Metal2 | 1.85 um | 1.66 mA | 3.7 mA |
+| clock_buffer | follower collector | Via1 | 7 cuts | 1.66 mA | 2.8 mA |
+| clock_buffer | vdd rail over the followers | Metal1 to Metal3 | 2 um | 6.62 mA | 10 mA |
+| clock_buffer | sink drain bar between the emitters | Metal2 | 0.8 um | 0.66 mA | 1.6 mA |
+| clock_buffer | sink (ng=20, 7.5 um fingers), inner drain stripe | Metal2 riser, Via1 | 0.3 um, 14 cuts | 0.33 mA | 0.6 mA, 5.6 mA |
+| clock_buffer | sink inner source stripe | Metal1 | 0.16 um | 0.33 mA | 0.36 mA |
+| clock_buffer | sink source plate to the vss rail | Metal1 and Metal2 | 17.9 um | 3.31 mA | 54 mA |
+| clock_buffer | vss rails under the sinks and under the tail | Metal1 to Metal3 | 2 um | 6.62 and 4.98 mA | 10 mA |
+| clock_buffer | vss and vdd lines to the pins | Metal4 | 6.5 um | 11.6 mA at the pin | 13 mA |
+| clock_buffer | vss and vdd lines onto their rails | Via3 | 48 to 52 cuts | 6.62 mA | 19.2 mA |
+| clock_buffer | clkp, clkn from the emitters' node to the pins | Metal4 | 0.8 um | no DC | |
+| retimer | vdd and vss lines and pins | Metal4 | 3.0 um (was 2.0) | 4.10 mA | 6.0 mA |
+| retimer | vdd and vss lines onto each latch's rails | Via3 | 10 to 15 cuts (were 3 to 6) | 2.05 mA | 4.0 mA |
+| retimer | vdd and vss rails | Metal1 to Metal3 | 1.5 um (was 1.0) | 2.05 mA | 3.0 mA |
+| retimer | vss rail to the tail sources | Metal1 | 20.7 um | 2.05 mA | 20.7 mA |
+| retimer | tail drain bar of each half, and the strap between halves | Metal2 | 0.8 um | 1.03 mA | 1.6 mA |
+| retimer | clock device emitter and collector risers | Metal2 | 1.85 um | 1.03 mA (2.05 peak) | 3.7 mA |
+| retimer | clock device collector | Via1 | 6 and 8 cuts | 1.03 mA (2.05 peak) | 2.4 mA |
+| retimer | clock collector onto its emitter bar | Via2 | 7 and 8 cuts (were 3 and 4) | 1.03 mA (2.05 peak) | 2.8 mA |
+| retimer | data and latch pair emitter bars | Metal3 | 0.8 um | 1.03 mA (2.05 peak, over) | 1.6 mA |
+| retimer | latch pair and slave data pair copy, emitter onto its bar | Via2 | 3 or 4 cuts | 0.51 mA (1.03 peak) | 1.2 mA |
+| retimer | master data device (one copy), emitter onto its 1.3 um bar | Via2 | 8 cuts | 0.92 mA (2.05 peak) | 3.2 mA |
+| retimer | pair copy collector | Via1 | 6 or 8 cuts | 0.51 mA, 0.92 mA in the master data device (2.05 peak) | 2.4 mA |
+| retimer | collector bar, load to the collectors of one side | Metal2 | 0.9 um | 1.03 mA (2.05 peak, over) | 1.8 mA |
+| retimer | load lead | Metal1 | 2.96 um | 2.04 mA | 2.96 mA |
+| retimer | load lead onto the collector bar through a Metal2 pad | Via1 | 30 and 36 cuts (were 5 and 6) | 2.04 mA | 12 mA |
+| retimer | load, rppd w=3u, contact bars included | rppd | 3 um | 2.04 mA | 3.6 mA |
+| retimer | vdd rail down to each load head | Via1 and Via2 | 12 or 18 cuts (were 6) | 2.04 mA | 4.8 mA |
+| lane_driver_x16 | vdd pin on the axis | Metal3 | 4.0 um | 6.41 mA | 8.0 mA |
+| lane_driver_x16 | vdd bar into the common resistor's head | Metal1 to Metal3 | 5.96 um, 96 Via1 and 96 Via2 | 5.52 mA | 5.96 mA on Metal1 alone |
+| lane_driver_x16 | common resistor, rppd w=6u, contact bars included | rppd | 6 um | 5.52 mA | 7.2 mA |
+| lane_driver_x16 | plate under the common resistor | Metal1 and Metal2, Via1 | 2.0 um, 52 cuts | 5.52 mA | 20.8 mA |
+| lane_driver_x16 | followers' collector strap on the axis | Metal2, Via2 | 4.0 um, 24 cuts | 3.84 mA | 8.0 mA, 9.6 mA |
+| lane_driver_x16 | common bus | Metal3 | 2.0 um | 1.95 mA a side | 4.0 mA |
+| lane_driver_x16 | follower collector | Via1 | 6 or 8 cuts (were 3 or 4) | 0.98 mA | 2.4 mA |
+| lane_driver_x16 | follower collector riser onto the bus | Metal2, Via2 | 1.85 um, 9 or 12 cuts | 0.98 mA | 3.7 mA, 3.6 mA |
+| lane_driver_x16 | follower emitter strap to its sink | Metal2 | 1.85 um | 0.98 mA | 3.7 mA |
+| lane_driver_x16 | output sink drain bar | Metal2 | 0.8 um | at most 0.98 mA | 1.6 mA |
+| lane_driver_x16 | output sink source strap to the vss bar | Metal1 | 8.2 um | 1.94 mA | 8.2 mA |
+| lane_driver_x16 | tail drain bar | Metal2 | 1.8 um (was 0.8) | 1.68 mA | 3.6 mA |
+| lane_driver_x16 | pair emitter strap, pair collector | Metal2, Via1 | 1.85 um, 6 or 8 cuts | 0.83 mA | 3.7 mA, 2.4 mA |
+| lane_driver_x16 | pair collector bar, inner to outer copy | Metal2 | 1.29 um | 0.83 mA | 2.58 mA |
+| lane_driver_x16 | load lower lead | Metal1 and Metal2, Via1 | 1.96 um, 12 and 16 cuts (were 6 and 8) | 1.66 mA | 1.96 mA, 4.8 mA |
+| lane_driver_x16 | load, rppd w=2u | rppd | 2 um | 1.66 mA | 2.4 mA |
+| lane_driver_x16 | tail sink source strap | Metal1 | 7.3 um | 1.68 mA | 7.3 mA |
+| lane_driver_x16 | vss bar each side of the pin, vss pin | Metal1 and Metal2 | 3.0 um, 4.0 um | 3.23 mA, 6.40 mA | 6.0 mA, 8.0 mA |
+| lane_driver_x4 | vdd and vss pins | Metal3, Metal2 | 4.0 um | 3.21 mA | 8.0 mA |
+| lane_driver_x4 | vdd bar into the common resistor's head | Metal1 to Metal3 | 2.96 um, 45 Via1 and 45 Via2 | 2.65 mA | 2.96 mA on Metal1 alone |
+| lane_driver_x4 | common resistor, rppd w=3u | rppd | 3 um | 2.65 mA | 3.6 mA |
+| lane_driver_x4 | plate under the common resistor | Via1 | 18 cuts | 2.65 mA | 7.2 mA |
+| lane_driver_x4 | followers' strap on the axis | Metal2 | 4.0 um | 1.81 mA | 8.0 mA |
+| lane_driver_x4 | follower collector, riser onto the bus | Via1, Via2 | 6, 9 cuts | 0.92 mA | 2.4 mA, 3.6 mA |
+| lane_driver_x4 | follower emitter strap, output sink drain bar | Metal2 | 1.85 um, 0.8 um | 0.92 mA, 0.46 mA | 3.7 mA, 1.6 mA |
+| lane_driver_x4 | tail drain bar | Metal2 | 1.8 um (was 0.8) | 0.84 mA | 3.6 mA |
+| lane_driver_x4 | pair emitter strap, pair collector | Metal2, Via1 | 1.85 um, 6 or 8 cuts | 0.83 mA | 3.7 mA, 2.4 mA |
+| lane_driver_x4 | load lower lead | Metal1 and Metal2, Via1 | 0.96 um, 4 and 8 cuts (were 1 and 2) | 0.83 mA | 0.96 mA, 1.6 mA |
+| lane_driver_x4 | load, rppd w=1u | rppd | 1 um | 0.83 mA | 1.2 mA |
+| lane_driver_x4 | output sink and tail sink source straps | Metal1 | 3.8 um | 0.91 mA | 3.8 mA |
+| lane_driver_x1 | vdd and vss pins | Metal3, Metal2 | 4.0 um | 2.14 mA | 8.0 mA |
+| lane_driver_x1 | vdd bar into the common resistor's head | Metal1 to Metal3 | 1.96 um, 24 Via1 and 24 Via2 | 1.69 mA | 1.96 mA on Metal1 alone |
+| lane_driver_x1 | common resistor, rppd w=2u | rppd | 2 um | 1.69 mA | 2.4 mA |
+| lane_driver_x1 | plate under the common resistor | Via1 | 12 cuts | 1.69 mA | 4.8 mA |
+| lane_driver_x1 | followers' strap on the axis | Metal2 | 4.0 um | 1.06 mA | 8.0 mA |
+| lane_driver_x1 | follower collector, follower emitter strap | Via1, Metal2 | 6 cuts, 1.85 um | 0.54 mA | 2.4 mA, 3.7 mA |
+| lane_driver_x1 | middle drain of the two-finger output sink | Metal2 riser, Via1, Contact | 0.3 um, 24 and 36 cuts | 0.54 mA | 0.6 mA, 9.6 mA, 10.8 mA |
+| lane_driver_x1 | output sink source strap | Metal1 | 2.1 um | 0.54 mA | 2.1 mA |
+| lane_driver_x1 | tail drain bar | Metal2 | 1.8 um (was 0.8) | 0.63 mA | 3.6 mA |
+| lane_driver_x1 | pair emitter strap, pair collector | Metal2, Via1 | 1.85 um, 6 or 8 cuts | 0.63 mA | 3.7 mA, 2.4 mA |
+| lane_driver_x1 | load lower lead | Metal1 and Metal2, Via1 | 0.96 um, 4 and 8 cuts (were 1 and 2) | 0.63 mA | 0.96 mA, 1.6 mA |
+| lane_driver_x1 | load, rppd w=1u | rppd | 1 um | 0.63 mA | 1.2 mA |
+| output_core | tail unit source bar and row line to the tap columns | Metal1 and the unit's Metal2 bar | 0.85 um | up to 0.61 mA | 0.85 mA |
+| output_core | row line to a vss strip | Via1 and Via2 | 3 cuts each (was 1) | 0.61 mA | 1.2 mA |
+| output_core | vss strip over an inner tap column | Metal3 | 2 um | 3.0 mA | 4.0 mA |
+| output_core | vss bar under the array, vss pin | Metal1 to Metal3, Metal3 | 5 um, 8 um | 12.7 mA | 25 mA, 16 mA |
+| output_core | unit drain bar to its track | Via2 | 4 cuts | 0.61 mA | 1.6 mA |
+| output_core | sink track, at most three stage 16 units | Metal3 | 1.5 um | 1.81 mA | 3.0 mA |
+| output_core | stage 16, 4 and 1 tracks onto their sink bars | Via2 | 12, 4 and 3 cuts | 1.81, 1.21 and 0.61 mA | 4.8, 1.6 and 1.2 mA |
+| output_core | sink16, sink4 and sink1 bars | Metal2 | 3, 1.4 and 0.8 um | up to 3.0, 1.21 and 0.61 mA | 6.0, 2.8 and 1.6 mA |
+| output_core | stage 16 source stubs, sink bar to the common-gate device | Metal3 | 2.3 um | 0.69 mA, near 3.0 mA for the innermost two (a bound) | 4.6 mA |
+| output_core | stage 16 source stub ends | Via2 | 24 and 12 cuts | near 3.0 mA | 9.6 mA, 4.8 mA |
+| output_core | stage 4 source stub, one a half | Metal3, Via2 | 2.3 um, 10 and 15 cuts | 1.21 mA | 4.6 mA, 4.0 mA |
+| output_core | xgate16 (ng=64, 9.5 um fingers), inner source stripe | Metal1 | 0.16 um | 0.30 mA | 0.36 mA |
+| output_core | xgate16 drain stripe | Metal2 riser, Via1 | 0.3 um, 18 cuts | 0.30 mA | 0.6 mA, 7.2 mA |
+| output_core | xgate16 drain bar, inner part of a half to the first stub | Metal2 | 2.0 um | 1.41 mA | 4.0 mA |
+| output_core | stage 16 and stage 4 drain stubs | Metal3, Via2 | 1.3 um, 8 cuts | up to 1.75 mA | 2.6 mA, 3.2 mA |
+| output_core | tail16, tail4 and tail1 bars | Metal3 (and Metal4 for tail16) | 4, 1.6 and 1.0 um | 9.68, 2.42 and 0.61 mA | 16, 3.2 and 2.0 mA |
+| output_core | steering emitter onto its tail bar, stages 16, 4 and 1 | Via2 | 21, 9 and 3 cuts | 1.21, 1.21 and 0.61 mA | 8.4, 3.6 and 1.2 mA |
+| output_core | steering emitter strap, collector to cascode emitter | Metal2, Via1 | 1.85 um, 6 cuts | 1.21 mA | 3.7 mA, 2.4 mA |
+| output_core | cascode collector to the output bar | Via1 to Via3 | 6 cuts each | 1.21 mA | 2.4 mA |
+| output_core | outp and outn bars and pins | Metal4 and Metal5 | 12 um and 10 um | 12.7 mA | 44 mA |
+
+The npn13G2 cell's own wiring is the kit's and has no row. The largest emitter current, 2.05 mA at the
+peak of a retimer clock device, is under the process specification's ICMAX of 3.5 mA.
+
+Three paths carry more than their limit at one clock phase, although their averages are within it: the
+clock buffer's drainp and drainn lines (4.76 mA at the peak of the clock on 1.6 um, limit 3.2 mA) and the
+retimer's emitter bars and collector bars (2.05 mA on 0.8 and 0.9 um, limits 1.6 and 1.8 mA). Because
+the clock inputs are AC coupled, no held state puts the peak on them for longer than a clock phase.
+
+Design failures met on the way:
+- The first Metal2 source bar in kit.mos() came 0.2 um from the lane drivers' vss bar (M2.b, 0.21 um),
+  and was moved up by 0.05 um. The wider bars then moved output_core's source stubs into a notch
+  against a track (M3.b), and keeping the stubs clear of every track left the stage 1 half without a
+  stub, which LVS found as sink1 open. Stubs now keep 0.3 um from tracks of their own net and 0.6 um
+  from others, and slide along the bar past a track.
+- Source risers on output_core's units and common-gate devices raised tail16 from 125 to 167 fF and
+  sink16 from 204 to 278 fF, and fullscale at ff_hot went from 21.7% to 22.5% overshoot and from 36.4
+  to 39.5 mV ripple. No inner stripe there carries over 0.30 mA, so output_core keeps bare Metal1
+  sources.
+- The clock buffer's first rewrite raised clkp from 21.9 to 31.1 fF, mostly from source risers beside
+  the sink's drain risers. The sinks keep bare Metal1 sources at ng=20 (0.33 mA an inner stripe) and
+  the clock lines hold 20.3 fF. Stacking the pair's risers raised its drain-source capacitance from 4.3
+  to 18 fF, which moved the clock swing by 0.4 mV.
+- The first retimer joined each rail to its supply line with 3 Via3 cuts (1.2 mA for 2.05 mA), landed
+  each load through 5 or 6 Via1 cuts, and its 2 um supply lines carried 4.1 mA against 4.0 mA.
+- The x4 and x1 drivers' 1 um loads reached the collectors through one or two Via1 cuts (0.4 to 0.8 mA
+  for 0.83 and 0.63 mA). Filling the whole lead with Via1 added 0.6 fF to each load node, and filling
+  its top 2.47 um (at least four rows) adds 0.13 to 0.17 fF.
+- 0.4 um risers on the output sinks added 2.5 fF to outp in x16 through coupling to the source risers
+  beside them. The 0.3 um risers are within the limit and were kept.
+- `signoff extract` writes build/extracted/CELL.spice under the project root whatever `--out` names,
+  and a trial extraction once replaced the shared one while `make merged` ran. Trial extractions now
+  run from a scratch root, and build/merged is rebuilt before a run that reads it.
+
+## Ripple with the floorplan's wire estimates
+
+The floorplan of the cell gave smaller wires between the blocks than the earlier guesses (spine 16.7 and
+19.3 fF a side against 30, retimer to driver about 5 fF against 15). The held levels then carry more of
+the retimers' 32 GHz clock feedthrough. fullscale at ss_cold with 2 samples gave ripple of 37.9 and
+33.9 mV with the floorplan's values and 32.6 and 28.7 mV with the old guesses, every other block as
+built (hand runs from a copy of the deck on the old dac_cell). The ripple target of 15 mV was missed
+before and stays on signoff/pending. The floorplan's values are the better estimate, so they stay.

@@ -40,7 +40,7 @@ order, one line each.
 |---|---|---|
 | lane_current_a | 9, in lane_map order | half the change of the cell's differential current (Norton, at the supply) from code 0 to the code that switches that lane alone (1, 2, 4, 8, 16, 32) |
 | output_conductance_s | 3, per side | change of the cell's current over the change of its taps when the load return rises by 20 mV at code 63, halved |
-| section_delay_s | 1 | 7.5 ps, the delay that the whole-circuit benches give each cell's inputs |
+| section_delay_s | 1 | t_d of benches/drive.inc (7.6 ps), the delay that the whole-circuit benches give each cell's inputs |
 | termination_ohm | 2, p and n | drop from the supply to tap 1 over the current into the near end, less section 0, at code 0 (p) and 63 (n) |
 | section_ohm | 4 | drop over current of sections 1 to 3 at the same codes; section 0 is taken as their mean |
 | load_ohm | 1 | the bench's 50 ohm load |
