@@ -1,7 +1,5 @@
 lane_drive: swing and edges of the three lane drivers at output_core's steering bases, driven by the retimers
 .include $ROOT/circuits/bias.sp
-.include $ROOT/circuits/clock_buffer.sp
-.include $ROOT/circuits/retimer.sp
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -16,14 +14,9 @@ rclockp clocksourcep clkinp 50
 rclockn clocksourcen clkinn 50
 xclock vdd 0 clkinp clkinn ckp ckn vbn clock_buffer
 
-* CLOCK WIRING
-* The schematics carry no drawn wiring, so the buffer's output nets (20.4 fF each)
-* and the three retimers' clock lines (17.9 and 17.6 fF each) are added from the merged
-* extractions, beside the spine of the cell's floorplan.
-cbufferwirep ckp 0 20.4f
-cbufferwiren ckn 0 20.4f
-cretimerwirep ckp 0 53.6f
-cretimerwiren ckn 0 52.7f
+* SPINE
+* The cell floorplan's wire from the buffer to the three retimers. The blocks' own
+* drawn wiring comes with their merged extractions.
 cspinep ckp 0 16.7f
 cspinen ckn 0 19.3f
 
@@ -56,15 +49,8 @@ xret16 vdd 0 d16p d16n ckp ckn q16p q16n vbn retimer
 xret4 vdd 0 d4p d4n ckp ckn q4p q4n vbn retimer
 xret1 vdd 0 d1p d1n ckp ckn q1p q1n vbn retimer
 
-* RETIMER OUTPUT WIRING
-* The retimer's drawn q nets (11.6 and 11.8 fF in its merged extraction) and the
-* floorplan's wire from each retimer to its lane driver.
-cretimerq16p q16p 0 11.6f
-cretimerq16n q16n 0 11.8f
-cretimerq4p q4p 0 11.6f
-cretimerq4n q4n 0 11.8f
-cretimerq1p q1p 0 11.6f
-cretimerq1n q1n 0 11.8f
+* RETIMER TO DRIVER
+* The floorplan's wire from each retimer to its lane driver.
 cq16p q16p 0 5.7f
 cq16n q16n 0 5.7f
 cq4p q4p 0 4.9f

@@ -264,9 +264,8 @@ are still open.
        wiring, on the early side that bounds the window. dac_cell's 30 fF spine and 15 fF
        retimer-to-driver estimates ignored the pin sides.
      - Moderate
-     - lane_drive drives the drivers from schematic retimers clocked by a schematic clock buffer, with
-       their drawn wiring added. retimer_window clocks the retimers from the clock buffer's merged
-       extraction. The wires between blocks come from a floorplan of the cell (tools/floorplan.py,
+     - lane_drive drives the drivers from three retimers on a clock buffer, both from their merged
+       extractions. retimer_window clocks the retimers from the clock buffer's merged extraction. The wires between blocks come from a floorplan of the cell (tools/floorplan.py,
        README "Cell floorplan").
      - Rows swing_x16 to edge_x1 (signoff/lane_drivers.toml) and data_window (signoff/retimer.toml),
        rerun; tests/test_floorplan.py.

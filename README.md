@@ -38,7 +38,7 @@ The retimer, the clock buffer and the lane drivers are drawn too, and pass their
 the whole circuit does not take their extraction yet ("Drawn blocks" below). Model rows come from the
 timed real-number model with the parameters of the same corner and sample, and the logic and flow rows
 from the encoder. The table is made by tools/results_table.py from the values of `signoff run
-signoff/pailine.toml` in the CI run of 2026-12-21 on a clean clone (commit ebae3b6), with every row of
+signoff/pailine.toml` in the CI run of 2026-12-21 on a clean clone (commit 881fb2d), with every row of
 the specification, the project's rows and the margin targets. Worst is taken over the corners and
 mismatch samples that the row names, and the margin is the worst figure's distance from its limit as a
 share of the limit (none for a zero limit). The logic rows have no corner, and the flow's slacks name
@@ -46,56 +46,61 @@ the Liberty corner that gave them. signoff's own table says "on the schematic" f
 output_core is extracted in those runs, and signoff/pending keeps this as a tool item. The run ended
 SIGNOFF OPEN: every item that failed is on signoff/pending (the overshoot, ripple and setup-margin
 targets). The same run caught all three planted faults of this configuration: the stuck lane (cell 3's
-weight-1 lane tied off at a CML low) by step_error at 1.43 LSB, the crossed lanes (cell 2's weight-16
+weight-1 lane tied off at a CML low) by step_error at 1.40 LSB, the crossed lanes (cell 2's weight-16
 and weight-4 lanes crossed at the top level) by sfdr at 13.23 dBc in all 9 runs, and the uncentred
-encoder map by logic_bench with 381,677 failed checks. A second CI run, on the documents' commit
-c3859b6, gave the same values.csv in every configuration.
+encoder map by logic_bench with 381,677 failed checks.
 
 | Row | Limit | Worst | Unit | Where | Margin | View | Status |
 |---|---|---|---|---|---|---|---|
-| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 | 1.787 | V | ss_cold sample 2 | 11.7% | extracted output_core, schematic for the rest | met |
-| DNL over all 64 codes before any cell-order calibration | at most 0.5 | 0.11356 | LSB | ss_cold sample 2 | 77.3% | extracted output_core, schematic for the rest | met |
-| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 | 0.070887 | LSB | ff_hot sample 2 | 89.9% | extracted output_core, schematic for the rest | met |
-| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -18.15 | dB | ss_cold sample 1 | 81.5% | extracted output_core, schematic for the rest | met |
-| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 | 0.97441 |  | tt sample 2 | 2.6% | extracted output_core, schematic for the rest | met |
-| supply power at full-scale swing, terminations included | at most 750 | 469.5 | mW | tt | 37.4% | extracted output_core, schematic for the rest | met |
+| full-scale differential swing, codes 0 and 63 each held four symbols at 16 GS/s, whole circuit | at least 1.6 | 1.7885 | V | ss_cold sample 2 | 11.8% | extracted output_core, schematic for the rest | met |
+| DNL over all 64 codes before any cell-order calibration | at most 0.5 | 0.11176 | LSB | ss_cold sample 2 | 77.6% | extracted output_core, schematic for the rest | met |
+| INL against the line through codes 0 and 63, before any cell-order calibration | at most 0.7 | 0.070652 | LSB | ff_hot sample 2 | 89.9% | extracted output_core, schematic for the rest | met |
+| worst differential S22 up to 12 GHz at codes 0, 31 and 63 | at most -10 | -18.171 | dB | ss_cold sample 2 | 81.7% | extracted output_core, schematic for the rest | met |
+| PAM-4 ratio level mismatch on codes 0, 21, 42 and 63 over 64 PRBS7 symbols at 16 GBd | at least 0.95 | 0.97721 |  | tt sample 2 | 2.9% | extracted output_core, schematic for the rest | met |
+| supply power at full-scale swing, terminations included | at most 750 | 470.56 | mW | tt | 37.3% | extracted output_core, schematic for the rest | met |
 | whole circuit stepped through all 64 codes at 16 GS/s; a code is wrong when its settled level lies more than 1 LSB from the line through codes 0 and 63 | at most 0 | 0 | codes | tt | n/a (zero limit) | extracted output_core, schematic for the rest | met |
 | PAM-4 symbols decided wrongly at the eye centre, whole circuit | at most 0 | 0 | symbols | tt sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
-| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4463 | V | ss_cold sample 3 | 9.6% | extracted output_core, schematic for the rest | met |
-| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4471 | V | ss_cold sample 2 | 9.6% | extracted output_core, schematic for the rest | met |
-| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.411 | GHz | ss_cold sample 1 | 30.9% | extracted output_core, schematic for the rest | met |
-| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 | 0.0027675 | LSB | ss_cold sample 1 | 98.6% | model | met |
-| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 | 51.372 | dBc | ss_cold sample 1 | 35.2% | model | met |
+| largest HBT collector-emitter voltage at any of the 64 static codes | at most 1.6 | 1.4462 | V | ss_cold sample 5 | 9.6% | extracted output_core, schematic for the rest | met |
+| largest collector-emitter voltage of any HBT during the full-scale run, whole circuit | at most 1.6 | 1.4477 | V | ss_cold sample 2 | 9.5% | extracted output_core, schematic for the rest | met |
+| -3 dB frequency of the transimpedance from the first cell's tap to the load, every cell's transistors on the line, code 31 | at least 24 | 31.497 | GHz | ss_cold sample 2 | 31.2% | extracted output_core, schematic for the rest | met |
+| largest difference between the model's level and the transistors' level at any code, same mismatch sample | at most 0.2 | 0.0035402 | LSB | ff_hot sample 3 | 98.2% | model | met |
+| SFDR of a 1.9 GHz tone at 16 GS/s, model with the corner's parameters | at least 38 | 51.367 | dBc | ss_cold sample 1 | 35.2% | model | met |
 | failed checks of the self-checking lane-map bench around the model | at most 0 | 0 | checks | no corner | n/a (zero limit) | logic | met |
 | output bits unknown after reset, in Icarus | at most 0 | 0 | bits | no corner | n/a (zero limit) | logic | met |
 | worst setup slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0902 | ns | slow Liberty corner | n/a (zero limit) | routed logic | met |
 | worst hold slack of the routed lane-map block at the slow and fast corners with a 5% derate | at least 0 | 0.0228 | ns | fast Liberty corner | n/a (zero limit) | routed logic | met |
 | detailed-route DRC and antenna violations of the routed lane-map block | at most 0 | 0 | violations | no corner | n/a (zero limit) | routed logic | met |
 | INL after choosing the best cell order for each code, model | at most 0.5 | 0.004732 | LSB | ss_cold | 99.1% | model | met (stretch) |
-| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.14013 | GBd | tt |  | extracted output_core, schematic for the rest | measured |
+| symbol rate times Vpp squared over 8 Z0 PDC, at full-scale swing | no limit | 0.13994 | GBd | tt |  | extracted output_core, schematic for the rest | measured |
 | largest VCE of the lane-driver output followers over the 64 codes | at most 1.6 | 1.2988 | V | ss_cold sample 1 | 18.8% | extracted output_core, schematic for the rest | met |
-| largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.2717 | V | ss_cold sample 1 | 20.5% | extracted output_core, schematic for the rest | met |
-| largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4463 | V | ss_cold sample 3 | 9.6% | extracted output_core, schematic for the rest | met |
+| largest VCE of the steering pairs over the 64 codes | at most 1.6 | 1.269 | V | ss_cold sample 1 | 20.7% | extracted output_core, schematic for the rest | met |
+| largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4462 | V | ss_cold sample 5 | 9.6% | extracted output_core, schematic for the rest | met |
 | largest sg13_lv drain-source voltage over the 64 codes | at most 1.32 | 0.37271 | V | ss_cold sample 5 | 71.8% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.28126 | V | ss_cold sample 3 | 78.7% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.1277 | V | ss_cold | 14.6% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.60172 | V | ff_hot | 54.4% | extracted output_core, schematic for the rest | met |
-| largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5377 | V | ss_cold | 3.9% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.28167 | V | ss_cold sample 3 | 78.7% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.1462 | V | ss_cold | 13.2% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.60256 | V | ff_hot | 54.4% | extracted output_core, schematic for the rest | met |
+| largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5376 | V | ss_cold | 3.9% | extracted output_core, schematic for the rest | met |
 | bits retimed wrongly by three retimers on one clock buffer at 16 Gb/s | at most 0 | 0 | bits | tt sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 | 0.5124 | V | ff_hot sample 1 | 13.9% | extracted output_core, schematic for the rest | met |
-| mean differential at the clock pair's gates over the last warm-up symbol, as a share of the clock amplitude | at most 5 | 0.051872 | % | ss_cold sample 2 | 99.0% | extracted output_core, schematic for the rest | met |
-| difference between the two full-scale hold pairs | at most 1 | 0.22008 | % | ff_hot sample 2 | 78.0% | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 | 0.51029 | V | ff_hot sample 1 | 13.4% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 | 1.1677 | V | ff_hot sample 1 | 11.5% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 | 0.66847 | V | ff_hot sample 1 | 49.4% | extracted output_core, schematic for the rest | met |
-| largest error of one code step on the whole-circuit staircase, so that a stuck lane shows | at most 0.5 | 0.4073 | LSB | tt | 18.5% | extracted output_core, schematic for the rest | met |
-| PAM-4 ratio level mismatch, margin target | at least 0.97 | 0.97441 |  | tt sample 2 | 0.5% | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT while retiming at 16 Gb/s, margin target | at least 0.5 | 0.5124 | V | ff_hot sample 1 | 2.5% | extracted output_core, schematic for the rest | met |
-| smallest VCE of any retimer HBT during the full-scale run, margin target | at least 0.5 | 0.51029 | V | ff_hot sample 1 | 2.1% | extracted output_core, schematic for the rest | met |
-| overshoot of the full-scale edges beyond the settled level, as a share of the step | at most 10 | 21.416 | % | ff_hot sample 2 | -114.2% | extracted output_core, schematic for the rest | not met |
-| peak-to-peak ripple on the held full-scale levels | at most 15 | 32.902 | mV | ff_hot sample 1 | -119.3% | extracted output_core, schematic for the rest | not met |
-| largest HBT collector-emitter voltage during start-up, margin target | at most 1.55 | 1.5377 | V | ss_cold | 0.8% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-source voltage during the full-scale run, margin target | at most 1.2 | 1.1677 | V | ff_hot sample 1 | 2.7% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT while retiming at 16 Gb/s | at least 0.45 | 0.50932 | V | ff_hot sample 1 | 13.2% | extracted output_core, schematic for the rest | met |
+| mean differential at the clock pair's gates over the last warm-up symbol, as a share of the clock amplitude | at most 5 | 0.05434 | % | ss_cold sample 2 | 98.9% | extracted output_core, schematic for the rest | met |
+| difference between the two full-scale hold pairs | at most 1 | 0.20399 | % | ff_hot sample 2 | 79.6% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT during the full-scale run, whole circuit | at least 0.45 | 0.50799 | V | ff_hot sample 1 | 12.9% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage during the full-scale run, whole circuit | at most 1.32 | 1.1836 | V | ff_hot sample 1 | 10.3% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-gate voltage during the full-scale run, whole circuit | at most 1.32 | 0.66867 | V | ff_hot sample 1 | 49.3% | extracted output_core, schematic for the rest | met |
+| largest error of one code step on the whole-circuit staircase, so that a stuck lane shows | at most 0.5 | 0.32783 | LSB | tt | 34.4% | extracted output_core, schematic for the rest | met |
+| group delay from cell 1's tap to the load less that from cell 2's, 0.5 to 8 GHz, within 1 ps of the t_d that the benches give the cells' inputs (7.6 ps) | at least 6.6 and at most 8.6 | 7.7679 | ps | ff_hot sample 1 | 9.7% | extracted output_core, schematic for the rest | met |
+| group delay from cell 2's tap to the load less that from cell 3's, 0.5 to 8 GHz, within 1 ps of the benches' t_d (7.6 ps) | at least 6.6 and at most 8.6 | 7.9478 | ps | ss_cold sample 2 | 7.6% | extracted output_core, schematic for the rest | met |
+| bits retimed wrongly at 16 Gb/s with the lane levels 100 mV above VDD, the end of the lanes' common-mode range | at most 0 | 0 | bits | ss_cold sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT at 16 Gb/s with the lane levels 100 mV above VDD | at least 0.45 | 0.48224 | V | ff_hot sample 1 | 7.2% | extracted output_core, schematic for the rest | met |
+| bits retimed wrongly at 16 Gb/s with the lane levels 100 mV below VDD, the end of the lanes' common-mode range | at most 0 | 0 | bits | ss_cold sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT at 16 Gb/s with the lane levels 100 mV below VDD | at least 0.45 | 0.50931 | V | ff_hot sample 1 | 13.2% | extracted output_core, schematic for the rest | met |
+| PAM-4 ratio level mismatch, margin target | at least 0.97 | 0.97721 |  | tt sample 2 | 0.7% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT while retiming at 16 Gb/s, margin target | at least 0.5 | 0.50932 | V | ff_hot sample 1 | 1.9% | extracted output_core, schematic for the rest | met |
+| smallest VCE of any retimer HBT during the full-scale run, margin target | at least 0.5 | 0.50799 | V | ff_hot sample 1 | 1.6% | extracted output_core, schematic for the rest | met |
+| overshoot of the full-scale edges beyond the settled level, as a share of the step | at most 10 | 21.576 | % | ff_hot sample 2 | -115.8% | extracted output_core, schematic for the rest | not met |
+| peak-to-peak ripple on the held full-scale levels | at most 15 | 37.935 | mV | ss_cold sample 1 | -152.9% | extracted output_core, schematic for the rest | not met |
+| largest HBT collector-emitter voltage during start-up, margin target | at most 1.55 | 1.5376 | V | ss_cold | 0.8% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage during the full-scale run, margin target | at most 1.2 | 1.1836 | V | ff_hot sample 1 | 1.4% | extracted output_core, schematic for the rest | met |
 | worst setup slack of the routed lane-map block at the slow corner with a 5% derate, margin target | at least 0.1 | 0.0902 | ns | slow Liberty corner | -9.8% | routed logic | not met |
 
 Every row of the specification and every project row is met. Of the margin targets, RLM (worst 0.974 at
@@ -158,11 +163,11 @@ CI run, in which all four configurations ended SIGNOFF PASS.
 | Block | Size | Own row, worst (limit) | Planted layout fault, caught by LVS |
 |---|---|---|---|
 | output_core | 175.5 x 101.7 um, 17,848 um2 | stage current ratio error 0.97% (at most 4%) | one tail unit's drain left open |
-| retimer | 73.6 x 78.7 um, 5,789 um2 | data phase window with no wrong bit at 16 Gb/s 46.9 ps (at least 31.25 ps) | the master's xmasterdatan with its emitter off the data bar |
-| clock_buffer | 95.2 x 100.5 um, 9,568 um2 | clock swing at the retimers 0.628 Vppd (at least 0.6), duty-cycle error 0.27% (at most 2%) | one pair unit's drain left off its line |
-| lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.668 Vppd (at least 0.55), 20 to 80% edges 17.5 to 23.6 ps (14 to 28 ps) | |
-| lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.663 Vppd (at least 0.55), edges 20.0 to 28.5 ps (16 to 34 ps) | |
-| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.657 Vppd (at least 0.55), edges 21.2 to 29.4 ps (16 to 34 ps) | |
+| retimer | 73.6 x 78.7 um, 5,789 um2 | data phase window with no wrong bit at 16 Gb/s 41.7 ps (at least 31.25 ps), clocked by the drawn clock buffer | the master's xmasterdatan with its emitter off the data bar |
+| clock_buffer | 95.2 x 100.5 um, 9,568 um2 | clock swing at the retimers 0.628 Vppd (at least 0.6), duty-cycle error 0.28% (at most 2%) | one pair unit's drain left off its line |
+| lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.592 Vppd (at least 0.55), 20 to 80% edges 16.0 to 22.3 ps (14 to 28 ps), driven by retimers | |
+| lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.602 Vppd (at least 0.55), edges 19.0 to 28.6 ps (16 to 34 ps) | |
+| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.623 Vppd (at least 0.55), edges 20.7 to 29.8 ps (16 to 34 ps) | |
 
 In output_core the 21 tail units sit in a 5 by 5 common-centroid array with the 1-unit in the centre,
 the 4-unit stage on its diagonal neighbours and the 16-unit stage around them, and the steering pairs and
@@ -266,13 +271,13 @@ lane_drive).
 
 ![PAM-4 and PAM-8 eyes at tt](doc/eye.png)
 
-The eyes above are from `make eye` at tt on 2026-12-21 (commit 0a37668, whose circuits and benches are
-those of the CI run above, extracted output_core merged, the other blocks from their schematics, no
-mismatch), drawn by benches/post/eye.py, which made doc/eye.png. Each bench plays one period of PRBS7
-after the warm-up, 127 symbols, because the PAM-4 and PAM-8 symbol sequences both repeat every 127
-symbols. The inner eye height is 578 mV for PAM-4 and 233 mV for PAM-8, and the latency from cell 1's
-lanes to the load is 82 ps. The run took 5.4 minutes of wall time on an otherwise idle machine (ngspice
-reported 316 s for the PAM-4 bench and 298 s for the PAM-8 bench).
+The eyes above are from `make eye` at tt on 2026-12-21 (commit 881fb2d, whose circuits are those of
+the CI run above, extracted output_core merged, the other blocks from their schematics, no mismatch),
+drawn by benches/post/eye.py, which made doc/eye.png. Each bench plays one period of PRBS7 after the
+warm-up, 127 symbols, because the PAM-4 and PAM-8 symbol sequences both repeat every 127 symbols. The
+inner eye height is 575 mV for PAM-4 and 228 mV for PAM-8, and the latency from cell 1's lanes to the
+load is 81 ps. The run took 3.5 minutes of wall time on an otherwise idle machine (ngspice reported
+207 s for the PAM-4 bench and 198 s for the PAM-8 bench).
 
 ## Ports
 
@@ -292,7 +297,7 @@ stage's current into outn, so v(outp) - v(outn) rises with the code.
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
-- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, side by side on one core each, and draws both eyes into build/eye/eye.png. It took 5.4 minutes on an otherwise idle 8-core machine on 2026-12-21 (ngspice reported 316 s for the PAM-4 bench and 298 s for the PAM-8 bench).
+- `make eye` runs the main job: the PAM-4 and PAM-8 eye benches at tt, side by side on one core each, and draws both eyes into build/eye/eye.png. It took 3.5 minutes on an otherwise idle 8-core machine on 2026-12-21 (ngspice reported 207 s for the PAM-4 bench and 198 s for the PAM-8 bench).
 - `make check` passes the tests: the measurement scripts' tests, and beside them `signoff run` on each configuration in signoff/, pailine on 6 cores and the block configurations one after another on 2.
 
 The project needs these tools on PATH: `signoff` (the sign-off command; only SIGNOFF PASS is signed off),

@@ -64,7 +64,7 @@ cell-order calibration.
 
 ## Results by corner
 
-Every figure below is from the CI run of 2026-12-21 on a clean clone of commit ebae3b6
+Every figure below is from the CI run of 2026-12-21 on a clean clone of commit 881fb2d
 (`signoff run signoff/pailine.toml`, which ended SIGNOFF OPEN with only margin targets on signoff/pending). Each cell is the worst value over the
 mismatch samples that the row names at that corner, read from that run's values.csv by
 tools/corner_table.py. The corners are tt (27 C, 3.3 V), ss_cold (slow MOS and HBT, wcs passives, 0 C,
@@ -78,18 +78,20 @@ tt without mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| swing | at least 1.6 | V | 1.813 | 1.787 | 1.816 |
-| dnl | at most 0.5 | LSB | 0.1111 | 0.1136 | 0.1124 |
-| inl | at most 0.7 | LSB | 0.0672 | 0.06489 | 0.07089 |
-| return_loss | at most -10 | dB | -22.01 | -18.15 | -20.91 |
-| line_cutoff | at least 24 | GHz | 33.76 | 31.41 | 36.34 |
-| power | at most 750 | mW | 469.5 |  |  |
-| vce_codes | at most 1.6 | V | 1.437 | 1.446 | 1.405 |
+| swing | at least 1.6 | V | 1.814 | 1.789 | 1.817 |
+| dnl | at most 0.5 | LSB | 0.1101 | 0.1118 | 0.1107 |
+| inl | at most 0.7 | LSB | 0.06733 | 0.06494 | 0.07065 |
+| return_loss | at most -10 | dB | -22.23 | -18.17 | -20.97 |
+| line_cutoff | at least 24 | GHz | 33.77 | 31.5 | 36.31 |
+| section_delay_first | at least 6.6 and at most 8.6 | ps | 7.479 | 7.245 | 7.768 |
+| section_delay_second | at least 6.6 and at most 8.6 | ps | 7.611 | 7.948 | 7.273 |
+| power | at most 750 | mW | 470.6 |  |  |
+| vce_codes | at most 1.6 | V | 1.437 | 1.446 | 1.404 |
 | vce_followers | at most 1.6 | V | 1.253 | 1.299 | 1.183 |
-| vce_steering | at most 1.6 | V | 1.183 | 1.272 | 1.068 |
-| vce_cascodes | at most 1.6 | V | 1.437 | 1.446 | 1.405 |
-| lv_vds_codes | at most 1.32 | V | 0.358 | 0.3727 | 0.3448 |
-| lv_vdg_codes | at most 1.32 | V | 0.2544 | 0.2813 | 0.2509 |
+| vce_steering | at most 1.6 | V | 1.18 | 1.269 | 1.065 |
+| vce_cascodes | at most 1.6 | V | 1.437 | 1.446 | 1.404 |
+| lv_vds_codes | at most 1.32 | V | 0.3579 | 0.3727 | 0.3447 |
+| lv_vdg_codes | at most 1.32 | V | 0.2546 | 0.2817 | 0.2509 |
 
 The largest DNL steps are at codes 16, 32 and 48, where the weight-16 count changes and every weight-4
 and weight-1 lane switches, so the tail units' mismatch shows most there. The INL stays under 0.08 LSB
@@ -114,30 +116,34 @@ the symbol rate times the differential swing squared over 8 x 100 ohm x the supp
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| pam4_rlm | at least 0.95 |  | 0.9744 | 0.9798 | 0.9888 |
+| pam4_rlm | at least 0.95 |  | 0.9772 | 0.9835 | 0.9904 |
 | function | at most 0 | symbols | 0 | 0 | 0 |
 | function_typical | at most 0 | codes | 0 |  |  |
-| step_error | at most 0.5 | LSB | 0.4073 |  |  |
-| vce_run | at most 1.6 | V | 1.436 | 1.447 | 1.393 |
-| hold_pairs | at most 1 | % | 0.1525 | 0.2122 | 0.2201 |
-| retimer_vce_run | at least 0.45 | V | 0.5619 | 0.5882 | 0.5103 |
-| lv_vds_run | at most 1.32 | V | 1.119 | 1.084 | 1.168 |
-| lv_vdg_run | at most 1.32 | V | 0.558 | 0.4714 | 0.6685 |
+| step_error | at most 0.5 | LSB | 0.3278 |  |  |
+| vce_run | at most 1.6 | V | 1.438 | 1.448 | 1.395 |
+| hold_pairs | at most 1 | % | 0.1333 | 0.1842 | 0.204 |
+| retimer_vce_run | at least 0.45 | V | 0.5594 | 0.5858 | 0.508 |
+| lv_vds_run | at most 1.32 | V | 1.135 | 1.099 | 1.184 |
+| lv_vdg_run | at most 1.32 | V | 0.558 | 0.4714 | 0.6687 |
 | retimer_function | at most 0 | bits | 0 | 0 | 0 |
-| retimer_vce | at least 0.45 | V | 0.5656 | 0.5926 | 0.5124 |
-| clock_offset | at most 5 | % | 0.006586 | 0.05187 | 0.01421 |
-| startup_lv_vds | at most 1.32 | V |  | 1.128 | 1.109 |
-| startup_lv_vdg | at most 1.32 | V |  | 0.5816 | 0.6017 |
+| retimer_vce | at least 0.45 | V | 0.5618 | 0.5886 | 0.5093 |
+| clock_offset | at most 5 | % | 0.009449 | 0.05434 | 0.01107 |
+| lane_cm_high_function | at most 0 | bits |  | 0 | 0 |
+| lane_cm_high_vce | at least 0.45 | V |  | 0.5558 | 0.4822 |
+| lane_cm_low_function | at most 0 | bits |  | 0 | 0 |
+| lane_cm_low_vce | at least 0.45 | V |  | 0.5885 | 0.5093 |
+| startup_lv_vds | at most 1.32 | V |  | 1.146 | 1.126 |
+| startup_lv_vdg | at most 1.32 | V |  | 0.582 | 0.6026 |
 | startup_vce | at most 1.6 | V |  | 1.538 | 1.346 |
-| fom | no limit | GBd | 0.1401 |  |  |
+| fom | no limit | GBd | 0.1399 |  |  |
 
 ![PAM-4 eye at tt, mismatch sample 1](eye_pam4.png)
 
 The PAM-4 eye above is from the same CI run (pam4 bench, tt, sample 1, 63 symbols after warm-up, inner
-eye 592 mV, latency 82.0 ps), drawn by tools/datasheet_plots.py. The
-eyes below are from `make eye` at tt without mismatch on commit 0a37668, whose circuits and benches are
-those of the CI run (extracted output_core, merged, one period of 127 PRBS7 symbols each). The inner eye
-is 578 mV for PAM-4 and 233 mV for PAM-8, and the latency from cell 1's lanes to the load 82 ps.
+eye 593 mV, latency 80.5 ps), drawn by tools/datasheet_plots.py. The
+eyes below are from `make eye` at tt without mismatch on commit 881fb2d, the commit of the CI run
+(extracted output_core, merged, one period of 127 PRBS7 symbols each). The inner eye is 575 mV for PAM-4
+and 228 mV for PAM-8, and the latency from cell 1's lanes to the load 81 ps.
 
 ![PAM-4 and PAM-8 eyes at tt](eye.png)
 
@@ -149,13 +155,13 @@ their recorded attempts (design notes) and stay on signoff/pending.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| rlm_margin | at least 0.97 |  | 0.9744 | 0.9798 | 0.9888 |
-| retimer_vce_margin | at least 0.5 | V | 0.5656 | 0.5926 | 0.5124 |
-| retimer_vce_run_margin | at least 0.5 | V | 0.5619 | 0.5882 | 0.5103 |
-| overshoot | at most 10 | % | 18.56 | 14.4 | 21.42 |
-| ripple | at most 15 | mV | 31.51 | 32.26 | 32.9 |
+| rlm_margin | at least 0.97 |  | 0.9772 | 0.9835 | 0.9904 |
+| retimer_vce_margin | at least 0.5 | V | 0.5618 | 0.5886 | 0.5093 |
+| retimer_vce_run_margin | at least 0.5 | V | 0.5594 | 0.5858 | 0.508 |
+| overshoot | at most 10 | % | 18.63 | 14.55 | 21.58 |
+| ripple | at most 15 | mV | 37.01 | 37.94 | 37.85 |
 | startup_vce_margin | at most 1.55 | V |  | 1.538 | 1.346 |
-| lv_vds_run_margin | at most 1.2 | V | 1.119 | 1.084 | 1.168 |
+| lv_vds_run_margin | at most 1.2 | V | 1.135 | 1.099 | 1.184 |
 | setup_margin | at least 0.1 | ns | 0.0902 |  |  |
 
 ### Model
@@ -169,8 +175,8 @@ mismatch.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model_agreement | at most 0.2 | LSB | 0.001678 | 0.002767 | 0.002609 |
-| sfdr | at least 38 | dBc | 51.37 | 51.37 | 51.39 |
+| model_agreement | at most 0.2 | LSB | 0.002183 | 0.002978 | 0.00354 |
+| sfdr | at least 38 | dBc | 51.37 | 51.37 | 51.38 |
 | inl_best_order | at most 0.5 | LSB | 0.00334 | 0.004732 | 0.003803 |
 
 In the mismatch samples of the same run the best-order INL lies between 0.024 and 0.066 LSB, on the merged
@@ -212,14 +218,14 @@ flows through the terminations and the loads, which return it to the supply.
 | Block | Current | Power | Bench |
 |---|---|---|---|
 | output cores, 3 | 37.6 mA | 124.0 mW | linearity (current through the taps at code 0) |
-| lane drivers and bias | 37.1 mA | 122.5 mW | linearity (supply at code 0 less the cores) |
-| clock buffers, 3 | 35.3 mA | 116.4 mW | clock_retimer (one buffer, 11.76 mA) |
-| retimers, 9 | 37.6 mA | 124.1 mW | clock_retimer (one retimer, 4.18 mA) |
-| sum | 147.5 mA | 486.9 mW | |
-| whole circuit | 146.9 mA | 484.6 mW | fullscale |
+| lane drivers and bias | 37.1 mA | 122.4 mW | linearity (supply at code 0 less the cores) |
+| clock buffers, 3 | 35.6 mA | 117.5 mW | clock_retimer (one buffer, 11.87 mA) |
+| retimers, 9 | 37.6 mA | 124.0 mW | clock_retimer (one retimer, 4.17 mA) |
+| sum | 147.9 mA | 487.9 mW | |
+| whole circuit | 147.3 mA | 486.2 mW | fullscale |
 
-Without mismatch, fullscale gives 469.5 mW at tt, the figure that the power row holds. The figure of
-merit is 0.140 GBd at 1.813 Vppd.
+Without mismatch, fullscale gives 470.6 mW at tt, the figure that the power row holds. The figure of
+merit is 0.140 GBd at 1.815 Vppd.
 
 ## Layout
 
@@ -230,14 +236,14 @@ above, in which all four block configurations passed).
 
 | Block | Size | Area | Simulated in the whole circuit from |
 |---|---|---|---|
-| output_core | 175.5 x 101.1 um | 17,743 um2 | its merged extraction, in all three cells |
-| retimer | 71.6 x 77.7 um | 5,563 um2 | its schematic, without its estimated wire loads |
-| clock_buffer | 86.4 x 102.5 um | 8,856 um2 | its schematic, without its estimated wire loads |
+| output_core | 175.5 x 101.7 um | 17,848 um2 | its merged extraction, in all three cells |
+| retimer | 73.6 x 78.7 um | 5,789 um2 | its schematic, without its estimated wire loads |
+| clock_buffer | 95.2 x 100.5 um | 9,568 um2 | its schematic, without its estimated wire loads |
 | lane_driver_x16 | 82.0 x 41.0 um | 3,362 um2 | its schematic, without its estimated wire loads |
 | lane_driver_x4 | 50.0 x 43.6 um | 2,180 um2 | its schematic, without its estimated wire loads |
 | lane_driver_x1 | 50.0 x 44.3 um | 2,213 um2 | its schematic, without its estimated wire loads |
 
-Nine retimers, three clock buffers and three drivers of each size make 153,130 um2 of drawn blocks
+Nine retimers, three clock buffers and three drivers of each size make 157,614 um2 of drawn blocks
 in the three cells, before the line, the bias block and the wiring between blocks.
 
 ![output_core as drawn](output_core.png)
@@ -266,14 +272,16 @@ carry the three MSBs and the three LSBs, each segmented over the seven cells. We
 
 Every row of the specification is met in the CI run above, stretch rows included, and no row is out of
 reach. These stay open in signoff/pending:
-- Overshoot of the full-scale edges (21.4% at ff_hot, target 10%) and ripple on the held levels
-  (32.9 mV at ff_hot, target 15 mV). The one change that met both, damping the tap padding, takes the
-  line's -3 dB frequency under 24 GHz.
+- Overshoot of the full-scale edges (21.6% at ff_hot, target 10%) and ripple on the held levels
+  (37.9 mV at ss_cold, target 15 mV). The one change that met both, damping the tap padding, takes the
+  line's -3 dB frequency under 24 GHz. The ripple rose from 32.9 mV when the wires between blocks took
+  the cell floorplan's smaller estimates (design notes, "Ripple with the floorplan's wire estimates").
 - The encoder's setup margin, 0.090 ns at the slow corner against a target of 0.10 ns.
 - The retimer, the clock buffer and the lane drivers are drawn and pass alone, but the whole circuit
   still simulates them from their schematics.
 - signoff's table labels every pailine row "on the schematic", although output_core is simulated from
   its extraction in those runs.
 
-CI took 7.9 minutes on 8 cores (doc/runtimes.md). RLM at tt (0.974 against the target of 0.97 and the
-specification's 0.95) and the start-up VCE (1.538 V against 1.55 V) hold with the least margin.
+CI took 10.2 minutes on 8 cores (doc/runtimes.md). RLM at tt (0.977 against the target of 0.97 and the
+specification's 0.95), the smallest retimer VCE in the full-scale run (0.508 V at ff_hot against the
+target of 0.50 V) and the start-up VCE (1.538 V against 1.55 V) hold with the least margin.

@@ -1888,3 +1888,34 @@ the retimers' 32 GHz clock feedthrough. fullscale at ss_cold with 2 samples gave
 33.9 mV with the floorplan's values and 32.6 and 28.7 mV with the old guesses, every other block as
 built (hand runs from a copy of the deck on the old dac_cell). The ripple target of 15 mV was missed
 before and stays on signoff/pending. The floorplan's values are the better estimate, so they stay.
+
+## Block benches driven and loaded as in the cell
+
+The block benches used to drive and load the drawn blocks unlike the cell. lane_drive drove the lane
+drivers with 0.25 V through 110 ohm, the retimer of an earlier form, and retimer_window clocked the
+extracted retimers from the clock buffer's schematic with an estimated spine.
+
+- lane_drive now drives the drivers from three retimers clocked by a clock buffer, both from their
+  merged extractions ([[cell]] entries in signoff/lane_drivers.toml), with the floorplan's spine, q and
+  base wires. It starts from an operating point with the nodesets of clock_retimer and the four bias
+  nets instead of a 100 ns power-up, so a run takes about 8 s. The retimer gives 0.20 to 0.26 Vppd at
+  ff_hot, about half the old drive. With schematic retimers and buffer and their drawn wiring added as
+  lumped capacitors (the CI run of 881fb2d) the x16 swing fell to 0.592 Vppd and its fastest edge to
+  16.0 ps at ff_hot, and with both blocks extracted (`signoff run signoff/lane_drivers.toml` by hand
+  after that run) to 0.585 Vppd and 15.7 ps, against limits of 0.55 Vppd and 14 ps. The worst overshoot
+  at the bases was 8.8% (x16, ff_hot, hand run on the lumped form).
+- retimer_window clocks the retimers from the clock buffer's merged extraction (its [[cell]] in
+  signoff/retimer.toml). At tt the drawn buffer adds 3.5 to 3.7 ps of clock delay against its
+  schematic, more than twice the hand estimate of 1.5 ps, and the window fell from 52.1 to 41.7 to
+  46.9 ps, all of it on the early side. The CI run of 881fb2d gave 41.7 ps at worst (ss_cold sample 2).
+- The floorplan of the cell (README, "Cell floorplan", tools/floorplan.py) sets the wires between
+  blocks. With the clock buffer unturned left of the retimers the two spine lines came out at 18.1 and
+  23.4 fF, because its clkn pin sits 38 um farther away. Turned a quarter, so that its outputs face the
+  retimers, it gives 16.7 and 19.3 fF. The rest of the difference is retimer Metal3 under the upper
+  line.
+- The per-um estimate is 4 to 18% under Magic's extraction of the same wires drawn over the blocks'
+  metal (hand run, not kept), mostly on ckp, ckn and s16, which run over other blocks' metal. Fringe
+  strips beside each wire changed the estimate by under 4%, so they were left out.
+- The lumped form went stale whenever the buffer or the retimer was redrawn (the buffer's output
+  wiring read 20.3 to 31.1 fF during the current-density work), so the bench now takes both blocks'
+  merged extractions.
