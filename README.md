@@ -48,7 +48,8 @@ SIGNOFF OPEN: every item that failed is on signoff/pending (the overshoot, rippl
 targets). The same run caught all three planted faults of this configuration: the stuck lane (cell 3's
 weight-1 lane tied off at a CML low) by step_error at 1.40 LSB, the crossed lanes (cell 2's weight-16
 and weight-4 lanes crossed at the top level) by sfdr at 13.23 dBc in all 9 runs, and the uncentred
-encoder map by logic_bench with 381,677 failed checks.
+encoder map by logic_bench with 381,677 failed checks. A second CI run, on commit 810a3c7, which changes
+only the lane drivers' bench, gave the same pailine figures.
 
 | Row | Limit | Worst | Unit | Where | Margin | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -157,17 +158,17 @@ Six blocks are drawn, each by a short KLayout script under layout/ from the kit'
 npn13G2 cell, and each has a configuration of its own that runs DRC (the kit's KLayout deck), netgen
 LVS, the match of its extraction and one row on the block alone at tt, ss_cold and ff_hot with mismatch
 samples. Each configuration simulates its block from Magic's C-only extraction with the parallel copies
-merged, as pailine does (`make merged` writes them to build/merged/). The figures below are from the same
-CI run, in which all four configurations ended SIGNOFF PASS.
+merged, as pailine does (`make merged` writes them to build/merged/). The figures below are from the CI run
+of 810a3c7, in which all four configurations ended SIGNOFF PASS (as they did in the run of 881fb2d).
 
 | Block | Size | Own row, worst (limit) | Planted layout fault, caught by LVS |
 |---|---|---|---|
 | output_core | 175.5 x 101.7 um, 17,848 um2 | stage current ratio error 0.97% (at most 4%) | one tail unit's drain left open |
 | retimer | 73.6 x 78.7 um, 5,789 um2 | data phase window with no wrong bit at 16 Gb/s 41.7 ps (at least 31.25 ps), clocked by the drawn clock buffer | the master's xmasterdatan with its emitter off the data bar |
 | clock_buffer | 95.2 x 100.5 um, 9,568 um2 | clock swing at the retimers 0.628 Vppd (at least 0.6), duty-cycle error 0.28% (at most 2%) | one pair unit's drain left off its line |
-| lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.592 Vppd (at least 0.55), 20 to 80% edges 16.0 to 22.3 ps (14 to 28 ps), driven by retimers | |
-| lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.602 Vppd (at least 0.55), edges 19.0 to 28.6 ps (16 to 34 ps) | |
-| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.623 Vppd (at least 0.55), edges 20.7 to 29.8 ps (16 to 34 ps) | |
+| lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.585 Vppd (at least 0.55), 20 to 80% edges 15.7 to 22.4 ps (14 to 28 ps), driven by drawn retimers | |
+| lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.582 Vppd (at least 0.55), edges 18.7 to 28.7 ps (16 to 34 ps) | |
+| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.596 Vppd (at least 0.55), edges 19.5 to 30.2 ps (16 to 34 ps) | |
 
 In output_core the 21 tail units sit in a 5 by 5 common-centroid array with the 1-unit in the centre,
 the 4-unit stage on its diagonal neighbours and the 16-unit stage around them, and the steering pairs and

@@ -65,7 +65,8 @@ cell-order calibration.
 ## Results by corner
 
 Every figure below is from the CI run of 2026-12-21 on a clean clone of commit 881fb2d
-(`signoff run signoff/pailine.toml`, which ended SIGNOFF OPEN with only margin targets on signoff/pending). Each cell is the worst value over the
+(`signoff run signoff/pailine.toml`, which ended SIGNOFF OPEN with only margin targets on signoff/pending), and
+a second CI run on commit 810a3c7 gave the same figures. Each cell is the worst value over the
 mismatch samples that the row names at that corner, read from that run's values.csv by
 tools/corner_table.py. The corners are tt (27 C, 3.3 V), ss_cold (slow MOS and HBT, wcs passives, 0 C,
 3.135 V) and ff_hot (fast, bcs passives, 85 C, 3.465 V). Every specification row and every project row

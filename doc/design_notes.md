@@ -1901,8 +1901,8 @@ extracted retimers from the clock buffer's schematic with an estimated spine.
   nets instead of a 100 ns power-up, so a run takes about 8 s. The retimer gives 0.20 to 0.26 Vppd at
   ff_hot, about half the old drive. With schematic retimers and buffer and their drawn wiring added as
   lumped capacitors (the CI run of 881fb2d) the x16 swing fell to 0.592 Vppd and its fastest edge to
-  16.0 ps at ff_hot, and with both blocks extracted (`signoff run signoff/lane_drivers.toml` by hand
-  after that run) to 0.585 Vppd and 15.7 ps, against limits of 0.55 Vppd and 14 ps. The worst overshoot
+  16.0 ps at ff_hot, and with both blocks extracted (the CI run of 810a3c7) to 0.585 Vppd and 15.7 ps,
+  against limits of 0.55 Vppd and 14 ps. The worst overshoot
   at the bases was 8.8% (x16, ff_hot, hand run on the lumped form).
 - retimer_window clocks the retimers from the clock buffer's merged extraction (its [[cell]] in
   signoff/retimer.toml). At tt the drawn buffer adds 3.5 to 3.7 ps of clock delay against its
