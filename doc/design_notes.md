@@ -1636,6 +1636,12 @@ were made by hand from copies of the pam4 deck, with output_core from its merged
 | 7.6 ps | 0.970 | 0.984 | 0 |
 | 8.6 ps | 0.968 | 0.988 | 0 |
 
+A first set of these runs read build/merged while the layout of output_core was being rewritten, so
+its samples ran on two different cores, and the run at 8.6 ps, tt sample 1, stopped with 'timestep too
+small' in a merged steering HBT of cell 3. The set was run again on the merged netlists of a separate
+checkout of 0f1aba9, and every run finished. We did not find out whether the stop came from the
+half-written core or from the delay itself.
+
 RLM at tt falls with a longer delay and at ss_cold rises with it, so the best delay moves with the
 corner. Over t_d plus and minus 1 ps no symbol was wrong and RLM stayed at least 0.968, against the
 specification's 0.95. The margin target of 0.97 is missed at the two ends (6.6 ps at ss_cold, 8.6 ps at
@@ -1856,6 +1862,9 @@ retimer's emitter bars and collector bars (2.05 mA on 0.8 and 0.9 um, limits 1.6
 the clock inputs are AC coupled, no held state puts the peak on them for longer than a clock phase.
 
 Design failures met on the way:
+- The operating point of one cell at ff_hot failed with 'timestep too small' in the clock buffer's
+  cascodes, the trap of the whole circuit's first operating point. held_currents now carries the
+  clock_retimer bench's nodesets on the clock buffer, and converges.
 - The first Metal2 source bar in kit.mos() came 0.2 um from the lane drivers' vss bar (M2.b, 0.21 um),
   and was moved up by 0.05 um. The wider bars then moved output_core's source stubs into a notch
   against a track (M3.b), and keeping the stubs clear of every track left the stage 1 half without a
