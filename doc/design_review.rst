@@ -2,13 +2,14 @@ Design review
 =============
 
 The plan went through a review before design work, taken from the specification and the plan alone. It
-recomputed headroom, stress, start-up and run time by hand and ran no simulation. A second reading of the
-plan added three cases (D1 to D3). A review of the first whole circuit, made on its landed decks, added eight
-more (W1 to W8). The review of the step beyond the specification added three (B1 to B3), and
+recomputed headroom, stress, start-up and run time by hand and ran no simulation. A second reading of
+the plan added three cases (D1 to D3). A review of the first whole circuit, made on its landed decks,
+added eight more (W1 to W8). The review of the step beyond the specification added three (B1 to B3), and
 the review of the landed design three repairs (S1 to S3). A review of the run time with the drawn path
-added four (T1 to T4), and a review of the drawn clock and data path five (E1 to E5). Each case is kept below with the fix that the design carries and the row, test or run
-that covers it. Rows are judged by ``signoff run signoff/pailine.toml``, and signoff/pending lists any that
-are still open.
+added four (T1 to T4), and a review of the drawn clock and data path five (E1 to E5). Start-up runs with
+supply edges faster than the start-up bench's added one (V1). Each case is kept below with the fix that
+the design carries and the row, test or run that covers it. Rows are judged by ``signoff run
+signoff/pailine.toml``, and signoff/pending lists any that are still open.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +292,9 @@ are still open.
        and raised the ripple (design notes, "Lane common-mode range").
      - Rows lane_cm_high_function, lane_cm_high_vce, lane_cm_low_function and lane_cm_low_vce at
        ss_cold and ff_hot with 2 samples.
+   * - V1
+     - A few-nanosecond supply edge lifts vcascode through xcbias1, taking the clock buffer's sg13_lv
+       pair above 1.32 V and a cascode HBT above 1.6 V.
+     - Moderate
+     - The documents rate ramps of 100 ns or slower.
+     - Start-up rows, 100 ns ramp.

@@ -78,7 +78,7 @@ only the lane drivers' bench, gave the same pailine figures.
 | largest VCE of the output cascodes over the 64 codes | at most 1.6 | 1.4462 | V | ss_cold sample 5 | 9.6% | extracted output_core, schematic for the rest | met |
 | largest sg13_lv drain-source voltage over the 64 codes | at most 1.32 | 0.37271 | V | ss_cold sample 5 | 71.8% | extracted output_core, schematic for the rest | met |
 | largest sg13_lv drain-gate voltage over the 64 codes | at most 1.32 | 0.28167 | V | ss_cold sample 3 | 78.7% | extracted output_core, schematic for the rest | met |
-| largest sg13_lv drain-source voltage while VDD ramps to 3.465 V and iref arrives 200 ns later | at most 1.32 | 1.1462 | V | ss_cold | 13.2% | extracted output_core, schematic for the rest | met |
+| largest sg13_lv drain-source voltage while VDD ramps from 0 V to 3.465 V in 100 ns and iref arrives 200 ns later | at most 1.32 | 1.1462 | V | ss_cold | 13.2% | extracted output_core, schematic for the rest | met |
 | largest sg13_lv drain-gate voltage during the same start-up | at most 1.32 | 0.60256 | V | ff_hot | 54.4% | extracted output_core, schematic for the rest | met |
 | largest HBT collector-emitter voltage during the same start-up | at most 1.6 | 1.5376 | V | ss_cold | 3.9% | extracted output_core, schematic for the rest | met |
 | bits retimed wrongly by three retimers on one clock buffer at 16 Gb/s | at most 0 | 0 | bits | tt sample 1 | n/a (zero limit) | extracted output_core, schematic for the rest | met |
@@ -284,7 +284,7 @@ load is 81 ps. The run took 3.5 minutes of wall time on an otherwise idle machin
 
 | Port | Direction | Level and use |
 |---|---|---|
-| vdd, vss | supply | 3.3 V (3.135 to 3.465 V) and ground |
+| vdd, vss | supply | 3.3 V (3.135 to 3.465 V), ramped in 100 ns or slower, and ground |
 | iref | input | 100 uA into the pin, from a current source to vdd |
 | clk1p/n, clk2p/n, clk3p/n | input | 16 GHz clock of cell k, 0.5 Vpp a side, AC coupled on chip, delayed (k-1) t_d from cell 1 (t_d = 7.6 ps, tolerated within 1 ps); its source should start at the common-mode level |
 | d16_kp/n, d4_kp/n, d1_kp/n | input | lanes of weights 16, 4 and 1 of cell k, CML with a 0.3 V swing whose high level may sit from VDD - 100 mV to VDD + 100 mV, changing at the clock's falling edge and delayed like the cell's clock |

@@ -15,7 +15,7 @@ every corner, gives the spectral and calibrated figures.
 
 | Port | Direction | Level and use |
 |---|---|---|
-| vdd, vss | supply | 3.3 V (3.135 to 3.465 V) and ground |
+| vdd, vss | supply | 3.3 V (3.135 to 3.465 V), ramped in 100 ns or slower, and ground |
 | iref | input | 100 uA into the pin, from a current source to vdd |
 | clk1p/n, clk2p/n, clk3p/n | input | 16 GHz clock of cell k, 0.5 Vpp a side, AC coupled on chip, delayed (k-1) t_d from cell 1, t_d = 7.6 ps within 1 ps |
 | d16_kp/n, d4_kp/n, d1_kp/n | input | lanes of weights 16, 4 and 1 of cell k, CML with a 0.3 V swing and its high level from VDD - 100 mV to VDD + 100 mV, changing at the clock's falling edge and delayed like the cell's clock |
@@ -29,6 +29,7 @@ doc/encoder.md.
 | Condition | Value |
 |---|---|
 | supply | 3.135 to 3.465 V |
+| supply ramp | VDD rises from 0 V in 100 ns or slower, and a drop and return is no faster. A supply edge of a few nanoseconds takes the clock buffer's sg13_lv pair above 1.32 V and its cascode HBTs above 1.6 V collector-emitter. |
 | junction temperature range simulated | 0 to 85 C |
 | reference current | 100 uA |
 | load | 50 ohm a side to VDD, DC coupled (a DC-blocked or grounded load saturates the output cascodes) |
@@ -112,8 +113,9 @@ The worst return loss is at ss_cold, where the wcs resistor corner puts the term
 
 Each whole-circuit run has the lane map in d_cosim with Icarus, 50 ohm sources with 15 ps edges and
 every cell's clock and lanes delayed by (k-1) t_d. PAM-4 and the full-scale rows take 2 samples at each
-corner. The start-up rows ramp VDD to 3.465 V with iref arriving 200 ns later. The figure of merit is
-the symbol rate times the differential swing squared over 8 x 100 ohm x the supply power, at tt.
+corner. The start-up rows are taken while VDD ramps from 0 V to 3.465 V in 100 ns and iref arrives
+200 ns later. The figure of merit is the symbol rate times the differential swing squared over
+8 x 100 ohm x the supply power, at tt.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
