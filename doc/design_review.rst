@@ -6,10 +6,11 @@ recomputed headroom, stress, start-up and run time by hand and ran no simulation
 the plan added three cases (D1 to D3). A review of the first whole circuit, made on its landed decks,
 added eight more (W1 to W8). The review of the step beyond the specification added three (B1 to B3), and
 the review of the landed design three repairs (S1 to S3). A review of the run time with the drawn path
-added four (T1 to T4), and a review of the drawn clock and data path five (E1 to E5). Start-up runs with
-supply edges faster than the start-up bench's added one (V1). Each case is kept below with the fix that
-the design carries and the row, test or run that covers it. Rows are judged by ``signoff run
-signoff/pailine.toml``, and signoff/pending lists any that are still open.
+added four (T1 to T4), and a review of the drawn clock and data path five (E1 to E5). Start-up runs of
+the whole circuit with its drawn blocks extracted and supply edges faster than the start-up bench's
+added one (V1). These runs used decks outside the project's benches, and none is committed. Each case is
+kept below with the fix that the design carries and the row, test or run that covers it. Rows are judged
+by ``signoff run signoff/pailine.toml``, and signoff/pending lists any that are still open.
 
 .. list-table::
    :header-rows: 1
