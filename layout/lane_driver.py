@@ -91,6 +91,11 @@ def top_box(layer, x1, y1, x2, y2):
 PITCH = 8.0
 STRAP = 0.925                           # half width of an emitter strap
 TAIL_BAR = 1.8                          # tail drain bar, 3.6 mA on Metal2
+# Emitter straps stop at the top of npn13G2's own emitter Metal2 and collector straps start at
+# the foot of its collector Metal1. The 0.24 um between these 1.85 um wide straps is the least
+# space that SG13G2 Process Layout Rules, Metal2 (M2.e) allow beside a line over 0.39 um wide.
+EMITTER_TOP = 0.77
+COLLECTOR_FOOT = 1.01
 pair_x = [4.0 + PITCH * i for i in range(sizes["pair"])]
 follower_x = [pair_x[-1] + PITCH * (i + 1) for i in range(sizes["follower"])]
 input_x = follower_x[-1] + PITCH
@@ -146,8 +151,8 @@ inner_gap = (pair_x[-1] + 0.975, follower_x[0] - 0.975)
 for side in (-1, 1):
     for xc in pair_x + follower_x + [input_x]:
         place(npn_cell, side * xc, hbt_y, mirror=(side < 0))
-        side_box("m2", side, xc - STRAP, mos_top + 0.2, xc + STRAP, hbt_y + 0.785)
-        side_vias("v1", side, xc - STRAP, hbt_y + 1.01, xc + STRAP, hbt_y + 2.3)
+        side_box("m2", side, xc - STRAP, mos_top + 0.2, xc + STRAP, hbt_y + EMITTER_TOP)
+        side_vias("v1", side, xc - STRAP, hbt_y + COLLECTOR_FOOT, xc + STRAP, hbt_y + 2.3)
 
     # Pair bases to the input follower's emitter, on Metal3 under the output followers
     pad = (inner_gap[0] + 0.4, inner_gap[0] + 1.9)
@@ -158,7 +163,7 @@ for side in (-1, 1):
 
     # Pair collectors to the output follower bases, through the same gap
     pad = (inner_gap[1] - 1.9, inner_gap[1] - 0.4)
-    side_box("m2", side, pair_x[0] - STRAP, hbt_y + 1.01, pad[1], hbt_y + 2.2)
+    side_box("m2", side, pair_x[0] - STRAP, hbt_y + COLLECTOR_FOOT, pad[1], hbt_y + 2.2)
     side_box("m1", side, pad[0], hbt_y - 1.6, follower_x[-1] + 0.975, hbt_y - 1.02)
     side_vias("v1", side, pad[0], hbt_y - 2.0, pad[1], hbt_y - 1.02)
     side_box("m2", side, pad[0], hbt_y - 2.0, pad[1], hbt_y + 2.2)
@@ -172,8 +177,8 @@ for side in (-1, 1):
 
     # Output follower emitters up to the top edge on Metal4, collectors to the common bus
     for xc in follower_x:
-        side_stack(2, 4, side, xc - STRAP, hbt_y - 0.77, xc + STRAP, hbt_y + 0.785)
-        side_box("m2", side, xc - STRAP, hbt_y + 1.01, xc + STRAP, common_bus[1])
+        side_stack(2, 4, side, xc - STRAP, hbt_y - 0.77, xc + STRAP, hbt_y + EMITTER_TOP)
+        side_box("m2", side, xc - STRAP, hbt_y + COLLECTOR_FOOT, xc + STRAP, common_bus[1])
         side_vias("v2", side, xc - STRAP, common_bus[0], xc + STRAP, common_bus[1])
 box("m3", -follower_x[-1] - STRAP, common_bus[0], follower_x[-1] + STRAP, common_bus[1])
 
@@ -190,7 +195,7 @@ for side in (-1, 1):
     place(load_cell, side * load_x - load_width / 2, resistor_y)
     low = load_x - load_width / 2
     # The lead takes at least four rows of Via1, because a 1 um load has room for one column.
-    side_box("m2", side, low + 0.02, hbt_y + 1.01, low + load_width - 0.02, resistor_y - 0.13)
+    side_box("m2", side, low + 0.02, hbt_y + COLLECTOR_FOOT, low + load_width - 0.02, resistor_y - 0.13)
     side_vias("v1", side, low + 0.02, resistor_y - 2.6, low + load_width - 0.02, resistor_y - 0.13)
     side_box("m2", side, low + 0.02, plate_row[0], load_x + 3.0, plate_row[1])
 
@@ -230,7 +235,7 @@ stack(1, 3, -common_width / 2 + 0.02, common_y + common_length + 0.13, common_wi
 box("m3", -vdd_reach, vdd_y, vdd_reach, vdd_top)
 label("m3", "vdd", -2.0, vdd_y, 2.0, vdd_top)
 for side in (-1, 1):
-    side_box("m2", side, input_x - STRAP, hbt_y + 1.01, input_x + STRAP, vdd_top)
+    side_box("m2", side, input_x - STRAP, hbt_y + COLLECTOR_FOOT, input_x + STRAP, vdd_top)
     side_vias("v2", side, input_x - STRAP, vdd_y, input_x + STRAP, vdd_top)
 
 # OUTPUTS

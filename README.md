@@ -161,6 +161,12 @@ samples. Each configuration simulates its block from Magic's C-only extraction w
 merged, as pailine does (`make merged` writes them to build/merged/). The figures below are from the CI run
 of 810a3c7, in which all four configurations ended SIGNOFF PASS (as they did in the run of 881fb2d).
 
+The kit's deck reports nothing on the space rules beside wide lines (M1.e, M1.f and Mn.e, Mn.f of the
+SG13G2 Process Layout Rules), because it measures each line against a wide copy of its own layer with
+shielding on, and the line's own copy shields it. layout/wide_space.py measures these rules without that
+shielding, and tests/test_wide_space.py (in `make test`) runs it on the six blocks' GDS, which have no such
+fault, beside known cases and a planted one.
+
 | Block | Size | Own row, worst (limit) | Planted layout fault, caught by LVS |
 |---|---|---|---|
 | output_core | 175.5 x 101.7 um, 17,848 um2 | stage current ratio error 0.97% (at most 4%) | one tail unit's drain left open |
@@ -313,7 +319,7 @@ at the crossed corners and writes doc/crossed_corners.md (outside CI).
 | Folder | Contents |
 |---|---|
 | circuits/ | one ngspice subcircuit a block; dac_cell and pailine are the levels above; line_inductor.lib models the line's spirals |
-| layout/ | the KLayout scripts that draw output_core, the retimer, the clock buffer and the three lane drivers (one script for the three sizes), their shared drawing primitives (kit.py), and the script that draws a block's picture |
+| layout/ | the KLayout scripts that draw output_core, the retimer, the clock buffer and the three lane drivers (one script for the three sizes), their shared drawing primitives (kit.py), the script that draws a block's picture, and the check of the space beside wide lines |
 | rtl/ | the code-to-lane map and the registered encoder |
 | model/ | the timed real-number model (Verilator) and its bench top |
 | flow/ | the encoder's OpenROAD flow script, its settings, constraints and the reading of its reports |

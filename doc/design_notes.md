@@ -1928,3 +1928,21 @@ extracted retimers from the clock buffer's schematic with an estimated spine.
 - The lumped form went stale whenever the buffer or the retimer was redrawn (the buffer's output
   wiring read 20.3 to 31.1 fF during the current-density work), so the bench now takes both blocks'
   merged extractions.
+
+## Space beside wide lines
+
+M2.e of the SG13G2 Process Layout Rules asks for 0.24 um of Metal2 beside a line over 0.39 um wide,
+over a run of more than 1.0 um. In npn13G2 the emitter Metal2 ends 0.24 um below the foot of the
+collector Metal1, and the lane drivers' emitter and collector straps are both 1.85 um wide, so the
+emitter straps end at the cell's emitter Metal2 (EMITTER_TOP in layout/lane_driver.py). Ended 15 nm
+higher, they leave 0.225 um and one M2.e fault at each transistor: 10 in lane_driver_x16 and 6 in
+each of the x4 and x1.
+
+- The kit's deck reports none of those faults (run_drc.py in deep mode on the three sizes, and in flat
+  mode on the x4): it measures Mn.e as a separation from the layer's wide copy with shielding on, and
+  the coincident edge of each line's own wide copy shields the pair. The same separation without
+  shielding finds all 22.
+- layout/wide_space.py measures M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5 without shielding, keeps
+  the pairs with no metal between them, and takes the values from the kit's rule table. Its tests run it
+  on the six blocks (no fault), on 16 small layouts with known answers, and on the lane driver with the
+  strap ended 15 nm higher (tests/faults/wide_space_emitter.patch: 6 faults in the x4, at the transistors).
