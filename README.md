@@ -159,7 +159,8 @@ npn13G2 cell, and each has a configuration of its own that runs DRC (the kit's K
 LVS, the match of its extraction and one row on the block alone at tt, ss_cold and ff_hot with mismatch
 samples. Each configuration simulates its block from Magic's C-only extraction with the parallel copies
 merged, as pailine does (`make merged` writes them to build/merged/). The figures below are from the CI run
-of 810a3c7, in which all four configurations ended SIGNOFF PASS (as they did in the run of 881fb2d).
+of 8db17cc, in which all four configurations ended SIGNOFF PASS (as they did in the runs of 881fb2d and
+810a3c7).
 
 The kit's deck reports nothing on the space rules beside wide lines (M1.e, M1.f and Mn.e, Mn.f of the
 SG13G2 Process Layout Rules), because it measures each line against a wide copy of its own layer with
@@ -174,7 +175,7 @@ fault, beside known cases and a planted one.
 | clock_buffer | 95.2 x 100.5 um, 9,568 um2 | clock swing at the retimers 0.628 Vppd (at least 0.6), duty-cycle error 0.28% (at most 2%) | one pair unit's drain left off its line |
 | lane_driver_x16 | 82.0 x 41.0 um, 3,362 um2 | swing 0.585 Vppd (at least 0.55), 20 to 80% edges 15.7 to 22.4 ps (14 to 28 ps), driven by drawn retimers | |
 | lane_driver_x4 | 50.0 x 43.6 um, 2,180 um2 | swing 0.582 Vppd (at least 0.55), edges 18.7 to 28.7 ps (16 to 34 ps) | |
-| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.596 Vppd (at least 0.55), edges 19.5 to 30.2 ps (16 to 34 ps) | |
+| lane_driver_x1 | 50.0 x 44.3 um, 2,213 um2 | swing 0.596 Vppd (at least 0.55), edges 19.5 to 30.1 ps (16 to 34 ps) | |
 
 In output_core the 21 tail units sit in a 5 by 5 common-centroid array with the 1-unit in the centre,
 the 4-unit stage on its diagonal neighbours and the 16-unit stage around them, and the steering pairs and
