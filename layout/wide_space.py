@@ -39,7 +39,8 @@ def faults(metal, space, width, run, dbu):
     wide = metal.sized(-half).sized(half) & metal
 
     # Shielding stays off, because the coincident edge of a line's own wide copy would shield every
-    # pair (the kit's deck reports nothing for that reason). A pair with metal between is dropped.
+    # pair (the kit's deck missed the lane drivers' M2.e faults this way). A pair with metal between is
+    # dropped.
     pairs = metal.separation_check(wide, int(round(space / dbu)), False, pya.Region.Projection,
                                    None, int(round(run / dbu)) + 1, None, False)
     places = set()

@@ -162,9 +162,10 @@ merged, as pailine does (`make merged` writes them to build/merged/). The figure
 of 8db17cc, in which all four configurations ended SIGNOFF PASS (as they did in the runs of 881fb2d and
 810a3c7).
 
-The kit's deck reports nothing on the space rules beside wide lines (M1.e, M1.f and Mn.e, Mn.f of the
-SG13G2 Process Layout Rules), because it measures each line against a wide copy of its own layer with
-shielding on, and the line's own copy shields it. layout/wide_space.py measures these rules without that
+The kit's deck measures the space rules beside wide lines (M1.e, M1.f and Mn.e, Mn.f of the SG13G2
+Process Layout Rules) against a wide copy of the layer with shielding on, so each line's own copy shields
+it, and on the lane drivers it reported none of the 22 M2.e faults that the same measure without shielding
+found (design notes, "Space beside wide lines"). layout/wide_space.py measures these rules without that
 shielding, and tests/test_wide_space.py (in `make test`) runs it on the six blocks' GDS, which have no such
 fault, beside known cases and a planted one.
 

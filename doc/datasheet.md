@@ -236,8 +236,9 @@ Six blocks are drawn by short KLayout scripts from the kit's PCells and its fixe
 passes DRC in the kit's KLayout deck, netgen LVS, Magic's C-only extraction and a row of its own in its
 own configuration, on the same merged netlists as the whole circuit (the figures are from the CI run
 above, in which all four block configurations passed). Each also has no fault of the space rules beside
-wide lines on Metal1 to Metal5 (M1.e, M1.f, Mn.e and Mn.f of the SG13G2 Process Layout Rules), which the
-kit's deck does not report; the project's own check, layout/wide_space.py, measures them in `make test`.
+wide lines on Metal1 to Metal5 (M1.e, M1.f, Mn.e and Mn.f of the SG13G2 Process Layout Rules). The
+kit's deck can miss these faults, so the project's own check, layout/wide_space.py, measures them in
+`make test`.
 
 | Block | Size | Area | Simulated in the whole circuit from |
 |---|---|---|---|
